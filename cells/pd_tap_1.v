@@ -1,0 +1,8 @@
+// -----------------------------------------------------------------------------
+// pd_tap_1.v   well and substrate tap model
+// -----------------------------------------------------------------------------
+`timescale 1ns/10ps
+`celldefine
+module pd_tap_1 ();
+endmodule
+`endcelldefine

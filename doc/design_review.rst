@@ -1,0 +1,138 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst   review of the architecture and its cases
+.. ----------------------------------------------------------------------------
+
+==========================
+plumb-delay design review
+==========================
+
+1 Review
+========
+
+The architecture was taken through one round of review before any design
+work. Three reviewers received only the requirements and the plan, and each
+hunted one kind of failure (ordinary operation, limits and errors, budgets).
+The limits-and-errors report arrived after the first fixes. It repeated
+findings 2, 3 and 7 and added findings 10 and 11. Finding 9 came up while
+planning, outside the review, and is entered with the others. Each fix changed
+the architecture, and no requirement was eased. A later second review of the
+plan by a person added case 9.1, which is entered in section 3.
+
+The status of a finding names the issue that builds the part holding its test
+or run. Issue 2 builds the template module, the first row cells (pd_inv_1,
+pd_tap_1, pd_fill_1), the LEF writer and signoff in CI.
+
+2 Findings
+==========
+
+The findings of the design review are listed below. The fix column names the
+section of the architecture that holds the change, and every high or medium
+finding has a test or run in issue 2 or in the issue that builds its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 1
+     - The isolated NMOS does not fit below the NWell edge. The 0.75 um edge margin, nmosi.b (1.24 um) and nmosi.c leave a 0.98 um window for rings and a device that need at least 1.25 um.
+     - high
+     - Sections 2 and 3. The NWell edge stays at 3.36 um at both cell sides, the isolated well crosses the mid-line inside delay cells with its ring on VDD, and delay cells are at least 5 um wide.
+     - DRC of the empty isolation ring, alone and abutted to a flipped copy, then signoff drc and abutment on pd_dlys_1
+     - The template of issue 2 keeps the NWell edge at 3.36 um at both sides. The ring DRC is part of issue 3 and is not built yet.
+   * - 2
+     - A full-width ``VBN`` strap joins the back-gates of neighbouring delay cells of different paths.
+     - high
+     - Sections 2 and 5. The strap is 0.20 um wide and ends 0.16 um short of each cell side. The block has two bias ports, with cells of both paths side by side.
+     - Routed LVS of the block (signoff routed) with ``VBN_CLK`` and ``VBN_DATA``
+     - The strap is set in the template of issue 2. The block is issue 5 and is not built yet.
+   * - 3
+     - A candidate with moved sizes fails LVS against a fixed hand-written schematic, and parallel extractions can write one output.
+     - high
+     - Section 9. Each candidate's schematic is written from its sizes file, and each evaluation has its own ``-D`` values and ``--to`` folder.
+     - Loop test in which a moved candidate passes LVS, and two parallel evaluations with different sizes give different netlists
+     - Issue 7, not built yet.
+   * - 4
+     - OpenROAD buffers the ``VBN`` input by default and the routed LVS compares against the netlist that holds the buffer, so a buffered bias path passes. The first block also stops at tie repair with no tie cell.
+     - high
+     - Section 5. ``DONT_BUFFER_PORTS = 1`` and ``SKIP_REPAIR_TIE_FANOUT = 1`` are set, the bias nets are dont_touch, and the project checks the routed bias nets.
+     - Bias-net check on the routed database, with a buffer-inserted case that must fail
+     - Issue 5, not built yet.
+   * - 5
+     - The pair bench loaded stage two with pd_inv_4, which may not be drawn before the first block routes. The unequal load leaves a (kf - kr) x 8.3 fF term of 2 to 5 ps at ss.
+     - high
+     - Section 7.2. The pair is measured inside a chain of four equal cells driven by pd_inv_1, at 0.1 ps resolution, and the 2 ps figure comes only from the bench.
+     - Benches ``pair_dlys`` and ``pair_dlyl`` at tt and ss, and a hand calculation of the pair delay in the tests
+     - ``pair_dlys`` is part of issue 3 and is not built yet. ``pair_dlyl`` comes with pd_dlyl_1. Case 9.1 adds a loaded bench.
+   * - 6
+     - An rsil comb is at most about 1.4 squares (11 ohm) against 1/gm of about 2.5 kohm, so gm x R is at most about 0.006 and the comb barely degenerates.
+     - high
+     - Section 8.1. The delay cells report gm x R, and the datasheet states how much the comb changes delay and VDD sensitivity. The comb requirement stands.
+     - ``sens_CELL`` prints gm x R, and the full loop run reports the effect of the comb
+     - ``sens_CELL`` in issue 3 and the full loop run in issue 7, both not built yet.
+   * - 7
+     - The 5% comparison leaves out the rsil end resistance (0.64 to 2.6 times the body), contacts and Metal1. A 1% acceptance on a 6.56-square L-bend bounds the corner value only to about 12%.
+     - high
+     - Section 8. The model carries the head term (2 x 4.5 ohm um over the contacted edge length), and the solver applies it on contact edges or meshes the finger poly. The solver is accepted on the corner value itself within 1%.
+     - Solver acceptance tests, one comparison with the rsil bar of ngspice, and fault ``corner_term_dropped``
+     - Issue 6, not built yet.
+   * - 8
+     - Twelve row cells give 576 abutment junctions, above the 500 of signoff, and characterisation is about 2,000 transients against the 60 minute CI limit.
+     - medium
+     - Section 11. Each stage has a budget measured from the first four cells, and characterisation runs one ngspice process per cell and corner.
+     - ``runs/ci_time.csv`` at each landing
+     - Issue 2 records ``runs/ci_time.csv`` with the stage times on this machine and an estimate for 12 row cells.
+   * - 9
+     - Forward back-gate bias at 125 C can forward-bias the junction between the isolated p-well and the source.
+     - medium
+     - Section 7.2. The forward end of the trim span keeps the body current under 1 uA per cell at ss.
+     - ``sens_CELL`` prints the body current at the forward end
+     - Issue 3, not built yet.
+   * - 10
+     - The straight-bar fallback cannot reach comb values. A bar needs 0.5 um of RES length, so R x w is at least 12.5 ohm um, and only 17 of 294 sweep points can be matched within 5 um.
+     - high
+     - Section 8.4. The degeneration target is sized first from gm at the starved current, and the comb and its bar equivalent are both checked against it. Where neither fits, the cell is listed and no equivalent is claimed.
+     - Table of reachable targets in the comb study, and ``cells/paths.csv``
+     - Issue 6, not built yet.
+   * - 11
+     - The loop cost fails at its limits. A start mismatch near 0 rejects a far better candidate, a start of 0 or a failed measure makes every cost inf or NaN, and a trim bound at tt alone lets a winner fail ``trim_range`` at ss.
+     - medium
+     - Section 9. Mismatch is normalised by the 2 ps limit, a non-finite cost, failed measure or unconverged run makes a candidate infeasible with its reason, and the trim bound holds at tt and ss.
+     - Loop tests for a zero start mismatch, a NaN figure and a failed measure, the full run's log, and fault ``loop_keeps_worst``
+     - Issue 7, not built yet.
+
+3 Later review
+==============
+
+Case 9.1 of the later review concerns the 2 ps rise/fall row. Inside a chain
+of equal cells the pair's rise delay is the fall of one stage plus the rise of
+the next, and its fall delay is the same two terms in the other order. The
+row therefore reads near zero even for a stage that falls in 100 ps and rises
+in 20 ps. In use the last cell drives a different load. At 100 uA of starved
+current a fall costs 6 ps/fF and a 300 uA PMOS rise costs 2 ps/fF, so 3 fF
+more on the last cell than on the inner node gives 12 ps of mismatch. The
+review suggested keeping the row and adding a required 2 ps bench for a pair
+with a real driver and stated ranges of load and slew, at tt and ss and
+across the trim span, for use in the loop.
+
+The entry for the case is given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Item
+     - Entry
+   * - Case
+     - The chain row cancels by construction and passes for a lopsided delay cell.
+   * - Standing
+     - The case holds for the plan as reasoned. No simulation has been run, because pd_dlys_1 is not drawn.
+   * - Fix in the design
+     - The rule is put into the description of the delay cell for issue 3. ``pair_dlys`` keeps ``mismatch_ps`` inside the chain. A second figure, ``loaded_mismatch_ps`` from the bench ``pair_load_dlys``, measures a pd_dlys_1 pair driven by pd_inv_1 with its output loaded over a stated range of loads (for example 1 to 10 fF) and input slews, at tt and ss and across the trim span. It is held to 2 ps as a project row.
+   * - Status
+     - ``loaded_mismatch_ps`` is not built yet and stands on the pending list.

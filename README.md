@@ -1,0 +1,53 @@
+<!-- ---------------------------------------------------------------------------
+  README.md   plumb-delay standard cells for IHP SG13G2
+---------------------------------------------------------------------------- -->
+
+# plumb-delay
+
+plumb-delay is a standard-cell library for IHP SG13G2 and the Python loop that
+sizes, draws, extracts and simulates its cells. It serves the matched clock and
+data delay paths of an optical-link transmitter. The cells sit on a 6.72 um
+row template (16 tracks of 0.42 um, a 0.48 um site, 0.62 um Metal1 rails
+centred on the cell edges, Metal2 signal pins on 0.48 um vertical tracks).
+
+## 1 Set-up
+
+The library needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
+Netgen, ngspice and the sign-off command `signoff` on the path, and Python 3.11
+with the packages pinned in `requirements.lock`.
+
+```
+python3.11 -m venv .venv && .venv/bin/pip install -r requirements.lock
+make signoff      # build the library and run signoff on it
+make test         # unit tests, then build the cells and their views
+```
+
+Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
+A last line of `SIGNOFF OPEN` means that every failing item stands in
+`signoff/pending`, which CI prints after every run.
+
+## 2 Cells
+
+The cells built so far are listed below. `cells/paths.csv` records which path
+drew each cell and why.
+
+| cell      | function                  | ports         | width     |
+|-----------|---------------------------|---------------|-----------|
+| pd_inv_1  | Y = !A                    | A Y VDD VSS   | 3 sites   |
+| pd_tap_1  | well and substrate tap    | VDD VSS       | 2 sites   |
+| pd_fill_1 | filler                    | VDD VSS       | 1 site    |
+
+## 3 Source tree
+
+The folders are laid out as follows. Build output goes under `build/` and is
+never committed.
+
+| path            | contents                                                    |
+|-----------------|-------------------------------------------------------------|
+| `plumbdelay/`   | template, cell generators, view writers                     |
+| `cells/`        | per cell: schematic, sizes, Verilog model; `paths.csv`      |
+| `lef/`          | committed LEF, compared with the rebuilt copy by signoff    |
+| `signoff/`      | `plumb.toml`, the locked `plumb.limits.toml`, `pending`     |
+| `tests/`        | pytest suite, `cases/` for project inputs                   |
+| `doc/`          | design review                                               |
+| `runs/`         | short reports, each naming the command that made it         |
