@@ -68,7 +68,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 7.2. The pair is measured inside a chain of four equal cells driven by pd_inv_1, at 0.1 ps resolution, and the 2 ps figure comes only from the bench.
      - Benches ``pair_dlys`` and ``pair_dlyl`` at tt and ss, and a hand calculation of the pair delay in the tests
-     - ``pair_dlys`` is part of issue 3 and is not built yet. ``pair_dlyl`` comes with pd_dlyl_1. Case 9.1 adds a loaded bench.
+     - ``pair_dlys`` is part of issue 3 and is not built yet. ``pair_dlyl`` comes with pd_dlyl_1. Case 9.1 adds loaded benches.
    * - 6
      - An rsil comb is at most about 1.4 squares (11 ohm) against 1/gm of about 2.5 kohm, so gm x R is at most about 0.006 and the comb barely degenerates.
      - high
@@ -131,8 +131,8 @@ The entry for the case is given below.
    * - Case
      - The chain row cancels by construction and passes for a lopsided delay cell.
    * - Standing
-     - The case holds for the plan as reasoned. No simulation has been run, because pd_dlys_1 is not drawn.
+     - The case holds. pd_dlys_1 is not drawn yet, so a schematic stand-in of one starved stage (its falling edge 2.3 times slower than its rising edge) was simulated at tt. Inside the chain its pair mismatch is 0.58 ps. With 1, 3 and 10 fF more on the pair's output it is 2.96, 10.3 and 37.7 ps (3.9 ps/fF, against 4.1 ps/fF by hand). The run is reported in ``runs/study_loaded_pair.md``.
    * - Fix in the design
-     - The rule is put into the description of the delay cell for issue 3. ``pair_dlys`` keeps ``mismatch_ps`` inside the chain. A second figure, ``loaded_mismatch_ps`` from the bench ``pair_load_dlys``, measures a pd_dlys_1 pair driven by pd_inv_1 with its output loaded over a stated range of loads (for example 1 to 10 fF) and input slews, at tt and ss and across the trim span. It is held to 2 ps as a project row.
+     - The chain row stays. The configuration adds the rows ``loaded_match_dlys`` and ``loaded_match_dlyl`` (figure ``loaded_mismatch_ps`` of the benches ``pair_load_dlys`` and ``pair_load_dlyl``, at most 2 ps). Each bench drives a pair with pd_inv_1 and loads its output from 1 to 10 fF, over the input slews and the trim span, at tt and ss. The rule is written into the delay cells' section of the datasheet, and the sizing loop is to use the loaded figure.
    * - Status
-     - ``loaded_mismatch_ps`` is not built yet and stands on the pending list.
+     - Not built yet. Both rows stand on the pending list until the delay cells and their benches exist.

@@ -49,5 +49,6 @@ never committed.
 | `lef/`          | committed LEF, compared with the rebuilt copy by signoff    |
 | `signoff/`      | `plumb.toml`, the locked `plumb.limits.toml`, `pending`     |
 | `tests/`        | pytest suite, `cases/` for project inputs                   |
-| `doc/`          | design review                                               |
+| `benches/`      | ngspice decks with title lines                              |
+| `doc/`          | datasheet and design review                                 |
 | `runs/`         | short reports, each naming the command that made it         |
