@@ -86,7 +86,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 11. Each stage has a budget measured from the first four cells, and characterisation runs one ngspice process per cell and corner.
      - ``runs/ci_time.csv`` at each landing
-     - Issue 2 records ``runs/ci_time.csv`` with the stage times on this machine and an estimate for 12 row cells.
+     - Issue 2 records ``runs/ci_time.csv``. On 2 cores the whole CI run took 43 s for three cells, with 12 s of abutment over 21 junctions. Scaled to 576 junctions and 12 cells, abutment is estimated at 318 s and CI before characterisation at about 6.5 minutes. The estimate does not tell how signoff treats more than 500 junctions.
    * - 9
      - Forward back-gate bias at 125 C can forward-bias the junction between the isolated p-well and the source.
      - medium

@@ -42,25 +42,20 @@ def test_garbled_sizes_fails(tmp_path):
         flexcell.read_spec(path)
 
 
-def test_missing_key_fails(tmp_path):
+BAD_SPECS = [
+    ('path = "flexcell"\nfunction = "inv"\n', "placement_rail"),
+    ('path = "flexcell"\nfunction = "inv"\nplacement_rail = 0.31\n', "out of range"),
+    ('path = "flexcell"\nfunction = "inv"\nplacement_rail = 3.36\n', "out of range"),
+    ('path = "klayout.db"\nfunction = "inv"\nplacement_rail = 1.12\n', "not flexcell"),
+    ('path = "flexcell"\nfunction = "nand"\nplacement_rail = 1.12\n', "no flexcell generator"),
+]
+
+
+@pytest.mark.parametrize("body, message", BAD_SPECS)
+def test_bad_sizes_fail(tmp_path, body, message):
     path = tmp_path / "bad.toml"
-    path.write_text('name = "pd_x"\npath = "flexcell"\nfunction = "inv"\n')
-    with pytest.raises(flexcell.CellSpecError, match="placement_rail"):
-        flexcell.read_spec(path)
-
-
-@pytest.mark.parametrize("rail", [0.31, 3.36])
-def test_placement_rail_just_out_of_range_fails(tmp_path, rail):
-    path = tmp_path / "bad.toml"
-    path.write_text(f'name = "pd_x"\npath = "flexcell"\nfunction = "inv"\nplacement_rail = {rail}\n')
-    with pytest.raises(flexcell.CellSpecError, match="out of range"):
-        flexcell.read_spec(path)
-
-
-def test_other_path_fails(tmp_path):
-    path = tmp_path / "bad.toml"
-    path.write_text('name = "pd_x"\npath = "klayout.db"\nfunction = "inv"\nplacement_rail = 1.12\n')
-    with pytest.raises(flexcell.CellSpecError, match="not flexcell"):
+    path.write_text('name = "pd_x"\n' + body)
+    with pytest.raises(flexcell.CellSpecError, match=message):
         flexcell.read_spec(path)
 
 
