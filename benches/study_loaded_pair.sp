@@ -24,6 +24,8 @@ pre_osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
 * Cells
 * ------------------------------------------------------------------------------
 
+* pd_inv_1's sizes; its schematic uses M lines that signoff maps, so the kit's
+* subcircuits are called directly here.
 .subckt driver in out vdd vss
 xn out in vss vss sg13_lv_nmos w=2.16u l=0.13u ng=1
 xp out in vdd vdd sg13_lv_pmos w=2.16u l=0.13u ng=1
@@ -50,33 +52,23 @@ vin   in   0 pulse(0 1.2 100p 20p 20p 1.5n 3n)
 * Chains
 * ------------------------------------------------------------------------------
 
-* Every chain has four stages, and the extra load sits on stage 3's output.
-xchain_driver  in      chain_0  vdd vss      driver
-xchain_1       chain_0 chain_1  vdd vss bias starved_stage
-xchain_2       chain_1 chain_2  vdd vss bias starved_stage
-xchain_3       chain_2 chain_3  vdd vss bias starved_stage
-xchain_4       chain_3 chain_4  vdd vss bias starved_stage
+* An inverter drives four stages; stages 2 and 3 are the pair and stage 4 loads it.
+.subckt chain in pair_in pair_out vdd vss bias
+xdriver in      stage_1  vdd vss      driver
+xstage1 stage_1 pair_in  vdd vss bias starved_stage
+xstage2 pair_in stage_2  vdd vss bias starved_stage
+xstage3 stage_2 pair_out vdd vss bias starved_stage
+xstage4 pair_out stage_4 vdd vss bias starved_stage
+.ends chain
 
-xload1_driver  in      load1_0  vdd vss      driver
-xload1_1       load1_0 load1_1  vdd vss bias starved_stage
-xload1_2       load1_1 load1_2  vdd vss bias starved_stage
-xload1_3       load1_2 load1_3  vdd vss bias starved_stage
-xload1_4       load1_3 load1_4  vdd vss bias starved_stage
-cload1         load1_3 vss      1f
-
-xload3_driver  in      load3_0  vdd vss      driver
-xload3_1       load3_0 load3_1  vdd vss bias starved_stage
-xload3_2       load3_1 load3_2  vdd vss bias starved_stage
-xload3_3       load3_2 load3_3  vdd vss bias starved_stage
-xload3_4       load3_3 load3_4  vdd vss bias starved_stage
-cload3         load3_3 vss      3f
-
-xload10_driver in       load10_0 vdd vss      driver
-xload10_1      load10_0 load10_1 vdd vss bias starved_stage
-xload10_2      load10_1 load10_2 vdd vss bias starved_stage
-xload10_3      load10_2 load10_3 vdd vss bias starved_stage
-xload10_4      load10_3 load10_4 vdd vss bias starved_stage
-cload10        load10_3 vss      10f
+* the extra load sits on stage 3's output
+xchain  in chain_1  chain_3  vdd vss bias chain
+xload1  in load1_1  load1_3  vdd vss bias chain
+xload3  in load3_1  load3_3  vdd vss bias chain
+xload10 in load10_1 load10_3 vdd vss bias chain
+cload1  load1_3  vss 1f
+cload3  load3_3  vss 3f
+cload10 load10_3 vss 10f
 
 * ------------------------------------------------------------------------------
 * Drive probes
@@ -106,8 +98,8 @@ vprobe_starve  probe_starve 0          0.6
 .meas tran i_starve find i(vprobe_starve) at=50p
 
 * stage 3 alone, in chain
-.meas tran stage3_fall      trig v(chain_2) val=0.6  rise=1 targ v(chain_3) val=0.6  fall=1
-.meas tran stage3_rise      trig v(chain_2) val=0.6  fall=1 targ v(chain_3) val=0.6  rise=1
+.meas tran stage3_fall      trig v(xchain.stage_2) val=0.6  rise=1 targ v(chain_3) val=0.6  fall=1
+.meas tran stage3_rise      trig v(xchain.stage_2) val=0.6  fall=1 targ v(chain_3) val=0.6  rise=1
 .meas tran stage3_fall_time trig v(chain_3) val=0.96 fall=1 targ v(chain_3) val=0.24 fall=1
 .meas tran stage3_rise_time trig v(chain_3) val=0.24 rise=1 targ v(chain_3) val=0.96 rise=1
 
