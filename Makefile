@@ -13,7 +13,10 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/plumb_site.lef
 
 SOURCES := $(wildcard plumbdelay/*.py plumbdelay/*/*.py)
 
-.PHONY: all cells views signoff test unit clean
+KIT_CELLS  := sg13g2_inv_2
+EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
+
+.PHONY: all cells views extract signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -39,13 +42,26 @@ $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.v cells/%.toml $(SOURCES)
 	    --function $$(sed -n 's/^function *= *"\(.*\)".*/\1/p' cells/$*.toml) --out $@
 
 # ------------------------------------------------------------------------------
+# Extraction
+# ------------------------------------------------------------------------------
+
+# The netlists that signoff simulates, for the project's own benches and tests
+extract: $(EXTRACTED)
+
+$(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice)
+	signoff extract signoff/plumb.toml $(CELLS) $(KIT_CELLS)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -m "not built" tests
 
-test: unit views
+built: extract
+	$(PYTHON) -m pytest -q -m built tests
+
+test: unit views built
 
 signoff: views
 	signoff run signoff/plumb.toml

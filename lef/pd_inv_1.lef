@@ -14,7 +14,7 @@ MACRO pd_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.14 1.34 0.34 5.38 ;
+        RECT 0.14 3.07 0.34 3.79 ;
     END
   END A
   PIN Y
@@ -22,7 +22,7 @@ MACRO pd_inv_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 1.34 0.82 5.38 ;
+        RECT 0.62 3.07 0.82 3.79 ;
     END
   END Y
   PIN VDD
@@ -31,10 +31,9 @@ MACRO pd_inv_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0.125 5.6 0.385 6.41 ;
-        RECT 0.385 6.335 1.19 7.03 ;
-        RECT 0 6.41 0.385 7.03 ;
-        RECT 1.19 6.41 1.44 7.03 ;
+        RECT 0.125 5.74 0.385 6.335 ;
+        RECT 0.125 6.335 1.19 6.41 ;
+        RECT 0 6.41 1.44 7.03 ;
     END
   END VDD
   PIN VSS
@@ -51,10 +50,10 @@ MACRO pd_inv_1
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.15 1.34 0.36 5.38 ;
-      RECT 0.66 1.34 0.87 5.38 ;
-      RECT 0.135 3.215 0.15 3.505 ;
-      RECT 0.615 3.215 0.66 3.505 ;
+      RECT 0.66 1.435 0.87 5.415 ;
+      RECT 0.15 3.185 0.36 3.62 ;
+      RECT 0.135 3.285 0.15 3.575 ;
+      RECT 0.615 3.285 0.66 3.575 ;
   END
 END pd_inv_1
 

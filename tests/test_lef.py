@@ -86,6 +86,12 @@ def test_missing_gds_fails(tmp_path, cell):
         lef.macro(tmp_path / "absent.gds", "tc_buf", cell[1])
 
 
+def test_lef_error_is_value_error(tmp_path, cell):
+    assert issubclass(lef.LefError, ValueError)
+    with pytest.raises(ValueError):
+        lef.macro(tmp_path / "absent.gds", "tc_buf", cell[1])
+
+
 def test_garbled_gds_fails(tmp_path, cell):
     garbled = tmp_path / "garbled.gds"
     garbled.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream file" * 8)
@@ -121,6 +127,13 @@ def test_width_just_off_grid_fails(tmp_path):
     gds = layouts.buffer_cell(tmp_path / "c.gds", width=0.965)
     model = layouts.buffer_model(tmp_path / "c.v")
     with pytest.raises(ValueError, match="site"):
+        lef.macro(gds, "tc_buf", model)
+
+
+def test_wrong_height_fails(tmp_path):
+    gds = layouts.buffer_cell(tmp_path / "c.gds", height=6.30)
+    model = layouts.buffer_model(tmp_path / "c.v")
+    with pytest.raises(lef.LefError, match="height"):
         lef.macro(gds, "tc_buf", model)
 
 

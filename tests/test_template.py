@@ -35,6 +35,19 @@ def test_width_off_site_grid_fails(width):
         tpl.check_width(width)
 
 
+def test_width_within_half_dbu_passes():
+    assert tpl.check_width(0.96 - 0.0004) == 2
+    with pytest.raises(ValueError):
+        tpl.check_width(0.96 - 0.0006)
+
+
+def test_width_from_float_product():
+    assert 11 * 0.48 < 5.28
+    assert tpl.check_width(11 * 0.48) == 11
+    for sites in range(1, 40):
+        assert tpl.check_width(sites * 0.48) == sites
+
+
 def test_pin_tracks():
     assert tpl.pin_tracks(1.44) == [0.24, 0.72, 1.2]
     assert tpl.pin_track_x(0) == 0.24

@@ -24,12 +24,12 @@ def label(cell: kdb.Cell, layout: kdb.Layout, name: str, text: str, x: float, y:
 
 
 def buffer_cell(path: Path, name: str = "tc_buf", width: float = 0.96,
-                label_a_on_metal: bool = True, with_boundary: bool = True) -> Path:
+                label_a_on_metal: bool = True, with_boundary: bool = True,
+                height: float = tpl.CELL_HEIGHT) -> Path:
     """A two-pin row cell: rails, a Metal2 pin A, a Metal2 pin X and one Metal1 wire."""
     layout = kdb.Layout()
     layout.dbu = tpl.DBU
     cell = layout.create_cell(name)
-    height = tpl.CELL_HEIGHT
     half = tpl.RAIL_WIDTH / 2
 
     box(cell, layout, "Metal1", 0, -half, width, half)

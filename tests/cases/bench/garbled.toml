@@ -1,0 +1,7 @@
+# ------------------------------------------------------------------------------
+# garbled.toml   corner table cut short
+# ------------------------------------------------------------------------------
+
+[[corner]]
+name    = "tt"
+process = "tt

@@ -12,9 +12,12 @@ centred on the cell edges, Metal2 signal pins on 0.48 um vertical tracks).
 
 ## 1 Set-up
 
-The library needs the IHP SG13G2 kit under `$PDK_ROOT`, KLayout, Magic,
-Netgen, ngspice and the sign-off command `signoff` on the path, and Python 3.11
-with the packages pinned in `requirements.lock`.
+The library needs KLayout, Magic, Netgen, ngspice, GNU Make 4.3 or later and
+the sign-off command `signoff` on the path, and Python 3.11 with the packages
+pinned in `requirements.lock`. `PDK_ROOT` must name the folder that contains
+the kit's `ihp-sg13g2` folder (here `/opt/pdk`, so that the models are in
+`/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models`). The variable `PDK` is not
+read, because it may name another kit.
 
 ```
 python3.11 -m venv .venv && .venv/bin/pip install -r requirements.lock
@@ -22,11 +25,32 @@ make signoff      # build the library and run signoff on it
 make test         # unit tests, then build the cells and their views
 ```
 
-Only a `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
+`make test` runs the unit tests, builds the cells and their LEF, extracts the
+cells and `sg13g2_inv_2` with `signoff extract`, and then runs the tests that
+simulate the extracted netlists. Only a `signoff run` whose last line reads
+`SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
 
-## 2 Cells
+## 2 Figures from a built cell
+
+A figure is taken from the netlist that `signoff extract` writes, because
+signoff simulates that netlist and other extractions differ by more than its
+tolerance. The commands below build the cells, extract pd_inv_1 and the kit's
+sg13g2_inv_2 into `build/extracted/`, and run the kit comparison bench at tt.
+
+```
+make extract
+signoff sim signoff/plumb.toml kit_compare --corner tt
+```
+
+The project's own runner (`plumbdelay.bench.run`) runs the same deck on given
+netlists at a corner of `signoff/plumb.limits.toml` and returns its figures. A
+deck instantiates cells by name and port order. The port order of a project
+cell is that of its schematic, A Y VDD VSS for pd_inv_1. Kit cells keep the
+kit's order, Y A VDD VSS for sg13g2_inv_2.
+
+## 3 Cells
 
 The cells built so far are listed below. `cells/paths.csv` records which path
 drew each cell and why.
@@ -37,14 +61,14 @@ drew each cell and why.
 | pd_tap_1  | well and substrate tap    | VDD VSS       | 2 sites   |
 | pd_fill_1 | filler                    | VDD VSS       | 1 site    |
 
-## 3 Source tree
+## 4 Source tree
 
 The folders are laid out as follows. Build output goes under `build/` and is
 never committed.
 
 | path            | contents                                                    |
 |-----------------|-------------------------------------------------------------|
-| `plumbdelay/`   | template, cell generators, view writers                     |
+| `plumbdelay/`   | template, kit rules, generators, views, bench runner        |
 | `cells/`        | per cell: schematic, sizes, Verilog model; `paths.csv`      |
 | `lef/`          | committed LEF, compared with the rebuilt copy by signoff    |
 | `signoff/`      | `plumb.toml`, the locked `plumb.limits.toml`, `pending`     |
