@@ -24,7 +24,8 @@ pre_osdi '$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/osdi/mosvar.osdi'
 * Cells
 * ------------------------------------------------------------------------------
 
-* pd_inv_1's sizes; its schematic uses M lines that signoff maps, so the kit's
+* The sizes pd_inv_1 had when the study was run (2.16 um each). The cell's
+* schematic uses M lines that signoff maps, so the kit's
 * subcircuits are called directly here.
 .subckt driver in out vdd vss
 xn out in vss vss sg13_lv_nmos w=2.16u l=0.13u ng=1

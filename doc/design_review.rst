@@ -16,7 +16,7 @@ The limits-and-errors report arrived after the first fixes. It repeated
 findings 2, 3 and 7 and added findings 10 and 11. Finding 9 came up while
 planning, outside the review, and is entered with the others. Each fix changed
 the architecture, and no requirement was eased. A later second review of the
-plan by a person added case 9.1, which is entered in section 3.
+plan added case 9.1, which is entered in section 3.
 
 The status of a finding names the issue that builds the part holding its test
 or run. Issue 2 builds the template module, the first row cells (pd_inv_1,

@@ -7,6 +7,8 @@ import re
 import sys
 from pathlib import Path
 
+from plumbdelay.bench import statements
+
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 CAPACITOR = re.compile(rf"^[cC]\S*\s+(\S+)\s+(\S+)\s+({NUMBER})([fpnum]?)[fF]?\s*$")
@@ -24,15 +26,8 @@ def subcircuit(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
     """Ports and body lines of one subcircuit, continuation lines joined."""
     if not Path(netlist).is_file():
         raise NetlistError(f"{netlist}: no netlist")
-    lines = []
-    for line in Path(netlist).read_text().splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line.strip() and not line.startswith("*"):
-            lines.append(line.strip())
-
     ports, body = None, []
-    for line in lines:
+    for line in statements(Path(netlist).read_text()):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             ports = [word for word in words[2:] if "=" not in word]

@@ -6,7 +6,7 @@ study_loaded_pair.md   loaded pair mismatch of a stand-in stage
 
 ## 1 Circuit
 
-The delay cell is not drawn yet, so a schematic stand-in is used, at tt only (VDD = 1.2 V, 25 C, `cornerMOSlv.lib` section `mos_tt` from ihp-sg13g2). There is no layout and no extraction. Each stage has a PMOS pull-up (`sg13_lv_pmos`, W = 1.74 um, L = 0.13 um), an NMOS switch (`sg13_lv_nmos`, W = 2 um, L = 0.13 um) and a starving NMOS (`sg13_lv_nmos`, W = 2 um, L = 0.5 um) whose gate is held at 0.69 V and whose source is tied to VSS without the rsil comb. Four equal stages are driven by an inverter with the sizes of `pd_inv_1` and a 20 ps ramp, and the pair is stages 2 and 3 (50% to 50%, tmax = 0.1 ps). In the loaded chains stage 4 is kept and 1, 3 or 10 fF is added on stage 3's output.
+The delay cell is not drawn yet, so a schematic stand-in is used, at tt only (VDD = 1.2 V, 25 C, `cornerMOSlv.lib` section `mos_tt` from ihp-sg13g2). There is no layout and no extraction. Each stage has a PMOS pull-up (`sg13_lv_pmos`, W = 1.74 um, L = 0.13 um), an NMOS switch (`sg13_lv_nmos`, W = 2 um, L = 0.13 um) and a starving NMOS (`sg13_lv_nmos`, W = 2 um, L = 0.5 um) whose gate is held at 0.69 V and whose source is tied to VSS without the rsil comb. Four equal stages are driven by an inverter with the sizes that `pd_inv_1` had on commit 2489730 (2.16 um NMOS and PMOS) and a 20 ps ramp, and the pair is stages 2 and 3 (50% to 50%, tmax = 0.1 ps). In the loaded chains stage 4 is kept and 1, 3 or 10 fF is added on stage 3's output.
 
 The figures were produced by the command below, from the project's root on commit 2489730 and again after the four chains were folded into one subcircuit (same figures), with PDK_ROOT pointing at the kit install (here `/opt/pdk`). The deck does not read PDK.
 
