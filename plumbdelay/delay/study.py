@@ -1,0 +1,334 @@
+# ------------------------------------------------------------------------------
+# study.py   schematic study of delay-cell topologies
+# ------------------------------------------------------------------------------
+"""Run every candidate's benches at tt and ss and tabulate the figures.
+
+Each candidate is written from its sizes file, with pd_inv_1 from its own
+sizes, and runs the decks that plumbdelay.delay.decks writes. One ngspice
+process runs each deck at each corner, single-threaded, and the runs share
+the cores.
+"""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from plumbdelay import bench
+from plumbdelay.delay import candidate as sizes
+from plumbdelay.delay import decks, pairs
+
+ROOT         = Path(__file__).resolve().parents[2]
+LIMITS       = ROOT / "signoff" / "plumb.limits.toml"
+DRIVER       = ROOT / "cells" / "pd_inv_1.toml"
+CORNERS      = ("tt", "ss")
+BODY_LIMIT   = 1e-6        # body current per cell at the forward end, at ss
+FORWARD_STEP = 0.05        # the forward end is a whole number of steps
+FORWARD_MOST = 0.8         # end of the body-current sweep
+FINE_STEP    = "0.1p"
+
+
+class StudyError(RuntimeError):
+    pass
+
+
+@dataclass
+class Result:
+    candidate: sizes.Candidate
+    source: Path
+    forward: float = math.nan
+    forward_limit: float = math.nan
+    figures: dict[str, dict[str, float]] = field(default_factory=dict)
+    where: dict[str, dict[str, str]] = field(default_factory=dict)
+
+
+# ------------------------------------------------------------------------------
+# Candidates and sweeps
+# ------------------------------------------------------------------------------
+
+def set_path(data: dict, key: str, value):
+    node = data
+    parts = key.split(".")
+    for part in parts[:-1]:
+        if isinstance(node, list) and part.isdigit() and int(part) < len(node):
+            node = node[int(part)]
+        elif isinstance(node, dict) and part in node:
+            node = node[part]
+        else:
+            raise StudyError(f"sweep key {key}: no entry {part}")
+    if not isinstance(node, dict) or parts[-1] not in node:
+        raise StudyError(f"sweep key {key}: no size {parts[-1]}")
+    node[parts[-1]] = value
+
+
+def load(path: Path) -> list[tuple[sizes.Candidate, Path]]:
+    """A sizes file gives one candidate; a sweep file gives one for each variant."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"{path}: no file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
+        raise StudyError(f"{path}: garbled TOML ({error})")
+    if "base" not in data:
+        return [(sizes.read(path), path)]
+
+    base_path = path.parent / data["base"]
+    if not base_path.is_file():
+        raise StudyError(f"{path}: no base {base_path}")
+    found = []
+    for index, variant in enumerate(data.get("variant", []), 1):
+        if "name" not in variant:
+            raise StudyError(f"{path}: variant {index} has no name")
+        base = tomllib.loads(base_path.read_text())
+        base["name"] = variant["name"]
+        base["about"] = variant.get("about", base.get("about", ""))
+        for key, value in variant.items():
+            if key not in ("name", "about"):
+                set_path(base, key, value)
+        try:
+            found.append((sizes.build(base), path))
+        except sizes.CandidateError as error:
+            raise StudyError(f"{path}: variant {variant['name']}: {error}")
+    if not found:
+        raise StudyError(f"{path}: no [[variant]]")
+    return found
+
+
+# ------------------------------------------------------------------------------
+# Body current
+# ------------------------------------------------------------------------------
+
+def body_deck(cell: str) -> str:
+    return "\n".join([
+        f"{cell} body current over forward back-gate bias",
+        "vsupply vdd  0 {vdd}",
+        "vground vss  0 0",
+        "vbody   body 0 0",
+        "vsee_lo body body_lo 0",
+        "vsee_hi body body_hi 0",
+        f"xlo vss out_lo body_lo vdd vss {cell}",
+        f"xhi vdd out_hi body_hi vdd vss {cell}",
+        f".dc vbody 0 {FORWARD_MOST} 5m",
+        f".meas dc limit_lo when i(vsee_lo)={BODY_LIMIT}",
+        f".meas dc limit_hi when i(vsee_hi)={BODY_LIMIT}",
+        ".end",
+    ]) + "\n"
+
+
+def forward_end(limit: float) -> float:
+    """The greatest whole step under the body-current limit."""
+    steps = math.floor(limit / FORWARD_STEP + 1e-9)
+    if steps < 1:
+        raise StudyError(f"the body current reaches {BODY_LIMIT * 1e6:g} uA at {limit:.3f} V, under one step")
+    end = steps * FORWARD_STEP
+    if math.isclose(end, limit, abs_tol=1e-9):
+        end -= FORWARD_STEP
+    return round(end, 3)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+class Runner:
+    def __init__(self, folder: Path, jobs: int):
+        self.folder = Path(folder)
+        self.jobs = jobs
+        self.corners = bench.corners(LIMITS)
+        self.driver = sizes.driver(DRIVER)
+        self.decks = ROOT / "benches"
+
+    def netlist(self, result: Result) -> Path:
+        place = self.folder / result.candidate.name
+        place.mkdir(parents=True, exist_ok=True)
+        path = place / "cells.spice"
+        path.write_text(sizes.netlist(result.candidate) + self.driver)
+        return path
+
+    def run(self, result: Result, deck: Path, corner: str, tag: str, params: dict | None = None) -> dict[str, float]:
+        place = self.folder / result.candidate.name / f"{tag}_{corner}"
+        return bench.run(deck, [self.netlist(result)], self.corners[corner], place, params)
+
+    def body(self, result: Result):
+        deck = self.folder / result.candidate.name / "body.sp"
+        self.netlist(result)
+        deck.write_text(body_deck(result.candidate.cell))
+        found = self.run(result, deck, "ss", "body")
+        result.forward_limit = min(found["limit_lo"], found["limit_hi"])
+        result.forward = forward_end(result.forward_limit)
+
+    def benches(self, result: Result, corner: str):
+        params = {"vbn_forward": f"{result.forward:g}"}
+        loaded = self.run(result, self.decks / decks.file_name("pair_load", "pd_dlys_1"), corner, "pair_load", params)
+        reduced = pairs.reduce(loaded)
+        figures = {name: worst.value for name, worst in reduced.items()}
+        where = {name: worst.where for name, worst in reduced.items()}
+        figures |= {f"sens_{name}": value for name, value in
+                    self.run(result, self.decks / decks.file_name("sens", "pd_dlys_1"), corner, "sens", params).items()}
+        figures |= {f"energy_{name}": value for name, value in
+                    self.run(result, self.decks / decks.file_name("energy", "pd_dlys_1"), corner, "energy", params).items()}
+        result.figures[corner] = figures
+        result.where[corner] = where
+
+    def fine(self, result: Result) -> float:
+        """Largest change of any loaded-pair delay between a 1 ps and a 0.1 ps step, in ps."""
+        deck = self.decks / decks.file_name("pair_load", "pd_dlys_1")
+        params = {"vbn_forward": f"{result.forward:g}"}
+        coarse = self.run(result, deck, "tt", "pair_load", params)
+        fine = self.run(result, deck, "tt", "pair_load_fine", params | {"tmax": FINE_STEP})
+        names = [name for name in coarse if name.startswith(("rise_", "fall_"))]
+        if not names or set(names) - set(fine):
+            raise StudyError("the fine run lacks delays of the coarse run")
+        return max(abs(coarse[name] - fine[name]) for name in names) * pairs.PICO
+
+    def study(self, results: list[Result]):
+        with ThreadPoolExecutor(self.jobs) as pool:
+            list(pool.map(self.body, results))
+        with ThreadPoolExecutor(self.jobs) as pool:
+            jobs = [pool.submit(self.benches, result, corner) for result in results for corner in CORNERS]
+            for job in jobs:
+                job.result()
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+COLUMNS = (
+    ("pair delay (ps)",            "delay_ps",              "{:.1f}"),
+    ("in-chain mismatch (ps)",     "in_chain_mismatch_ps",  "{:.2f}"),
+    ("loaded mismatch (ps)",       "loaded_mismatch_ps",    "{:.2f}"),
+    ("driver term (ps)",           "driver_term_ps",        "{:+.2f}"),
+    ("load term (ps)",             "load_term_ps",          "{:+.2f}"),
+    ("trim (%)",                   "sens_trim_pct",         "{:.1f}"),
+    ("VDD sensitivity (%/%)",      "sens_vdd_sens_pct",     "{:.2f}"),
+    ("VDD sensitivity (ps/10 mV)", "sens_vdd_sens_ps",      "{:.2f}"),
+    ("body current (uA)",          "sens_body_ua",          "{:.3f}"),
+    ("energy per edge (fJ)",       "energy_energy_fj",      "{:.1f}"),
+    ("static current (uA)",        "energy_static_ua",      "{:.1f}"),
+)
+
+
+def table(results: list[Result], corner: str) -> list[str]:
+    head = ["candidate"] + [title for title, _, _ in COLUMNS]
+    lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
+    for result in results:
+        figures = result.figures[corner]
+        cells = [result.candidate.name] + [form.format(figures[key]) for _, key, form in COLUMNS]
+        lines.append("| " + " | ".join(cells) + " |")
+    return lines
+
+
+def worst_points(results: list[Result], corner: str) -> list[str]:
+    lines = ["| candidate | loaded mismatch at | driver term at | load term at |", "|---|---|---|---|"]
+    for result in results:
+        where = result.where[corner]
+        lines.append(f"| {result.candidate.name} | {where['loaded_mismatch_ps']} | "
+                     f"{where['driver_term_ps']} | {where['load_term_ps']} |")
+    return lines
+
+
+def size_table(results: list[Result]) -> list[str]:
+    lines = ["| candidate | stages | sizes file | sum of W (um) | sum of W L (um2) | forward end (V) | 1 uA at ss (V) | about |",
+             "|---|---|---|---|---|---|---|---|"]
+    for result in results:
+        source = result.source.resolve()
+        source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+        lines.append(f"| {result.candidate.name} | {result.candidate.stages} | {source} | {result.candidate.sum_w:.2f} | "
+                     f"{result.candidate.sum_wl:.3f} | {result.forward:.2f} | {result.forward_limit:.3f} | "
+                     f"{result.candidate.about} |")
+    return lines
+
+
+def commit() -> str:
+    try:
+        head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
+                              text=True, check=True).stdout.strip()
+        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                               capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+    return head + (" with uncommitted changes" if dirty else "")
+
+
+def report(results: list[Result], command: str, fine: tuple[str, float] | None) -> str:
+    lines = [
+        "<!-- Generated by plumbdelay.delay.study; rerun the command below, do not edit. -->",
+        "",
+        "# Delay-cell topology study, schematic",
+        "",
+        f"Made by `{command}` at commit {commit()}, on schematic netlists written from the sizes",
+        "files with the kit's devices (no layout, no extraction). pd_inv_1 drives every pair with",
+        "its sizes from cells/pd_inv_1.toml. The trim span runs from -0.4 V to the forward end,",
+        "which is the greatest 50 mV step at which the body current of one cell stays under 1 uA",
+        "at ss.",
+        "",
+        "## 1 Candidates",
+        "",
+        "The candidates and their sizes are listed below.",
+        "",
+    ]
+    lines += size_table(results)
+    for number, corner in enumerate(CORNERS, 2):
+        lines += ["", f"## {number} Figures at {corner}", "",
+                  f"The figures below were taken at {corner}. Terms are pair rise less fall, in ps.", ""]
+        lines += table(results, corner)
+        lines += ["", f"The worst points at {corner} are listed below (ramp, load, back-gate bias).", ""]
+        lines += worst_points(results, corner)
+    if fine:
+        name, change = fine
+        lines += ["", f"## {len(CORNERS) + 2} Step check", "",
+                  f"Candidate {name} was run again at tt with a 0.1 ps maximum step. The largest change of any",
+                  f"pair delay in pair_load_dlys was {change:.3f} ps."]
+    return "\n".join(lines) + "\n"
+
+
+# ------------------------------------------------------------------------------
+# Command
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="run the delay-cell topology study")
+    parser.add_argument("files", nargs="+", type=Path, help="sizes or sweep files")
+    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")
+    parser.add_argument("--report", type=Path)
+    parser.add_argument("--fine", help="candidate to run again at a 0.1 ps step")
+    args = parser.parse_args(argv)
+
+    try:
+        results = [Result(candidate, source) for path in args.files for candidate, source in load(path)]
+        names = [result.candidate.name for result in results]
+        if len(set(names)) != len(names):
+            raise StudyError("two candidates share a name")
+        runner = Runner(args.out, args.jobs)
+        runner.study(results)
+        fine = None
+        if args.fine:
+            chosen = [result for result in results if result.candidate.name == args.fine]
+            if not chosen:
+                raise StudyError(f"no candidate {args.fine}")
+            fine = (args.fine, runner.fine(chosen[0]))
+    except (StudyError, sizes.CandidateError, bench.BenchError, pairs.PairError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    command = "python -m plumbdelay.delay.study " + " ".join(
+        str(path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path) for path in args.files)
+    if args.fine:
+        command += f" --fine {args.fine}"
+    text = report(results, command, fine)
+    if args.report:
+        args.report.write_text(text)
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
