@@ -288,7 +288,48 @@ def energy(cell: str) -> str:
     return "\n".join(lines + ["", ".end"]) + "\n"
 
 
-DECKS = {"pair": pair, "pair_load": pair_load, "sens": sens, "energy": energy}
+# ------------------------------------------------------------------------------
+# pattern_CELL
+# ------------------------------------------------------------------------------
+
+def pattern(cell: str) -> str:
+    name = short(cell)
+    lines = [f"{cell} pair delay after closely spaced edges"]
+    lines += banner(f"pattern_{name}.sp", f"{cell} pair delay against edge spacing", cell)
+    lines += [
+        "* Two pair_CELL chains, one fed by a single pulse with two half periods of",
+        "* quiet and one by a pulse train of half period fast. The fourth pair of",
+        "* edges of the train is measured, when the cells' inner nodes no longer",
+        "* start from rest.",
+    ]
+    lines += section("Stimulus")
+    lines += stimulus()
+    lines += [".param fast = 300p", ""]
+    lines += [
+        "vsupply vdd 0 {vdd}",
+        "vground vss 0 0",
+        "vbias   vbn 0 0",
+        ramp("vin", "in", "slew"),
+        "vtrain  train 0 pulse(0 {vdd} {t_up} {slew / 0.6} {slew / 0.6} {fast - slew / 0.6} {2 * fast})",
+    ]
+    lines += section("Chains")
+    lines += chain(cell, "slow", "in", "vbn")
+    lines += chain(cell, "fast", "train", "vbn")
+    lines += section("Transient")
+    lines += transient()
+    lines += section("Measures")
+    lines += pair_measures("slow")
+    lines += [
+        ".meas tran rise_fast trig v(p_fast) val={vdd/2} rise=4 targ v(q_fast) val={vdd/2} rise=4",
+        ".meas tran fall_fast trig v(p_fast) val={vdd/2} fall=4 targ v(q_fast) val={vdd/2} fall=4",
+        "",
+        ".meas tran pattern_shift_ps    param='((rise_fast + fall_fast) - (rise_slow + fall_slow)) / 2 * 1e12'",
+        ".meas tran pattern_mismatch_ps param='abs(rise_fast - fall_fast) * 1e12'",
+    ]
+    return "\n".join(lines + ["", ".end"]) + "\n"
+
+
+DECKS = {"pair": pair, "pair_load": pair_load, "sens": sens, "energy": energy, "pattern": pattern}
 
 
 def file_name(kind: str, cell: str) -> str:

@@ -173,6 +173,8 @@ class Runner:
                     self.run(result, self.decks / decks.file_name("sens", "pd_dlys_1"), corner, "sens", params).items()}
         figures |= {f"energy_{name}": value for name, value in
                     self.run(result, self.decks / decks.file_name("energy", "pd_dlys_1"), corner, "energy", params).items()}
+        figures |= {f"pattern_{name}": value for name, value in
+                    self.run(result, self.decks / decks.file_name("pattern", "pd_dlys_1"), corner, "pattern").items()}
         result.figures[corner] = figures
         result.where[corner] = where
 
@@ -212,7 +214,15 @@ COLUMNS = (
     ("body current (uA)",          "sens_body_ua",          "{:.3f}"),
     ("energy per edge (fJ)",       "energy_energy_fj",      "{:.1f}"),
     ("static current (uA)",        "energy_static_ua",      "{:.1f}"),
+    ("delay shift at 300 ps (ps)", "pattern_pattern_shift_ps",    "{:+.2f}"),
+    ("mismatch at 300 ps (ps)",    "pattern_pattern_mismatch_ps", "{:.2f}"),
 )
+
+
+def shown(form: str, value: float) -> str:
+    """A figure as printed, without the sign of a value that rounds to zero."""
+    text = form.format(value)
+    return text[1:] if text.startswith(("-", "+")) and not text.strip("+-0.") else text
 
 
 def table(results: list[Result], corner: str) -> list[str]:
@@ -220,7 +230,7 @@ def table(results: list[Result], corner: str) -> list[str]:
     lines = ["| " + " | ".join(head) + " |", "|" + "---|" * len(head)]
     for result in results:
         figures = result.figures[corner]
-        cells = [result.candidate.name] + [form.format(figures[key]) for _, key, form in COLUMNS]
+        cells = [result.candidate.name] + [shown(form, figures[key]) for _, key, form in COLUMNS]
         lines.append("| " + " | ".join(cells) + " |")
     return lines
 

@@ -1,0 +1,136 @@
+# ------------------------------------------------------------------------------
+# test_delay_study.py   study sweeps, forward end and tables
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import pytest
+
+from plumbdelay.delay import candidate, study
+from plumbdelay.delay.study import StudyError
+
+CASES = Path(__file__).parent / "cases" / "delay"
+SWEEP = CASES / "sweep"
+
+
+# ------------------------------------------------------------------------------
+# Sweeps
+# ------------------------------------------------------------------------------
+
+def test_sizes_file_is_one_candidate():
+    [(found, source)] = study.load(CASES / "e3.toml")
+    assert found.name == "E3" and source == CASES / "e3.toml"
+
+
+def test_sweep_variants():
+    found = {one.name: one for one, _ in study.load(SWEEP / "good.toml")}
+    assert set(found) == {"E3.a", "E3.b"}
+    starve = {device.name: device for device in found["E3.a"].devices}["starve_n"]
+    assert starve.l == 2.0
+    pin = {device.name: device for device in found["E3.b"].devices}["p_out_2"]
+    assert pin.w == 2.8
+    base = {device.name: device for device in candidate.read(CASES / "e3.toml").devices}
+    assert {device.name: device for device in found["E3.b"].devices}["starve_n"] == base["starve_n"]
+
+
+def test_sweep_variants_start_from_base():
+    # A variant's change must not leak into the next one.
+    found = {one.name: one for one, _ in study.load(SWEEP / "good.toml")}
+    starve = {device.name: device for device in found["E3.b"].devices}["starve_n"]
+    assert starve.l != 2.0
+
+
+@pytest.mark.parametrize("name, message", [
+    ("no_base.toml",  "no base"),
+    ("bad_key.toml",  "no entry starve_q"),
+    ("unnamed.toml",  "has no name"),
+    ("off_grid.toml", "off the 0.01 um grid"),
+])
+def test_bad_sweep_fails(name, message):
+    with pytest.raises(StudyError, match=message):
+        study.load(SWEEP / name)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(StudyError, match="no file"):
+        study.load(tmp_path / "absent.toml")
+
+
+def test_garbled_file_fails():
+    with pytest.raises(StudyError, match="garbled"):
+        study.load(CASES / "garbled.toml")
+
+
+def test_set_path_needs_an_existing_size():
+    data = {"output": [{"wn": 1.0}]}
+    study.set_path(data, "output.0.wn", 2.0)
+    assert data["output"][0]["wn"] == 2.0
+    for key in ("output.1.wn", "output.0.wp", "input.0.wn"):
+        with pytest.raises(StudyError):
+            study.set_path(data, key, 2.0)
+
+
+# ------------------------------------------------------------------------------
+# Forward end
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("limit, end", [
+    (0.545, 0.50),
+    (0.5001, 0.50),
+    (0.4999, 0.45),
+    (0.50, 0.45),
+    (0.0501, 0.05),
+])
+def test_forward_end_under_limit(limit, end):
+    assert math.isclose(study.forward_end(limit), end)
+    assert study.forward_end(limit) < limit
+
+
+def test_forward_end_needs_one_step():
+    with pytest.raises(StudyError, match="under one step"):
+        study.forward_end(0.049)
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def result(name: str, loaded: float) -> study.Result:
+    one = study.Result(candidate.read(CASES / "e3.toml"), CASES / "e3.toml", 0.5, 0.545)
+    one.candidate.name = name
+    figures = {key: 1.0 for _, key, _ in study.COLUMNS} | {"loaded_mismatch_ps": loaded}
+    one.figures = {corner: dict(figures) for corner in study.CORNERS}
+    one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm", "load_term_ps": "r80_vm"}
+                 for corner in study.CORNERS}
+    return one
+
+
+def test_table_keeps_candidate_order():
+    lines = study.table([result("X", 3.0), result("Y", 1.0)], "tt")
+    assert lines[2].startswith("| X |") and "3.00" in lines[2]
+    assert lines[3].startswith("| Y |") and "1.00" in lines[3]
+
+
+def test_table_missing_figure_fails():
+    one = result("X", 1.0)
+    del one.figures["ss"]["sens_trim_pct"]
+    with pytest.raises(KeyError):
+        study.table([one], "ss")
+
+
+def test_report_names_command_and_step_check():
+    text = study.report([result("X", 1.0)], "python -m plumbdelay.delay.study x.toml", ("X", 0.04))
+    assert "python -m plumbdelay.delay.study x.toml" in text
+    assert "largest change of any\npair delay in pair_load_dlys was 0.040 ps" in text
+
+
+@pytest.mark.parametrize("form, value, text", [
+    ("{:.1f}",  -0.04, "0.0"),
+    ("{:.1f}",  -0.05, "-0.1"),
+    ("{:+.2f}", 0.001, "0.00"),
+    ("{:+.2f}", -1.5,  "-1.50"),
+    ("{:+.2f}", 1.5,   "+1.50"),
+])
+def test_shown_drops_sign_of_zero(form, value, text):
+    assert study.shown(form, value) == text
