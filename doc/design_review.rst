@@ -16,7 +16,8 @@ The limits-and-errors report arrived after the first fixes. It repeated
 findings 2, 3 and 7 and added findings 10 and 11. Finding 9 came up while
 planning, outside the review, and is entered with the others. Each fix changed
 the architecture, and no requirement was eased. A later second review of the
-plan added case 9.1, which is entered in section 3.
+plan added case 9.1, which is entered in section 3, and the review of the
+delay-cell topology added findings 12 to 18, which are entered in section 4.
 
 The status of a finding names the issue that builds the part holding its test
 or run. Issue 2 builds the template module, the first row cells (pd_inv_1,
@@ -136,3 +137,59 @@ The entry for the case is given below.
      - The chain row stays. The configuration adds the rows ``loaded_match_dlys`` and ``loaded_match_dlyl`` (figure ``loaded_mismatch_ps`` of the benches ``pair_load_dlys`` and ``pair_load_dlyl``, at most 2 ps). Each bench drives a pair with pd_inv_1 and loads its output from 1 to 10 fF, over the input slews and the trim span, at tt and ss. The rule is written into the delay cells' section of the datasheet, and the sizing loop is to use the loaded figure.
    * - Status
      - Not built yet. Both rows stand on the pending list until the delay cells and their benches exist.
+
+4 Review of the delay-cell topology
+===================================
+
+The second review led to a change of the delay cell's topology and to six
+findings on the changed plan, entered below. Finding 18 concerns the comb
+corner rows and is entered with the comb study. The figures quoted are those
+of the topology study (schematic, tt and ss) in its report, section 2 and 3,
+run on commit 9021141.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 12
+     - One bare starved stage per cell misses the driven-and-loaded 2 ps row by far, because its rise and fall react differently to the input edge and to the load.
+     - high
+     - Section 7.1. One starved stage in an inverting cell, even buffering, a pin driver fed from an un-starved node, and a rise limited by a device that tracks the starving NMOS. The topology is chosen by the project's own schematic study before layout.
+     - The topology study's tables at tt and ss, then bench ``pair_load_dlys`` on the extracted netlist
+     - Study built. The bare stage (A) reads 140.6 ps at tt and 331.7 ps at ss. The chosen topology E3 (pd_dlys_1, variant E3.10) reads 1.28 ps at tt and 0.73 ps at ss in schematic. The extracted run is issue 13.
+   * - 13
+     - The isolated well's 0.75 um margin fails abutment across the VSS rail, where NBL.c and NW.b1 apply between two delay cells of mirrored rows.
+     - high
+     - Sections 2 and 3. Margins set by the different-net rules, the cell re-based to about 21 to 25 sites, the empty isolation run through DRC and abutment before sizing.
+     - DRC and abutment of the empty isolation beside every row cell in every flip, then signoff drc and abutment on pd_dlys_1
+     - Issue 13, not built yet.
+   * - 14
+     - An X1 pin driver drifts apart in rise and fall between tt and ss and misses 2 ps at 10 fF, and a pin driver fed from the starved node loses its sharp input edge.
+     - high
+     - Section 7.1. The pin driver is fed from the first output inverter, never from the starved node, and is sized for a small rise-minus-fall slope at both corners.
+     - The load term (10 fF less 0 fF) of ``pair_load_dlys`` at tt and ss
+     - Study built. pd_dlys_1's pin inverter is 1.6/2.8 um, and its load term is +1.15 ps at tt and +1.19 ps at ss (0.12 ps/fF). The extracted run is issue 13.
+   * - 15
+     - The loop's weighted sum can keep a candidate above 2 ps over one below it.
+     - medium
+     - Section 9. Mismatch is a constraint first, and the weighted sum ranks only within each side.
+     - Loop test with the two candidates presented in both orders
+     - Issue 7, not built yet.
+   * - 16
+     - The driven-and-loaded bench can push CI past 60 minutes at a 0.1 ps step.
+     - medium
+     - Section 7.2. Crossings are interpolated at a 1 ps maximum step, checked once against 0.1 ps. Section 9. One evaluation is timed before the loop's CI count is fixed.
+     - The study's step check, and ``runs/ci_time.csv`` once the bench runs in signoff
+     - Step check built. On pd_dlys_1 at tt no pair delay of ``pair_load_dlys`` moved by more than 0.023 ps between the 1 ps and the 0.1 ps step. The bench's CI time is taken in issue 13.
+   * - 17
+     - The landed pd_inv_1 (2.16/2.16 um) fails the sizing rule, and "equal drive" gives no target for pd_inv_4.
+     - low
+     - Section 3. pd_inv_1 is resized before the delay benches run, and each inverter's input capacitance is held to the kit inverter of equal drive.
+     - The kit comparison bench at tt and ss
+     - Built in issue 11 (commit c4ed27b). pd_inv_1 is 1.26/2.30 um, with FO4 rise and fall 3.3% apart at tt and an input capacitance 0.975 of sg13g2_inv_2's. pd_inv_4's comparison comes with its layout.

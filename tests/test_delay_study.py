@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from plumbdelay.delay import candidate, study
+from plumbdelay.delay import candidate, decks, study
 from plumbdelay.delay.study import StudyError
 
 CASES = Path(__file__).parent / "cases" / "delay"
@@ -134,3 +134,35 @@ def test_report_names_command_and_step_check():
 ])
 def test_shown_drops_sign_of_zero(form, value, text):
     assert study.shown(form, value) == text
+
+
+# ------------------------------------------------------------------------------
+# Forward end of the decks
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("text, message", [
+    ("",                        "no vbn_forward"),
+    ("vbn_forward = 0",         "no forward bias"),
+    ("vbn_forward = 0.81",      "no forward bias"),
+    ("vbn_forward = \"0.5\"",   "no forward bias"),
+    ("vbn_forward = = 0.5",     "no vbn_forward"),
+])
+def test_deck_forward_end_refused(tmp_path, monkeypatch, text, message):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "pd_dlys_1.toml").write_text(text + "\n")
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match=message):
+        decks.pair("pd_dlys_1")
+
+
+def test_deck_forward_end_at_limit(tmp_path, monkeypatch):
+    (tmp_path / "cells").mkdir()
+    (tmp_path / "cells" / "pd_dlys_1.toml").write_text("vbn_forward = 0.8\n")
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    assert ".param vbn_forward = 0.8" in decks.pair("pd_dlys_1")
+
+
+def test_deck_forward_end_missing_file(tmp_path, monkeypatch):
+    monkeypatch.setattr(decks, "ROOT", tmp_path)
+    with pytest.raises(ValueError, match="no vbn_forward"):
+        decks.pair("pd_dlys_1")

@@ -10,8 +10,10 @@ netlist under signoff.
 """
 
 import argparse
+import tomllib
 from pathlib import Path
 
+ROOT   = Path(__file__).resolve().parents[2]
 DRIVER = "pd_inv_1"
 RAMPS  = {"r20": "20p", "r80": "80p"}
 LOADS  = {"c0": "0", "c1": "1f", "c3": "3f", "c10": "10f"}
@@ -40,7 +42,19 @@ def section(title: str) -> list[str]:
     return ["", RULE, f"* {title}", RULE, ""]
 
 
-def stimulus() -> list[str]:
+def forward(cell: str) -> float:
+    """The forward end of the trim span, from the cell's sizes file."""
+    path = ROOT / "cells" / f"{cell}.toml"
+    try:
+        value = tomllib.loads(path.read_text())["vbn_forward"]
+    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        raise ValueError(f"{path}: no vbn_forward ({error})")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 0.8:
+        raise ValueError(f"{path}: vbn_forward {value!r} is no forward bias")
+    return float(value)
+
+
+def stimulus(cell: str) -> list[str]:
     # A 20% to 80% slew is 0.6 of a straight ramp. Every edge is followed by
     # two half periods of quiet, which is long enough for a slow pair at ss
     # with reverse back-gate bias.
@@ -51,7 +65,7 @@ def stimulus() -> list[str]:
         ".param t_down      = {t_up + half}",
         ".param t_stop      = {t_up + 2 * half}",
         f".param tmax        = {STEP}",
-        ".param vbn_forward = 0.3",
+        f".param vbn_forward = {forward(cell):g}",
     ]
 
 
@@ -101,7 +115,7 @@ def pair(cell: str) -> str:
     lines += banner(f"pair_{name}.sp", f"{cell} pair in a chain of four", cell)
     lines += ["* Ports are A Y VBN VDD VSS for the delay cell and A Y VDD VSS for the driver."]
     lines += section("Stimulus")
-    lines += stimulus()
+    lines += stimulus(cell)
     lines += [".param vbn = 0", ""]
     lines += ["vsupply vdd 0 {vdd}", "vground vss 0 0", "vbias vbn 0 {vbn}"]
     lines += [ramp("vin", "in", "slew")]
@@ -137,7 +151,7 @@ def pair_load(cell: str) -> str:
         "* loaded_mismatch_ps, driver_term_ps and load_term_ps.",
     ]
     lines += section("Stimulus")
-    lines += stimulus()
+    lines += stimulus(cell)
     lines += [""]
     lines += supplies(TRIMS)
     lines += [ramp(f"vin_{ramp_name}", f"in_{ramp_name}", slew) for ramp_name, slew in RAMPS.items()]
@@ -189,7 +203,7 @@ def sens(cell: str) -> str:
         "* the input held low and high, at the forward end of the trim span.",
     ]
     lines += section("Stimulus")
-    lines += stimulus()
+    lines += stimulus(cell)
     lines += [".param step_vdd = 20m", ".param step_vbn = 20m", ""]
     lines += [
         "vsupply  vdd    0 {vdd}",
@@ -259,7 +273,7 @@ def energy(cell: str) -> str:
         "* the two edges is taken out too.",
     ]
     lines += section("Stimulus")
-    lines += stimulus()
+    lines += stimulus(cell)
     lines += [".param cload = 10f", ""]
     lines += [
         "vdrive  vdrive 0 {vdd}",
@@ -303,7 +317,7 @@ def pattern(cell: str) -> str:
         "* start from rest.",
     ]
     lines += section("Stimulus")
-    lines += stimulus()
+    lines += stimulus(cell)
     lines += [".param fast = 300p", ""]
     lines += [
         "vsupply vdd 0 {vdd}",
