@@ -16,7 +16,11 @@ SOURCES := $(wildcard plumbdelay/*.py plumbdelay/*/*.py)
 KIT_CELLS  := sg13g2_inv_2
 EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 
-.PHONY: all cells views extract signoff test unit built clean
+STUDY := study/topology/a.toml study/topology/c2.toml study/topology/c3.toml \
+         study/topology/e1.toml study/topology/e3.toml study/topology/e3r.toml \
+         study/topology/e1_sweep.toml study/topology/e3_sweep.toml cells/pd_dlys_1.toml
+
+.PHONY: all cells views extract decks study signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -50,6 +54,18 @@ extract: $(EXTRACTED)
 
 $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice)
 	signoff extract signoff/plumb.toml $(CELLS) $(KIT_CELLS)
+
+# ------------------------------------------------------------------------------
+# Delay-cell decks and study
+# ------------------------------------------------------------------------------
+
+# The decks are committed; this target writes them again from their generator.
+decks:
+	$(PYTHON) -m plumbdelay.delay.decks --cell pd_dlys_1 --out benches
+
+# About 30 minutes on 8 cores, so it is not part of CI.
+study:
+	$(PYTHON) -m plumbdelay.delay.study $(STUDY) --fine pd_dlys_1 --report runs/study_topology.md
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

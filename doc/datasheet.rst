@@ -193,14 +193,102 @@ each half swing. On the netlists of commit c4ed27b at tt the fall adds
 4 Delay cells
 =============
 
-The delay cells ``pd_dlys_1`` and ``pd_dlyl_1`` are not drawn yet. Each is one
-current-starved inverting stage whose pull-down runs through an isolated NMOS
-with its body on ``VBN``. The figures below are required of both cells at tt
-and ss, measured on extracted netlists.
+4.1 Circuit
+-----------
+
+``pd_dlys_1`` is an inverting cell built around one mirror-starved stage
+followed by two inverters (topology E3 of the topology study). The starved
+stage pulls down through a switch NMOS and a starving NMOS in series, and pulls
+up through a switch PMOS and a starving PMOS in series. The starving NMOS has
+its gate on VDD, its source on VSS through an rsil resistor, and its body on
+``VBN``. The starving PMOS is the output of a mirror whose diode-connected
+PMOS is fed by a bias NMOS (gate on VDD, body on ``VBN``), so both edges track
+the back-gate and the process. The first inverter is fed from the starved
+node, and the pin inverter from the first inverter's sharp edge. A delay
+element is a pair of equal cells in series. The cell's ports are listed below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 24 52
+   :widths: 16 14 70
+
+   * - Port
+     - Direction
+     - Function
+   * - ``A``
+     - input
+     - data in
+   * - ``Y``
+     - output
+     - data out, ``Y = !A``
+   * - ``VBN``
+     - bias
+     - back-gate of the isolated NMOS (starving, switch and bias NMOS)
+   * - ``VDD``, ``VSS``
+     - supply
+     - rails; the isolated well's ring is on VDD
+
+The devices are those of ``cells/pd_dlys_1.toml`` (variant E3.10 of the
+study) and of the hand-written schematic ``cells/pd_dlys_1.spice``. They are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 14 46
+
+   * - Device
+     - Kit device
+     - W/L (um)
+     - Nodes and role
+   * - switch NMOS
+     - sg13_lv_nmos
+     - 0.80/0.13
+     - gate ``A``, isolated, body ``VBN``
+   * - starving NMOS
+     - sg13_lv_nmos
+     - 2.56/3.00
+     - gate VDD, isolated, body ``VBN``
+   * - degeneration
+     - rsil
+     - 0.50/0.50
+     - starving NMOS source to VSS
+   * - switch PMOS
+     - sg13_lv_pmos
+     - 1.60/0.13
+     - gate ``A``
+   * - starving PMOS
+     - sg13_lv_pmos
+     - 9.56/2.00
+     - gate on the mirror node
+   * - diode PMOS
+     - sg13_lv_pmos
+     - 3.19/2.00
+     - mirror input, gate on drain
+   * - bias NMOS
+     - sg13_lv_nmos
+     - 0.64/3.00
+     - gate VDD, isolated, body ``VBN``, a quarter of the starving NMOS
+   * - first inverter
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 2.00, 4.00/0.13
+     - input on the starved node
+   * - pin inverter
+     - sg13_lv_nmos, sg13_lv_pmos
+     - 1.60, 2.80/0.13
+     - drives ``Y``
+
+4.2 Required figures
+--------------------
+
+The figures below are required of both delay cells at tt and ss, measured on
+extracted netlists by the decks in ``benches/`` (written by
+``python -m plumbdelay.delay.decks``). The trim span runs from -0.4 V to the
+forward end, which is set in the cell's sizes file (``vbn_forward``, 0.5 V for
+pd_dlys_1) as the greatest 50 mV step at which the body current of one cell
+stays under 1 uA at ss.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 58
 
    * - Figure
      - Limit
@@ -210,18 +298,126 @@ and ss, measured on extracted netlists.
      - ``pair_CELL``, a pair inside a chain of four equal cells driven by pd_inv_1
    * - ``loaded_mismatch_ps``
      - 2 ps at most
-     - ``pair_load_CELL``, a pair driven by pd_inv_1 with its output loaded from 1 to 10 fF, over the input slews of the Liberty grid and the trim span
+     - ``pair_load_CELL``, a pair driven by pd_inv_1 from input ramps of 20 and 80 ps (20% to 80%), followed by one more cell and 0, 1, 3 or 10 fF, at ``VBN`` of -0.4 V, 0 V and the forward end, the worst point
    * - ``trim_pct``
      - 10% at least
-     - ``sens_CELL``, pair delay change over the trim span as a share of the pair delay
+     - ``sens_CELL``, pair delay change over the trim span as a share of the pair delay at ``VBN`` = 0
 
-The in-chain figure pairs the fall of one stage with the rise of the next in
-both directions, so it stays near zero however lopsided a stage is. The
-loaded figure is therefore required as well (second review of the plan,
-case 1). A schematic stand-in of one starved stage, simulated at tt, reads
-0.58 ps inside the chain and 10.3 ps with 3 fF more on the pair's output
-(``runs/study_loaded_pair.md``). The rows of both figures stand on the pending
-list until the cells are drawn.
+``pair_load_CELL`` prints every point's rise and fall delay, and
+``python -m plumbdelay.delay.pairs`` reduces them to ``loaded_mismatch_ps``,
+the driver term (pair rise less fall at 0 fF, less the same in a chain) and
+the load term (at 10 fF less at 0 fF). Crossings are interpolated at a 1 ps
+maximum step. On pd_dlys_1 at tt no pair delay of the bench moved by more than
+0.023 ps when the step was cut to 0.1 ps.
+
+4.3 Choice of topology
+----------------------
+
+Candidates were compared in schematic, each sized to a pair delay of about
+250 ps at tt with its starved rise and fall matched at tt, and ranked by the
+worst loaded mismatch first, then trim range, VDD sensitivity, energy and
+area. The figures below are those of the delay-cell topology study
+(sections 1 to 3 of its report), run on commit ff50755, schematic only.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 13 13 11 11 12 13 13
+
+   * - Candidate
+     - Loaded mismatch tt / ss (ps)
+     - In-chain mismatch tt / ss (ps)
+     - Trim tt / ss (%)
+     - VDD sens. tt (%/%)
+     - Energy tt (fJ/edge)
+     - Static tt (uA)
+     - Sum of W L (um2)
+   * - A, one bare starved stage
+     - 140.6 / 331.7
+     - 3.11 / 6.23
+     - 16.6 / 20.6
+     - -1.82
+     - 2.7
+     - 0.0
+     - 1.1
+   * - C2, input inverter, PMOS matched at tt, output inverter
+     - 1.84 / 4.33
+     - 0.13 / 1.41
+     - 8.1 / 9.6
+     - -2.29
+     - 21.5
+     - 0.0
+     - 16.9
+   * - C3, PMOS matched at tt, two inverters
+     - 1.16 / 1.82
+     - 0.20 / 1.61
+     - 6.8 / 8.1
+     - -2.42
+     - 20.8
+     - 0.2
+     - 12.4
+   * - E1, input inverter, mirror, output inverter
+     - 1.97 / 1.55
+     - 0.06 / 0.25
+     - 8.2 / 9.9
+     - -2.24
+     - 21.4
+     - 36.6
+     - 24.2
+   * - E3, mirror, two inverters
+     - 1.40 / 1.80
+     - 0.08 / 0.34
+     - 7.6 / 9.3
+     - -2.26
+     - 21.1
+     - 28.3
+     - 19.3
+   * - pd_dlys_1 (E3.10)
+     - 1.28 / 0.73
+     - 0.21 / 1.17
+     - 11.1 / 13.3
+     - -2.41
+     - 25.2
+     - 19.4
+     - 36.8
+
+The bare stage misses by far because its rise and fall react differently to
+the input edge and to the load. C3 met 2 ps at both corners but keeps 6.8% of
+trim, and a PMOS matched at tt leaves 1.6 ps in the chain at ss. E1's input
+inverter and every E1 variant of the sweep missed 2 ps at ss (2.5 to 6.9 ps).
+E3 was chosen. Its sweep showed that the trim range grows with the starved
+stage's share of the delay (longer starving devices, a larger first inverter),
+and that starving lengths of 4 and 5 um fail at ss, where the driver term grows
+to 8 and 23 ps. E3.10 keeps a 3 um starving NMOS, 0.8/1.6 um switches and a
+1.6/2.8 um pin inverter, which turned the load term positive and small at both
+corners. It meets the three rows in schematic with margin, at the cost of
+19.4 uA of static bias current at tt and about 37 um2 of gate area.
+
+The delay moves by -2.41% per % of VDD at tt (-5.07 ps per 10 mV), so supply
+noise turns into about 5 ps of jitter per 10 mV. The forward end of 0.5 V
+draws 0.385 uA of body current per cell at ss in schematic, and the trim range
+to +0.4 V alone is 9.8% at tt. No parasitic bipolar is in the models or in the
+extraction, so the current that a forward-biased source junction injects into
+the nBuLay (on VDD) is not counted in that figure.
+
+4.4 Open points
+---------------
+
+The mirror node of the starved stage is pulled down through the starving
+PMOS's gate-drain capacitance on every rising edge (0.31 V to 0.20 V at tt in
+the test ``test_rise_delay_by_hand``, on the stage alone into 400 fF) and
+recovers over nanoseconds. The held-current estimate of the rise therefore
+runs 19% slow, and the test stands as an expected failure. The same memory
+makes the pair delay depend on the spacing of edges. The bench
+``pattern_dlys`` feeds a train of 300 ps half periods and measures the fourth
+pair of edges against a single pulse. The table of the study gives the shift
+and the mismatch for every candidate, and no row of the specification limits
+them yet.
+
+``pd_dlys_1`` is not drawn yet. Its layout, the extracted benches and the
+comparison with these schematic figures are the next step, and the rows
+``pair_match_dlys``, ``loaded_match_dlys`` and ``trim_range_dlys`` stand on the
+pending list until then. ``pd_dlyl_1`` is to take the same topology with
+weaker starving.
 
 5 Sign-off status
 =================

@@ -166,3 +166,33 @@ def test_deck_forward_end_missing_file(tmp_path, monkeypatch):
     monkeypatch.setattr(decks, "ROOT", tmp_path)
     with pytest.raises(ValueError, match="no vbn_forward"):
         decks.pair("pd_dlys_1")
+
+
+def test_lost_train_is_shown():
+    assert study.shown("{:+.2f}", study.LOST) == "lost"
+    one = result("X", 1.0)
+    one.figures["tt"]["pattern_pattern_shift_ps"] = study.LOST
+    assert "| lost |" in study.table([one], "tt")[2]
+
+
+class FailingRunner(study.Runner):
+    def __init__(self, message):
+        self.message = message
+        self.decks = Path("benches")
+
+    def run(self, *args, **kwargs):
+        raise study.bench.BenchError(self.message)
+
+
+def test_swallowed_train_is_lost():
+    runner = FailingRunner("Error: measure  rise_fast  trig(TARG) : out of interval, see run.log")
+    assert runner.pattern(None, "ss") == {"pattern_shift_ps": study.LOST, "pattern_mismatch_ps": study.LOST}
+
+
+@pytest.mark.parametrize("message", [
+    "Error: measure  rise_slow  trig(TARG) : out of interval, see run.log",
+    "ngspice exited with 1, see run.log",
+])
+def test_other_pattern_failures_stop_the_study(message):
+    with pytest.raises(study.bench.BenchError):
+        FailingRunner(message).pattern(None, "ss")

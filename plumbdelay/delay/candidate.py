@@ -120,14 +120,18 @@ def inverters(where: str, tables) -> list[tuple[float, float]]:
 # Reading
 # ------------------------------------------------------------------------------
 
-def read(path: Path) -> Candidate:
+def load(path: Path) -> dict:
     path = Path(path)
     if not path.is_file():
         raise CandidateError(f"{path}: no sizes file")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
         raise CandidateError(f"{path}: garbled TOML ({error})")
+
+
+def read(path: Path) -> Candidate:
+    data = load(path)
     try:
         return build(data)
     except CandidateError as error:
@@ -245,13 +249,7 @@ def inverter(name: str, wn: float, wp: float) -> str:
 
 def driver(path: Path) -> str:
     """pd_inv_1 from its sizes file."""
-    path = Path(path)
-    if not path.is_file():
-        raise CandidateError(f"{path}: no sizes file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CandidateError(f"{path}: garbled TOML ({error})")
+    data = load(path)
     where = str(path)
     return inverter(str(data.get("name", "pd_inv_1")),
                     size(where, data, LEAST_WIDTH, "wn"), size(where, data, LEAST_WIDTH, "wp"))

@@ -10,8 +10,9 @@ netlist under signoff.
 """
 
 import argparse
-import tomllib
 from pathlib import Path
+
+from plumbdelay.delay.candidate import CandidateError, load
 
 ROOT   = Path(__file__).resolve().parents[2]
 DRIVER = "pd_inv_1"
@@ -46,8 +47,8 @@ def forward(cell: str) -> float:
     """The forward end of the trim span, from the cell's sizes file."""
     path = ROOT / "cells" / f"{cell}.toml"
     try:
-        value = tomllib.loads(path.read_text())["vbn_forward"]
-    except (OSError, tomllib.TOMLDecodeError, KeyError) as error:
+        value = load(path)["vbn_forward"]
+    except (CandidateError, KeyError) as error:
         raise ValueError(f"{path}: no vbn_forward ({error})")
     if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 0.8:
         raise ValueError(f"{path}: vbn_forward {value!r} is no forward bias")
@@ -55,9 +56,9 @@ def forward(cell: str) -> float:
 
 
 def stimulus(cell: str) -> list[str]:
-    # A 20% to 80% slew is 0.6 of a straight ramp. Every edge is followed by
-    # two half periods of quiet, which is long enough for a slow pair at ss
-    # with reverse back-gate bias.
+    # A 20% to 80% slew is 0.6 of a straight ramp. Each edge is followed by a
+    # 2 ns half period, long enough for a chain of slow cells at ss with
+    # reverse back-gate bias.
     return [
         ".param slew        = 20p",
         ".param half        = 2n",

@@ -14,7 +14,6 @@ import math
 import os
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -31,6 +30,7 @@ BODY_LIMIT   = 1e-6        # body current per cell at the forward end, at ss
 FORWARD_STEP = 0.05        # the forward end is a whole number of steps
 FORWARD_MOST = 0.8         # end of the body-current sweep
 FINE_STEP    = "0.1p"
+LOST         = math.inf     # the pulse train never reached the pair's output
 
 
 class StudyError(RuntimeError):
@@ -72,9 +72,9 @@ def load(path: Path) -> list[tuple[sizes.Candidate, Path]]:
     if not path.is_file():
         raise StudyError(f"{path}: no file")
     try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise StudyError(f"{path}: garbled TOML ({error})")
+        data = sizes.load(path)
+    except sizes.CandidateError as error:
+        raise StudyError(str(error))
     if "base" not in data:
         return [(sizes.read(path), path)]
 
@@ -85,7 +85,7 @@ def load(path: Path) -> list[tuple[sizes.Candidate, Path]]:
     for index, variant in enumerate(data.get("variant", []), 1):
         if "name" not in variant:
             raise StudyError(f"{path}: variant {index} has no name")
-        base = tomllib.loads(base_path.read_text())
+        base = sizes.load(base_path)
         base["name"] = variant["name"]
         base["about"] = variant.get("about", base.get("about", ""))
         for key, value in variant.items():
@@ -173,10 +173,19 @@ class Runner:
                     self.run(result, self.decks / decks.file_name("sens", "pd_dlys_1"), corner, "sens", params).items()}
         figures |= {f"energy_{name}": value for name, value in
                     self.run(result, self.decks / decks.file_name("energy", "pd_dlys_1"), corner, "energy", params).items()}
-        figures |= {f"pattern_{name}": value for name, value in
-                    self.run(result, self.decks / decks.file_name("pattern", "pd_dlys_1"), corner, "pattern").items()}
+        figures |= {f"pattern_{name}": value for name, value in self.pattern(result, corner).items()}
         result.figures[corner] = figures
         result.where[corner] = where
+
+    def pattern(self, result: Result, corner: str) -> dict[str, float]:
+        # A cell too slow for the train swallows its pulses, and the measure
+        # of the fourth edge then finds none. That is a result of its own.
+        try:
+            return self.run(result, self.decks / decks.file_name("pattern", "pd_dlys_1"), corner, "pattern")
+        except bench.BenchError as error:
+            if "rise_fast" not in str(error) and "fall_fast" not in str(error) or "out of interval" not in str(error):
+                raise
+            return {"pattern_shift_ps": LOST, "pattern_mismatch_ps": LOST}
 
     def fine(self, result: Result) -> float:
         """Largest change of any loaded-pair delay between a 1 ps and a 0.1 ps step, in ps."""
@@ -221,6 +230,8 @@ COLUMNS = (
 
 def shown(form: str, value: float) -> str:
     """A figure as printed, without the sign of a value that rounds to zero."""
+    if value == LOST:
+        return "lost"
     text = form.format(value)
     return text[1:] if text.startswith(("-", "+")) and not text.strip("+-0.") else text
 
@@ -289,6 +300,8 @@ def report(results: list[Result], command: str, fine: tuple[str, float] | None, 
         lines += ["", f"## {number} Figures at {corner}", "",
                   f"The figures below were taken at {corner}. Terms are pair rise less fall, in ps.", ""]
         lines += table(results, corner)
+        lines += ["", "A pattern figure reads lost where the fourth edge of the 300 ps train never reached the",
+                  "pair's output, because the cell swallowed the pulses."]
         lines += ["", f"The worst points at {corner} are listed below (ramp, load, back-gate bias).", ""]
         lines += worst_points(results, corner)
     if fine:

@@ -1,0 +1,103 @@
+# ------------------------------------------------------------------------------
+# test_delay_figures.py   delay-cell figures against second simulations
+# ------------------------------------------------------------------------------
+
+from pathlib import Path
+
+import pytest
+
+from plumbdelay import bench
+from plumbdelay.delay import candidate
+
+ROOT    = Path(__file__).resolve().parents[1]
+BENCHES = ROOT / "benches"
+CASES   = Path(__file__).parent / "cases" / "delay"
+STEP    = 0.02
+
+
+@pytest.fixture(scope="module")
+def setup(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("figures")
+    netlist = folder / "cells.spice"
+    netlist.write_text(candidate.netlist(candidate.read(ROOT / "cells" / "pd_dlys_1.toml"))
+                       + candidate.driver(ROOT / "cells" / "pd_inv_1.toml"))
+    tt = bench.corners(ROOT / "signoff" / "plumb.limits.toml")["tt"]
+    return folder, netlist, tt
+
+
+def pair(setup, tag: str, params: dict) -> dict[str, float]:
+    folder, netlist, tt = setup
+    return bench.run(BENCHES / "pair_dlys.sp", [netlist], tt, folder / tag, params)
+
+
+@pytest.fixture(scope="module")
+def sens(setup):
+    folder, netlist, tt = setup
+    return bench.run(BENCHES / "sens_dlys.sp", [netlist], tt, folder / "sens")
+
+
+# ------------------------------------------------------------------------------
+# Sensitivities and trim
+# ------------------------------------------------------------------------------
+
+def test_vdd_sensitivity_by_separate_runs(setup, sens):
+    # Two pair runs at VDD -+ 20 mV, each with its own supply, input swing and threshold
+    _, _, tt = setup
+    low = pair(setup, "vdd_low", {"vdd": f"{tt.vdd - STEP:g}"})["delay_ps"]
+    high = pair(setup, "vdd_high", {"vdd": f"{tt.vdd + STEP:g}"})["delay_ps"]
+    per_10mv = (high - low) / (2 * STEP / 0.01)
+    assert per_10mv < 0
+    assert sens["vdd_sens_ps"] == pytest.approx(per_10mv, rel=0.05)
+
+
+def test_trim_and_back_gate_by_separate_runs(setup, sens):
+    reverse = pair(setup, "trim_reverse", {"vbn": "-0.4"})["delay_ps"]
+    forward = pair(setup, "trim_forward", {"vbn": "0.5"})["delay_ps"]
+    middle = pair(setup, "trim_middle", {"vbn": "0"})["delay_ps"]
+    assert reverse > middle > forward
+    assert sens["trim_pct"] == pytest.approx((reverse - forward) / middle * 100, rel=0.02)
+
+    below = pair(setup, "vbn_low", {"vbn": f"{-STEP:g}"})["delay_ps"]
+    above = pair(setup, "vbn_high", {"vbn": f"{STEP:g}"})["delay_ps"]
+    assert sens["vbn_sens_ps"] == pytest.approx((above - below) / (2 * STEP / 0.01), rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Currents and energy
+# ------------------------------------------------------------------------------
+
+def test_held_currents_by_operating_point(setup, tmp_path):
+    # The body current is taken at ss, where it is large enough to compare.
+    folder, netlist, tt = setup
+    ss = bench.corners(ROOT / "signoff" / "plumb.limits.toml")["ss"]
+    slow = bench.run(BENCHES / "sens_dlys.sp", [netlist], ss, folder / "sens_ss")
+    held = bench.run(CASES / "body_op.sp", [netlist], ss, tmp_path / "op_ss")
+    body = max(abs(held["body_lo_a"]), abs(held["body_hi_a"])) * 1e6
+    assert body > 0.1
+    assert slow["body_ua"] == pytest.approx(body, rel=0.05)
+
+    # The bias branch draws the same current in either input state.
+    held = bench.run(CASES / "body_op.sp", [netlist], tt, tmp_path / "op_tt")
+    energy = bench.run(BENCHES / "energy_dlys.sp", [netlist], tt, folder / "energy")
+    assert energy["static_ua"] == pytest.approx(abs(held["cell_a"]) * 1e6, rel=0.05)
+
+
+def test_energy_leaves_out_the_load(setup):
+    # With the load's C V^2 taken out, doubling the load moves the cell's own
+    # energy by far less than the 7.2 fJ that half of 10 fF times VDD^2 is.
+    folder, netlist, tt = setup
+    small = bench.run(BENCHES / "energy_dlys.sp", [netlist], tt, folder / "energy_10f", {"cload": "10f"})
+    large = bench.run(BENCHES / "energy_dlys.sp", [netlist], tt, folder / "energy_20f", {"cload": "20f"})
+    assert small["energy_fj"] > 0
+    assert abs(large["energy_fj"] - small["energy_fj"]) < 1.5
+
+
+# ------------------------------------------------------------------------------
+# Pattern
+# ------------------------------------------------------------------------------
+
+def test_pattern_shift_vanishes_for_slow_train(setup):
+    folder, netlist, tt = setup
+    found = bench.run(BENCHES / "pattern_dlys.sp", [netlist], tt, folder / "pattern_slow",
+                      {"fast": "1.5n", "t_stop": "12n"})
+    assert abs(found["pattern_shift_ps"]) < 0.5

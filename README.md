@@ -61,18 +61,37 @@ drew each cell and why.
 | pd_tap_1  | well and substrate tap    | VDD VSS       | 2 sites   |
 | pd_fill_1 | filler                    | VDD VSS       | 1 site    |
 
-## 4 Source tree
+## 4 Delay-cell study
+
+The delay cell's topology was chosen by a schematic study. Each candidate is
+a sizes file in `study/topology/` (or a variant of a sweep file there), and
+`cells/pd_dlys_1.toml` holds the chosen sizes. The command below writes each
+candidate's netlist with the kit's devices, runs the `_dlys` decks of
+`benches/` at tt and ss, one single-threaded ngspice process each over all
+cores, and writes `runs/study_topology.md`. It takes about 30 minutes on
+8 cores and is not part of CI.
+
+```
+make study
+```
+
+The `_dlys` decks are written by `python -m plumbdelay.delay.decks` (`make
+decks`), which takes the forward end of the trim span from the cell's sizes
+file. A test checks that the committed decks equal the generator's output.
+
+## 5 Source tree
 
 The folders are laid out as follows. Build output goes under `build/` and is
 never committed.
 
-| path            | contents                                                    |
-|-----------------|-------------------------------------------------------------|
-| `plumbdelay/`   | template, kit rules, generators, views, bench runner        |
-| `cells/`        | per cell: schematic, sizes, Verilog model; `paths.csv`      |
-| `lef/`          | committed LEF, compared with the rebuilt copy by signoff    |
-| `signoff/`      | `plumb.toml`, the locked `plumb.limits.toml`, `pending`     |
-| `tests/`        | pytest suite, `cases/` for project inputs                   |
-| `benches/`      | ngspice decks with title lines                              |
-| `doc/`          | datasheet and design review                                 |
-| `runs/`         | short reports, each naming the command that made it         |
+| path          | contents                                                                         |
+|---------------|----------------------------------------------------------------------------------|
+| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study |
+| `cells/`      | per cell: schematic, sizes, Verilog model; `paths.csv`                           |
+| `lef/`        | committed LEF, compared with the rebuilt copy by signoff                         |
+| `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`                          |
+| `tests/`      | pytest suite, `cases/` for project inputs                                        |
+| `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
+| `study/`      | sizes and sweep files of the delay-cell topology study                           |
+| `doc/`        | datasheet and design review                                                      |
+| `runs/`       | short reports, each naming the command that made it                              |
