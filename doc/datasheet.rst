@@ -317,7 +317,7 @@ Candidates were compared in schematic, each sized to a pair delay of about
 250 ps at tt with its starved rise and fall matched at tt, and ranked by the
 worst loaded mismatch first, then trim range, VDD sensitivity, energy and
 area. The figures below are those of the delay-cell topology study
-(sections 1 to 3 of its report), run on commit ff50755, schematic only.
+(sections 1 to 3 of its report), run on commit 24294df, schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -409,9 +409,35 @@ recovers over nanoseconds. The held-current estimate of the rise therefore
 runs 19% slow, and the test stands as an expected failure. The same memory
 makes the pair delay depend on the spacing of edges. The bench
 ``pattern_dlys`` feeds a train of 300 ps half periods and measures the fourth
-pair of edges against a single pulse. The table of the study gives the shift
-and the mismatch for every candidate, and no row of the specification limits
-them yet.
+pair of edges against a single pulse. The figures of the study for the two
+E3 sizings are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Candidate
+     - Delay shift tt (ps)
+     - Delay shift ss (ps)
+     - Mismatch tt (ps)
+     - Mismatch ss (ps)
+   * - E3 (starving L 2 um, bias 28.3 uA)
+     - -2.08
+     - -18.57
+     - 0.07
+     - 0.16
+   * - pd_dlys_1 (E3.10, starving L 3 um)
+     - -13.90
+     - -24.83
+     - 1.38
+     - 11.11
+
+No row of the specification limits these figures yet. E3.10 was chosen over
+E3 for its trim range (11.1% against 7.6% at tt, where 10% is required), and
+it pays with a larger pattern dependence, because its longer mirror devices
+and weaker bias branch recover more slowly. The choice must be weighed again
+once the pattern dependence that the transmitter allows is written down, and
+the sizing loop is where both figures meet.
 
 ``pd_dlys_1`` is not drawn yet. Its layout, the extracted benches and the
 comparison with these schematic figures are the next step, and the rows

@@ -145,7 +145,7 @@ The second review led to a change of the delay cell's topology and to six
 findings on the changed plan, entered below. Finding 18 concerns the comb
 corner rows and is entered with the comb study. The figures quoted are those
 of the topology study (schematic, tt and ss) in its report, section 2 and 3,
-run on commit 9021141.
+run on commit 24294df.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,7 @@ run on commit 9021141.
      - medium
      - Section 7.2. Crossings are interpolated at a 1 ps maximum step, checked once against 0.1 ps. Section 9. One evaluation is timed before the loop's CI count is fixed.
      - The study's step check, and ``runs/ci_time.csv`` once the bench runs in signoff
-     - Step check built. On pd_dlys_1 at tt no pair delay of ``pair_load_dlys`` moved by more than 0.023 ps between the 1 ps and the 0.1 ps step. The bench's CI time is taken in issue 13.
+     - Step check built. On pd_dlys_1 at tt no pair delay of ``pair_load_dlys`` moved by more than 0.023 ps between the 1 ps and the 0.1 ps step. On the schematic one run of the bench takes 66 s at tt and 72 s at ss on one core, against 586 s at 0.1 ps (``runs/ci_time.csv``). The extracted run is timed in issue 13.
    * - 17
      - The landed pd_inv_1 (2.16/2.16 um) fails the sizing rule, and "equal drive" gives no target for pd_inv_4.
      - low
