@@ -145,11 +145,13 @@ class Runner:
         self.decks = ROOT / "benches"
 
     def netlist(self, result: Result) -> Path:
-        place = self.folder / result.candidate.name
-        place.mkdir(parents=True, exist_ok=True)
-        path = place / "cells.spice"
-        path.write_text(sizes.netlist(result.candidate) + self.driver)
-        return path
+        return self.folder / result.candidate.name / "cells.spice"
+
+    def write(self, result: Result):
+        # Written once before any run, because runs of one candidate at both
+        # corners read it at the same time.
+        self.netlist(result).parent.mkdir(parents=True, exist_ok=True)
+        self.netlist(result).write_text(sizes.netlist(result.candidate) + self.driver)
 
     def run(self, result: Result, deck: Path, corner: str, tag: str, params: dict | None = None) -> dict[str, float]:
         place = self.folder / result.candidate.name / f"{tag}_{corner}"
@@ -157,7 +159,6 @@ class Runner:
 
     def body(self, result: Result):
         deck = self.folder / result.candidate.name / "body.sp"
-        self.netlist(result)
         deck.write_text(body_deck(result.candidate.cell))
         found = self.run(result, deck, "ss", "body")
         result.forward_limit = min(found["limit_lo"], found["limit_hi"])
@@ -199,6 +200,8 @@ class Runner:
         return max(abs(coarse[name] - fine[name]) for name in names) * pairs.PICO
 
     def study(self, results: list[Result]):
+        for result in results:
+            self.write(result)
         with ThreadPoolExecutor(self.jobs) as pool:
             list(pool.map(self.body, results))
         with ThreadPoolExecutor(self.jobs) as pool:
