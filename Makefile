@@ -5,8 +5,9 @@
 PYTHON ?= .venv/bin/python
 BUILD  := build
 
-FLEX_CELLS := pd_inv_1 pd_tap_1 pd_fill_1
-CELLS      := $(FLEX_CELLS)
+FLEX_CELLS  := pd_inv_1 pd_tap_1 pd_fill_1
+DELAY_CELLS := pd_dlys_1
+CELLS       := $(FLEX_CELLS) $(DELAY_CELLS)
 
 GDS := $(CELLS:%=$(BUILD)/gds/%.gds)
 LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/plumb_site.lef
@@ -20,7 +21,7 @@ STUDY := study/topology/a.toml study/topology/c2.toml study/topology/c3.toml \
          study/topology/e1.toml study/topology/e3.toml study/topology/e3r.toml \
          study/topology/e1_sweep.toml study/topology/e3_sweep.toml cells/pd_dlys_1.toml
 
-.PHONY: all cells views extract decks study signoff test unit built clean
+.PHONY: all cells views extract decks study isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -29,8 +30,11 @@ all: views
 
 cells: $(GDS)
 
-$(BUILD)/gds/%.gds: cells/%.toml $(SOURCES)
+$(FLEX_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES)
 	$(PYTHON) -m plumbdelay.cells.flexcell $< --out $@
+
+$(DELAY_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES)
+	$(PYTHON) -m plumbdelay.cells.delaycell $< --out $@
 
 # ------------------------------------------------------------------------------
 # Views
@@ -66,6 +70,18 @@ decks:
 # About 30 minutes on 8 cores, so it is not part of CI.
 study:
 	$(PYTHON) -m plumbdelay.delay.study $(STUDY) --fine pd_dlys_1 --report runs/study_topology.md
+
+# ------------------------------------------------------------------------------
+# Empty isolation
+# ------------------------------------------------------------------------------
+
+# pd_dlys_1's wells, rings and strap with no device, through the kit's DRC
+# alone and beside every row cell in every flip. Not part of CI.
+isolation: cells views
+	$(PYTHON) -m plumbdelay.cells.delaycell cells/pd_dlys_1.toml --empty --out $(BUILD)/isolation/pd_dlys_1_iso.gds
+	$(PYTHON) -m plumbdelay.views.lef --cell pd_dlys_1_iso --gds $(BUILD)/isolation/pd_dlys_1_iso.gds \
+	    --verilog study/isolation/pd_dlys_1_iso.v --out $(BUILD)/isolation/pd_dlys_1_iso.lef
+	signoff run study/isolation/isolation.toml --only drc,abutment -v
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -61,8 +61,11 @@ LAYERS = {
     "Metal3":     (30, 0),
     "Metal3.pin": (30, 2),
     "Metal3.text": (30, 25),
+    "RES":        (24, 0),
     "NWell":      (31, 0),
     "nBuLay":     (32, 0),
+    "EXTBlock":   (111, 0),
+    "PolyRes":    (128, 0),
     "prBoundary": (189, 4),
 }
 
