@@ -2,6 +2,7 @@
 # test_delay_figures.py   delay-cell figures against second simulations
 # ------------------------------------------------------------------------------
 
+import re
 from pathlib import Path
 
 import pytest
@@ -60,6 +61,31 @@ def test_trim_and_back_gate_by_separate_runs(setup, sens):
     below = pair(setup, "vbn_low", {"vbn": f"{-STEP:g}"})["delay_ps"]
     above = pair(setup, "vbn_high", {"vbn": f"{STEP:g}"})["delay_ps"]
     assert sens["vbn_sens_ps"] == pytest.approx((above - below) / (2 * STEP / 0.01), rel=0.05)
+
+
+# ------------------------------------------------------------------------------
+# Degeneration
+# ------------------------------------------------------------------------------
+
+def test_gm_r_by_operating_point(setup, sens, tmp_path):
+    # The device's own gm times the resistor's voltage over current
+    _, netlist, tt = setup
+    held = bench.run(CASES / "starve_op.sp", [netlist], tt, tmp_path / "op", expect=["gm_r", "ids_a"])
+    assert held["gm_r"] > 0
+    assert sens["gm_r"] == pytest.approx(held["gm_r"], rel=0.05)
+    assert sens["starved_ua"] == pytest.approx(held["ids_a"] * 1e6, rel=0.01)
+
+
+def test_gm_r_needs_inner_nets(setup, tmp_path):
+    # A netlist whose inner nets lost their names must stop the run.
+    _, netlist, tt = setup
+    text = netlist.read_text()
+    for index, net in enumerate(("starved", "foot", "tail", "head", "bias", "out_1"), 1):
+        text = re.sub(rf"\b{net}\b", f"net_{index}", text)
+    unnamed = tmp_path / "unnamed.spice"
+    unnamed.write_text(text)
+    with pytest.raises(bench.BenchError):
+        bench.run(BENCHES / "sens_dlys.sp", [unnamed], tt, tmp_path / "run")
 
 
 # ------------------------------------------------------------------------------

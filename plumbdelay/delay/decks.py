@@ -211,6 +211,8 @@ def sens(cell: str) -> str:
         "vsup_lo  vdd_lo 0 {vdd - step_vdd}",
         "vsup_hi  vdd_hi 0 {vdd + step_vdd}",
         "vground  vss    0 0",
+        "vgnd_lo  vss_lo 0 {-step_vdd}",
+        "vgnd_hi  vss_hi 0 {step_vdd}",
         "vbn_0    vbn_0  0 0",
         "vbn_lo   vbn_lo 0 {-step_vbn}",
         "vbn_hi   vbn_hi 0 {step_vbn}",
@@ -235,6 +237,23 @@ def sens(cell: str) -> str:
         f"xbody_lo vss body_out_lo body_lo vdd vss {cell}",
         f"xbody_hi vdd body_out_hi body_hi vdd vss {cell}",
     ]
+    lines += section("Degeneration")
+    lines += [
+        "* gm_r is gm R of the starving NMOS and the degeneration resistor, with the",
+        "* input high and the starved node held at half supply. The starving gate is",
+        "* on the cell's VDD and the resistor ends on its VSS. Four more cells move",
+        "* one of those pins by step_vdd and hold their foot at the first cell's",
+        "* level. The tail then follows the gate by gm R / D and VSS by 1 / D, and",
+        "* the ratio of the two is gm R whatever gmb and gds are. The foot must be",
+        "* held because the starving NMOS is in triode at this current, and its gds",
+        "* would otherwise enter the ratio.",
+    ]
+    pins = {"0": ("vdd", "vss"), "gate_lo": ("vdd_lo", "vss"), "gate_hi": ("vdd_hi", "vss"),
+            "vss_lo": ("vdd", "vss_lo"), "vss_hi": ("vdd", "vss_hi")}
+    moved = list(pins)[1:]
+    lines += [f"xgm_{tag} vdd gm_out_{tag} vbn_0 {supply} {ground} {cell}" for tag, (supply, ground) in pins.items()]
+    lines += [f"vhold_{tag} xgm_{tag}.starved 0 {{vdd / 2}}" for tag in pins]
+    lines += [f"efoot_{tag} xgm_{tag}.foot 0 xgm_0.foot 0 1" for tag in moved]
     lines += section("Transient")
     lines += transient()
     lines += section("Measures")
@@ -244,6 +263,10 @@ def sens(cell: str) -> str:
     lines += [
         ".meas tran body_lo_a find i(vbody_lo) at={t_up / 2}",
         ".meas tran body_hi_a find i(vbody_hi) at={t_up / 2}",
+        ".meas tran starved_a find i(vhold_0) at={t_up / 2}",
+    ]
+    lines += [f".meas tran tail_{tag} find v(xgm_{tag}.tail) at={{t_up / 2}}" for tag in moved]
+    lines += [
         "",
         "* Figures. Sensitivities are per 10 mV, by central differences.",
         ".meas tran delay_ps        param='(rise_nom + fall_nom) / 2 * 1e12'",
@@ -254,6 +277,8 @@ def sens(cell: str) -> str:
         ".meas tran trim_ps         param='((rise_trim_m + fall_trim_m) - (rise_trim_f + fall_trim_f)) / 2 * 1e12'",
         ".meas tran trim_pct        param='trim_ps / delay_ps * 100'",
         ".meas tran body_ua         param='max(abs(body_lo_a), abs(body_hi_a)) * 1e6'",
+        ".meas tran gm_r            param='(tail_gate_hi - tail_gate_lo) / (tail_vss_hi - tail_vss_lo)'",
+        ".meas tran starved_ua      param='-starved_a * 1e6'",
     ]
     return "\n".join(lines + ["", ".end"]) + "\n"
 
