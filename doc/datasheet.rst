@@ -37,8 +37,8 @@ fits inside a delay cell.
 
 The cells drawn so far are listed below with the kit cell that each is
 compared with. Areas are those of signoff's lvs check in the CI run on commit
-c4ed27b (``signoff run signoff/plumb.toml``). The kit area is the cell's size
-in the kit's LEF.
+c4ed27b (``signoff run signoff/plumb.toml``), and for pd_dlys_1 in the run on
+commit 58693ad. The kit area is the cell's size in the kit's LEF.
 
 .. list-table::
    :header-rows: 1
@@ -54,6 +54,12 @@ in the kit's LEF.
      - Y = !A
      - N 1.26/0.13, P 2.30/0.13
      - 9.68
+     - sg13g2_inv_2
+     - 7.26
+   * - pd_dlys_1
+     - Y = !A, short delay
+     - 12 devices, section 4.1
+     - 206.44
      - sg13g2_inv_2
      - 7.26
    * - pd_tap_1
@@ -73,7 +79,9 @@ The area of pd_inv_1 is 1.33 times that of sg13g2_inv_2 (the figure
 ``inv_1_area_to_inv_2`` of the same run), because the row is 6.72 um tall
 against the kit's 3.78 um. The flexcell cells carry their own well and
 substrate taps under the rails, so ``pd_tap_1`` serves rows of cells that have
-none (the delay cells).
+none. pd_dlys_1 also carries both taps under its rails. It is 28.4 times the
+area of sg13g2_inv_2 (``dlys_1_area_to_inv_2``), and section 4.5 gives the
+reason.
 
 3 Unit inverter
 ===============
@@ -284,7 +292,10 @@ extracted netlists by the decks in ``benches/`` (written by
 ``python -m plumbdelay.delay.decks``). The trim span runs from -0.4 V to the
 forward end, which is set in the cell's sizes file (``vbn_forward``, 0.5 V for
 pd_dlys_1) as the greatest 50 mV step at which the body current of one cell
-stays under 1 uA at ss.
+stays under 1 uA at ss. On the extracted pd_dlys_1 the body current at 0.5 V
+is 0.318 uA at ss and 0.0001 uA at tt (row ``body_current_dlys``, at most
+1 uA, run on commit 58693ad). In the schematic study one cell reached 1 uA near
+0.534 V at ss.
 
 .. list-table::
    :header-rows: 1
@@ -439,18 +450,184 @@ and weaker bias branch recover more slowly. The choice must be weighed again
 once the pattern dependence that the transmitter allows is written down, and
 the sizing loop is where both figures meet.
 
-``pd_dlys_1`` is not drawn yet. Its layout, the extracted benches and the
-comparison with these schematic figures are the next step, and the rows
-``pair_match_dlys``, ``loaded_match_dlys`` and ``trim_range_dlys`` stand on the
-pending list until then. ``pd_dlyl_1`` is to take the same topology with
-weaker starving.
+Extraction makes the pattern dependence worse (section 4.6). ``pd_dlyl_1`` is
+to take the same topology with weaker starving.
+
+4.5 Layout
+----------
+
+pd_dlys_1 is drawn with klayout.db by ``python -m plumbdelay.cells.delaycell
+cells/pd_dlys_1.toml``, from the same sizes file as its schematic. The kit
+rule values that the generator draws to are held in ``plumbdelay/rules.py``.
+The cell is 64 sites (30.72 um) wide and has three regions side by side, which
+are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 66
+
+   * - Region
+     - x (um)
+     - Contents
+   * - Substrate
+     - 0 to 4.86
+     - rsil bar 0.50/0.50 um, first inverter (two fingers of 1.00 and 2.00 um), pin inverter (two fingers of 0.80 and 1.40 um), pins ``A`` and ``Y``
+   * - Isolated
+     - 4.86 to 20.80
+     - NWell ring and ntap ring on VDD, nBuLay, ptap ring on ``VBN``, and inside it the starving NMOS (two fingers of 1.28/3.00 um), the switch NMOS and the bias NMOS
+   * - Tall PMOS
+     - 20.80 to 30.72
+     - diode PMOS 3.19/2.00 um, starving PMOS (two fingers of 4.78/2.00 um) and switch PMOS, in an NWell from 0.90 um to the top edge
+
+The isolated p-well is 13.77 um by 3.58 um. Its nBuLay starts 1.60 um above
+the VSS edge, so that two cells mirrored across VSS keep NBL.c (3.2 um between
+different nets), and its NWell starts 0.90 um above it for NW.b1. The nBuLay
+rises to the NWell top, and the NWell hole stops 1.0 um inside the drawn
+nBuLay's left edge and under its top, because the kit's deck derives nBuLay
+1 um inside any NWell over 3 um wide and a gap between the two fails NBL.b.
+The long-gate PMOS need their own tall NWell, because the upper half leaves
+at most 2.3 um a finger, and the isolated NMOS take the whole height of their
+region. That makes the cell wider than the 21 to 25 sites foreseen in the
+architecture: the study's sizes hold 36.8 um2 of gate area.
+
+``VBN`` reaches the ptap ring only through a via stack from the Metal3 strap.
+The four long nets (``A``, the starved node, the tail and the mirror node) run
+on Metal3 tracks at y = 1.89, 2.31, 5.67 and 6.09 um, with Metal2 stubs down
+to the devices. The degeneration resistor is a straight rsil bar, which
+signoff's extraction reads as ``rsil w=0.5u l=0.5u``, until the comb study
+gives a comb that extracts with known W and L.
+
+The empty isolation (the cell with every device left out) passed the kit's
+DRC alone and beside pd_inv_1, pd_tap_1, pd_fill_1 and itself in every flip
+before the devices were drawn (``make isolation``, reported in
+``runs/isolation_drc.md``). pd_dlys_1 itself passes signoff's drc, lvs, pex,
+lef, abutment and original checks. Two planted layout faults are caught by
+lvs: ``body_to_vss`` ties the isolated well to VSS instead of the strap, and
+``nbulay_dropped`` leaves the nBuLay out. The kit's DRC passes the cell
+without its nBuLay, and LVS catches it only because the VSS ties under the
+bottom rail reach the ptap ring through the substrate.
+
+4.6 Extracted figures
+---------------------
+
+The figures below compare pd_dlys_1's extracted netlist (``signoff run
+signoff/plumb.toml`` on commit 58693ad) with its schematic in the topology
+study (commit 24294df). The in-chain mismatch and the two terms are those of
+``pair_load_dlys``, whose chains run at both ramps and all three trim points.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - Extracted tt
+     - Schematic tt
+     - Extracted ss
+     - Schematic ss
+   * - pair delay (ps)
+     - 266.8
+     - 252.3
+     - 451.7
+     - 415.0
+   * - pair mismatch in ``pair_dlys`` (ps, at most 2)
+     - 0.11
+     - 
+     - 1.01
+     - 
+   * - loaded mismatch (ps, at most 2)
+     - 1.88
+     - 1.28
+     - 0.99
+     - 0.73
+   * - in-chain mismatch, worst chain (ps)
+     - 0.13
+     - 0.21
+     - 1.37
+     - 1.17
+   * - driver term (ps)
+     - +1.33
+     - -0.36
+     - -0.69
+     - -1.50
+   * - load term, 10 fF less 0 fF (ps)
+     - +0.83
+     - +1.15
+     - +0.54
+     - +1.19
+   * - trim range (%, at least 10)
+     - 11.9
+     - 11.1
+     - 14.4
+     - 13.3
+   * - VDD sensitivity (%/%)
+     - -2.50
+     - -2.41
+     - -2.79
+     - -2.67
+   * - VDD sensitivity (ps per 10 mV)
+     - -5.56
+     - -5.07
+     - -11.66
+     - -10.27
+   * - body current at +0.5 V (uA, at most 1)
+     - 0.0001
+     - 0.000
+     - 0.318
+     - 0.385
+   * - energy per edge into 10 fF (fJ)
+     - 23.4
+     - 25.2
+     - 18.5
+     - 19.9
+   * - static current (uA)
+     - 19.4
+     - 19.4
+     - 9.8
+     - 9.7
+   * - pattern delay shift, 300 ps half periods (ps)
+     - -19.3
+     - -13.9
+     - -41.8
+     - -24.8
+   * - pattern mismatch (ps)
+     - 1.67
+     - 1.38
+     - 19.6
+     - 11.1
+
+Every row of the specification for pd_dlys_1 is met on the extracted netlist.
+The loaded mismatch at tt rose from 1.28 to 1.88 ps, 0.12 ps under the limit,
+because the driver term turned from -0.36 to +1.33 ps with the wiring's
+capacitance on the starved and mirror nodes. Wiring slows the pair by 5.7% at
+tt and 8.8% at ss. gm times R of the starving NMOS and its rsil bar is 0.0018
+at tt and 0.0015 at ss (the bar is about 25 ohm at a starved current of 76 uA),
+so the degeneration changes the delay and its VDD sensitivity by less than
+0.2%. The pattern dependence grows with extraction, to 19.6 ps of mismatch at
+ss. It has no row yet, and it is the first figure to settle before the cell is
+used in a data path.
+
+The pair delay is checked by hand in ``test_delay_pair_hand.py``. The starved
+node's first half swing is carried by the switch, which shares its charge
+with the foot (fall) or head (rise) node, so C dV / I at the switch current
+gives the starved stage's delay. With the output inverters' delays from a
+separate one-cell run added, the estimate is 231.9 ps against the bench's
+266.8 ps on the extracted netlist at tt (13% low, within the test's 25%). It
+leaves out the input ramp and the input's kick through the switches. The
+estimate from held starving currents reads 53% high and stands as an expected
+failure, because the starving devices do not carry the first half swing.
+
+Crossings are interpolated at a 1 ps maximum step. On the extracted netlist
+at tt, ``pair_load_dlys`` at a 0.1 ps step moved no delay by more than
+0.015 ps against the 1 ps step (the chain rise at 20 ps and -0.4 V). The
+0.1 ps run took 882 s on one core, against 102 s at 1 ps.
 
 5 Sign-off status
 =================
 
-``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN`` in CI. Its drc, lvs,
-pex, lef, abutment, original, logic, rebuilt and lock checks pass for
-pd_inv_1, pd_tap_1 and pd_fill_1, and so do the four kit comparison rows of
-the spec check. The routed block, the Liberty files, the delay cells,
-the comb study, the sizing loop and the three faults are open, each with a
-row and its reason in ``signoff/pending``.
+``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the run on commit
+58693ad its drc, lvs, pex, lef, abutment, original, logic, rebuilt and lock
+checks pass for pd_inv_1, pd_dlys_1, pd_tap_1 and pd_fill_1, the faults
+``body_to_vss`` and ``nbulay_dropped`` are caught, and the kit comparison rows
+and the pd_dlys_1 rows of the spec check pass. The routed block, the Liberty
+files, pd_dlyl_1, the comb study, the sizing loop and their faults are open,
+each with a row and its reason in ``signoff/pending``.

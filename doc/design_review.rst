@@ -45,13 +45,13 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Sections 2 and 3. The NWell edge stays at 3.36 um at both cell sides, the isolated well crosses the mid-line inside delay cells with its ring on VDD, and delay cells are at least 5 um wide.
      - DRC of the empty isolation ring, alone and abutted to a flipped copy, then signoff drc and abutment on pd_dlys_1
-     - The template of issue 2 keeps the NWell edge at 3.36 um at both sides. The ring DRC is part of issue 3 and is not built yet.
+     - Built in issue 13. The empty isolation of pd_dlys_1 passed the kit's DRC alone and abutment beside pd_inv_1, pd_tap_1, pd_fill_1 and itself in every flip (``make isolation``, ``runs/isolation_drc.md``, commit 1b81dac). pd_dlys_1 passes signoff's drc and abutment in the run on commit 58693ad. Its isolated well crosses the mid-line, and the cell is 30.72 um wide.
    * - 2
      - A full-width ``VBN`` strap joins the back-gates of neighbouring delay cells of different paths.
      - high
      - Sections 2 and 5. The strap is 0.20 um wide and ends 0.16 um short of each cell side. The block has two bias ports, with cells of both paths side by side.
      - Routed LVS of the block (signoff routed) with ``VBN_CLK`` and ``VBN_DATA``
-     - The strap is set in the template of issue 2. The block is issue 5 and is not built yet.
+     - The strap is set in the template of issue 2, and pd_dlys_1 draws it 0.16 um short of each side (test ``test_vbn_strap_on_metal3_short_of_the_sides``; signoff's lef check passes on commit 58693ad). The block, which holds the run named here, is issue 5 and is not built yet.
    * - 3
      - A candidate with moved sizes fails LVS against a fixed hand-written schematic, and parallel extractions can write one output.
      - high
@@ -75,7 +75,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 8.1. The delay cells report gm x R, and the datasheet states how much the comb changes delay and VDD sensitivity. The comb requirement stands.
      - ``sens_CELL`` prints gm x R, and the full loop run reports the effect of the comb
-     - ``sens_CELL`` in issue 3 and the full loop run in issue 7, both not built yet.
+     - ``sens_dlys`` prints ``gm_r`` since issue 13: 0.0018 at tt and 0.0015 at ss on the extracted pd_dlys_1 (run on commit 58693ad), checked against gm from the operating point times the resistor's V/I in ``test_delay_figures.py``. The full loop run is issue 7 and is not built yet.
    * - 7
      - The 5% comparison leaves out the rsil end resistance (0.64 to 2.6 times the body), contacts and Metal1. A 1% acceptance on a 6.56-square L-bend bounds the corner value only to about 12%.
      - high
@@ -93,7 +93,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 7.2. The forward end of the trim span keeps the body current under 1 uA per cell at ss.
      - ``sens_CELL`` prints the body current at the forward end
-     - Issue 3, not built yet.
+     - Built in issue 13. The forward end is 0.5 V, and ``sens_dlys`` reads 0.318 uA of body current at ss on the extracted pd_dlys_1 (row ``body_current_dlys``, at most 1 uA, run on commit 58693ad).
    * - 10
      - The straight-bar fallback cannot reach comb values. A bar needs 0.5 um of RES length, so R x w is at least 12.5 ohm um, and only 17 of 294 sweep points can be matched within 5 um.
      - high
@@ -162,19 +162,19 @@ run on commit 24294df.
      - high
      - Section 7.1. One starved stage in an inverting cell, even buffering, a pin driver fed from an un-starved node, and a rise limited by a device that tracks the starving NMOS. The topology is chosen by the project's own schematic study before layout.
      - The topology study's tables at tt and ss, then bench ``pair_load_dlys`` on the extracted netlist
-     - Study built. The bare stage (A) reads 140.6 ps at tt and 331.7 ps at ss. The chosen topology E3 (pd_dlys_1, variant E3.10) reads 1.28 ps at tt and 0.73 ps at ss in schematic. The extracted run is issue 13.
+     - Study built. The bare stage (A) reads 140.6 ps at tt and 331.7 ps at ss. The chosen topology E3 (pd_dlys_1, variant E3.10) reads 1.28 ps at tt and 0.73 ps at ss in schematic, and 1.88 ps at tt and 0.99 ps at ss on the extracted netlist (``pair_load_dlys``, run on commit 58693ad).
    * - 13
      - The isolated well's 0.75 um margin fails abutment across the VSS rail, where NBL.c and NW.b1 apply between two delay cells of mirrored rows.
      - high
      - Sections 2 and 3. Margins set by the different-net rules, the cell re-based to about 21 to 25 sites, the empty isolation run through DRC and abutment before sizing.
      - DRC and abutment of the empty isolation beside every row cell in every flip, then signoff drc and abutment on pd_dlys_1
-     - Issue 13, not built yet.
+     - Built in issue 13. The empty isolation with nBuLay 1.60 um and NWell 0.90 um above the VSS edge passed DRC and abutment beside every row cell in every flip (``runs/isolation_drc.md``, commit 1b81dac), and pd_dlys_1 passes signoff's drc and abutment on commit 58693ad. The cell is 64 sites wide, not 21 to 25, because the study's sizes have long gates and need a tall PMOS well beside the isolated one.
    * - 14
      - An X1 pin driver drifts apart in rise and fall between tt and ss and misses 2 ps at 10 fF, and a pin driver fed from the starved node loses its sharp input edge.
      - high
      - Section 7.1. The pin driver is fed from the first output inverter, never from the starved node, and is sized for a small rise-minus-fall slope at both corners.
      - The load term (10 fF less 0 fF) of ``pair_load_dlys`` at tt and ss
-     - Study built. pd_dlys_1's pin inverter is 1.6/2.8 um, and its load term is +1.15 ps at tt and +1.19 ps at ss (0.12 ps/fF). The extracted run is issue 13.
+     - Study built. pd_dlys_1's pin inverter is 1.6/2.8 um, and its load term is +1.15 ps at tt and +1.19 ps at ss in schematic (0.12 ps/fF), and +0.83 ps at tt and +0.54 ps at ss on the extracted netlist (run on commit 58693ad).
    * - 15
      - The loop's weighted sum can keep a candidate above 2 ps over one below it.
      - medium
@@ -186,7 +186,7 @@ run on commit 24294df.
      - medium
      - Section 7.2. Crossings are interpolated at a 1 ps maximum step, checked once against 0.1 ps. Section 9. One evaluation is timed before the loop's CI count is fixed.
      - The study's step check, and ``runs/ci_time.csv`` once the bench runs in signoff
-     - Step check built. On pd_dlys_1 at tt no pair delay of ``pair_load_dlys`` moved by more than 0.023 ps between the 1 ps and the 0.1 ps step. On the schematic one run of the bench takes 66 s at tt and 72 s at ss on one core, against 586 s at 0.1 ps (``runs/ci_time.csv``). The extracted run is timed in issue 13.
+     - Step check built. On pd_dlys_1 at tt no pair delay of ``pair_load_dlys`` moved by more than 0.023 ps (schematic) and 0.015 ps (extracted) between the 1 ps and the 0.1 ps step. On the extracted netlist one run of the bench took 102 s at tt and 106 s at ss within a whole signoff run on 8 cores, and 882 s at 0.1 ps (``runs/ci_time.csv``).
    * - 17
      - The landed pd_inv_1 (2.16/2.16 um) fails the sizing rule, and "equal drive" gives no target for pd_inv_4.
      - low

@@ -55,11 +55,23 @@ kit's order, Y A VDD VSS for sg13g2_inv_2.
 The cells built so far are listed below. `cells/paths.csv` records which path
 drew each cell and why.
 
-| cell      | function                  | ports         | width     |
-|-----------|---------------------------|---------------|-----------|
-| pd_inv_1  | Y = !A                    | A Y VDD VSS   | 3 sites   |
-| pd_tap_1  | well and substrate tap    | VDD VSS       | 2 sites   |
-| pd_fill_1 | filler                    | VDD VSS       | 1 site    |
+| cell      | function               | ports           | width    |
+|-----------|------------------------|-----------------|----------|
+| pd_inv_1  | Y = !A                 | A Y VDD VSS     | 3 sites  |
+| pd_dlys_1 | Y = !A, short delay    | A Y VBN VDD VSS | 64 sites |
+| pd_tap_1  | well and substrate tap | VDD VSS         | 2 sites  |
+| pd_fill_1 | filler                 | VDD VSS         | 1 site   |
+
+pd_dlys_1 is drawn by `plumbdelay/cells/delaycell.py` from
+`cells/pd_dlys_1.toml`, the same sizes file that its schematic follows. Its
+isolated NMOS sit in an nBuLay with an NWell and ntap ring on VDD and a ptap
+ring on `VBN`, which reaches the cell only on the Metal3 strap. The command
+below draws the isolation alone, with no device, and runs signoff's drc and
+abutment on it beside the other row cells (`runs/isolation_drc.md`).
+
+```
+make isolation
+```
 
 ## 4 Delay-cell study
 
@@ -90,8 +102,8 @@ never committed.
 | `cells/`      | per cell: schematic, sizes, Verilog model; `paths.csv`                           |
 | `lef/`        | committed LEF, compared with the rebuilt copy by signoff                         |
 | `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`                          |
-| `tests/`      | pytest suite, `cases/` for project inputs                                        |
+| `tests/`      | pytest suite, `cases/` for project inputs, `faults/` for planted-bug patches     |
 | `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
-| `study/`      | sizes and sweep files of the delay-cell topology study                           |
+| `study/`      | sizes and sweep files of the delay-cell topology study; the isolation check      |
 | `doc/`        | datasheet and design review                                                      |
 | `runs/`       | short reports, each naming the command that made it                              |
