@@ -8,7 +8,7 @@ from pathlib import Path
 import pytest
 
 from plumbdelay import bench
-from plumbdelay.delay import candidate
+from tests.cases import dlys_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches"
@@ -19,9 +19,7 @@ STEP    = 0.02
 @pytest.fixture(scope="module")
 def setup(tmp_path_factory):
     folder = tmp_path_factory.mktemp("figures")
-    netlist = folder / "cells.spice"
-    netlist.write_text(candidate.netlist(candidate.read(ROOT / "cells" / "pd_dlys_1.toml"))
-                       + candidate.driver(ROOT / "cells" / "pd_inv_1.toml"))
+    netlist = dlys_netlist(folder)
     tt = bench.corners(ROOT / "signoff" / "plumb.limits.toml")["tt"]
     return folder, netlist, tt
 

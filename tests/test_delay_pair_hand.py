@@ -7,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from plumbdelay import bench
-from plumbdelay.delay import candidate
+from tests.cases import dlys_netlist
 
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "delay"
@@ -84,10 +84,7 @@ def test_shift_by_charge():
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair_hand")
-    netlist = folder / "cells.spice"
-    netlist.write_text(candidate.netlist(candidate.read(ROOT / "cells" / "pd_dlys_1.toml"))
-                       + candidate.driver(ROOT / "cells" / "pd_inv_1.toml"))
-    return runs([netlist], folder)
+    return runs([dlys_netlist(folder)], folder)
 
 
 # The foot and head hold about three times the starved node's capacitance.

@@ -17,13 +17,13 @@ carries the four long nets on horizontal tracks beside the VBN strap.
 import argparse
 import math
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import klayout.db as kdb
 
 from plumbdelay import rules as r
+from plumbdelay import sizes
 from plumbdelay import template as tpl
 
 # ------------------------------------------------------------------------------
@@ -42,7 +42,6 @@ RAIL_TAP_M1    = 0.385                             # rail Metal1 over tie contac
 SD_END         = r.CNT_ACT_ENC + r.CNT_SIZE + r.CNT_ACT_GAT    # 0.34
 SD_INNER       = 2 * r.CNT_ACT_GAT + r.CNT_SIZE                # 0.38
 PAD            = r.CNT_SIZE + 2 * r.CNT_GAT_ENC                # 0.30
-PAD_NECK       = r.GAT_ACT_SPACE                               # 0.07
 CNT_PITCH      = r.CNT_SIZE + r.CNT_SPACE                      # 0.34
 SWITCH_LENGTH  = 0.13
 
@@ -68,6 +67,7 @@ MID_PAD        = (3.28, 3.44)                                  # gate contact ro
 P_TALL_BOTTOM  = NWELL_BOTTOM + r.NW_P_ENC                     # 1.21
 P_TALL_TOP     = 6.10
 N_FINGER_MAX   = 1.315
+SWITCH_P_MAX   = 2.4
 C_FINGER_N_MAX = N_TOP - 0.765
 C_FINGER_P_MAX = VDD_TAP[0] - r.PSD_NW_N_SPACE - r.PSD_PGATE_ENC - P_BOTTOM
 
@@ -330,12 +330,7 @@ def m1_line(canvas: Canvas, x: float, y0: float, y1: float, width: float = r.M1_
 # ------------------------------------------------------------------------------
 
 def read_sizes(path: Path) -> dict:
-    try:
-        spec = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise LayoutError(f"{path}: no sizes file")
-    except tomllib.TOMLDecodeError as error:
-        raise LayoutError(f"{path}: {error}")
+    spec = sizes.load(path, LayoutError)
     if spec.get("path") != "klayout.db":
         raise LayoutError(f"{path}: drawn by '{spec.get('path')}', not klayout.db")
     starved = spec.get("starved", {})
@@ -386,7 +381,7 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     rsil_left = 0.18
     out_1 = inverter(outputs[0], "out_1")
     out_2 = inverter(outputs[1], "out_2")
-    out_1_x = 1.41
+    out_1_x = rsil_left + res["w"] + r.RSIL_EXT_ENC + 0.1
     out_2_x = out_1_x + out_1["width"] + r.ACT_SPACE
     x_y = out_2_x + column_offset(out_2, 1)
     track = tpl.nearest_track(x_y, 100 * tpl.SITE_WIDTH)
@@ -448,10 +443,10 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
                   x=p_x, y=P_TALL_BOTTOM, margin_low=0.09)
     starve_p = Mos("starve_p", "p", w_starve_p, starved["starve_p"]["l"], ["VDD", "head", "VDD"], "bias",
                    pad="bottom", x=diode_p.x + diode_p.width + r.ACT_SPACE, y=P_TALL_BOTTOM, margin_low=0.09)
-    _, w_switch_p = fingers(starved["switch_p"]["w"], 2.4, "switch_p")
+    _, w_switch_p = fingers(starved["switch_p"]["w"], SWITCH_P_MAX, "switch_p")
     switch_p = Mos("switch_p", "p", w_switch_p, starved["switch_p"]["l"], ["head", "starved"], "A",
                    x=starve_p.x + starve_p.width + r.ACT_SPACE, y=P_TALL_BOTTOM, margin_high=high_margin)
-    if starved["switch_p"]["w"] > 2.4:
+    if starved["switch_p"]["w"] > SWITCH_P_MAX:
         raise LayoutError("switch_p must fit one finger")
     p_right = switch_p.x + switch_p.width
     nwell_right = p_right + r.NW_P_ENC
@@ -642,7 +637,7 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     wire_inverter(canvas, out_1, vss, vdd)
     wire_inverter(canvas, out_2, vss, vdd)
     x_d1 = out_1["drain_x"]
-    x_g2, y_g2 = out_2["gate_contact"]
+    x_g2 = out_2["gate_contact"][0]
     canvas.box("Metal1", x_d1 - r.CNT_SIZE / 2, MID_PAD[0], x_g2, MID_PAD[1])
     x_y = out_2["drain_x"]
     canvas.via1(x_y, tpl.NWELL_EDGE)

@@ -17,12 +17,12 @@ strip over its via.
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
 import klayout.db as kdb
 
 from plumbdelay import rules
+from plumbdelay import sizes
 from plumbdelay import template as tpl
 
 
@@ -38,12 +38,7 @@ class CellSpecError(ValueError):
 # ------------------------------------------------------------------------------
 
 def read_spec(path: Path) -> dict:
-    try:
-        spec = tomllib.loads(Path(path).read_text())
-    except FileNotFoundError:
-        raise CellSpecError(f"{path}: no sizes file")
-    except tomllib.TOMLDecodeError as error:
-        raise CellSpecError(f"{path}: {error}")
+    spec = sizes.load(path, CellSpecError)
     for key in ("name", "path", "function", "placement_rail"):
         if key not in spec:
             raise CellSpecError(f"{path}: '{key}' is missing")

@@ -9,9 +9,10 @@ inverters in front of it and behind it. Widths and lengths are in um on the
 """
 
 import math
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
+
+from plumbdelay import sizes
 
 PORTS       = ("A", "Y", "VBN", "VDD", "VSS")
 NMOS        = "sg13_lv_nmos"
@@ -121,13 +122,7 @@ def inverters(where: str, tables) -> list[tuple[float, float]]:
 # ------------------------------------------------------------------------------
 
 def load(path: Path) -> dict:
-    path = Path(path)
-    if not path.is_file():
-        raise CandidateError(f"{path}: no sizes file")
-    try:
-        return tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CandidateError(f"{path}: garbled TOML ({error})")
+    return sizes.load(path, CandidateError)
 
 
 def read(path: Path) -> Candidate:

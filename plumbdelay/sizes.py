@@ -1,0 +1,17 @@
+# ------------------------------------------------------------------------------
+# sizes.py   reader of the cells' sizes files
+# ------------------------------------------------------------------------------
+
+import tomllib
+from pathlib import Path
+
+
+def load(path: Path, error: type[Exception] = ValueError) -> dict:
+    """The TOML of a sizes file, or the given error for a missing or garbled one."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no sizes file")
+    try:
+        return tomllib.loads(path.read_text())
+    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as problem:
+        raise error(f"{path}: garbled TOML ({problem})")
