@@ -2,8 +2,13 @@
 # Makefile   build, test and sign off the plumb-delay library
 # ------------------------------------------------------------------------------
 
-PYTHON ?= .venv/bin/python
+VENV   := .venv
+PYTHON ?= $(VENV)/bin/python
 BUILD  := build
+
+# pyenv's shims need HOME, so Python 3.11 is taken from its versions folder first
+PYTHON311 ?= $(firstword $(wildcard $(or $(PYENV_ROOT),/root/.pyenv)/versions/3.11*/bin/python3.11) \
+                         $(shell command -v python3.11))
 
 FLEX_CELLS  := pd_inv_1 pd_tap_1 pd_fill_1
 DELAY_CELLS := pd_dlys_1
@@ -21,8 +26,24 @@ STUDY := study/topology/a.toml study/topology/c2.toml study/topology/c3.toml \
          study/topology/e1.toml study/topology/e3.toml study/topology/e3r.toml \
          study/topology/e1_sweep.toml study/topology/e3_sweep.toml cells/pd_dlys_1.toml
 
-.PHONY: all cells views extract decks study isolation signoff test unit built clean
+.PHONY: all venv cells views extract decks study isolation signoff test unit built clean
 all: views
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+# The stamp stands for the venv, because bin/python is a link into the
+# interpreter and carries its time. An older stamp than the lock rebuilds it.
+venv: $(VENV)/installed
+
+$(VENV)/installed: requirements.lock
+	@test -n "$(PYTHON311)" || { echo "make: no Python 3.11 found, set PYTHON311" >&2; exit 1; }
+	$(PYTHON311) -c 'import sys; assert sys.version_info[:2] == (3, 11), sys.version'
+	rm -rf $(VENV)
+	$(PYTHON311) -m venv $(VENV)
+	$(VENV)/bin/pip install -q --no-cache-dir -r requirements.lock
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Cells
@@ -30,10 +51,10 @@ all: views
 
 cells: $(GDS)
 
-$(FLEX_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES)
+$(FLEX_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES) | $(VENV)/installed
 	$(PYTHON) -m plumbdelay.cells.flexcell $< --out $@
 
-$(DELAY_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES)
+$(DELAY_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES) | $(VENV)/installed
 	$(PYTHON) -m plumbdelay.cells.delaycell $< --out $@
 
 # ------------------------------------------------------------------------------
@@ -42,7 +63,7 @@ $(DELAY_CELLS:%=$(BUILD)/gds/%.gds): $(BUILD)/gds/%.gds: cells/%.toml $(SOURCES)
 
 views: $(LEF)
 
-$(BUILD)/lef/plumb_site.lef: plumbdelay/template.py plumbdelay/views/lef.py
+$(BUILD)/lef/plumb_site.lef: plumbdelay/template.py plumbdelay/views/lef.py | $(VENV)/installed
 	$(PYTHON) -m plumbdelay.views.lef --site $@
 
 $(BUILD)/lef/%.lef: $(BUILD)/gds/%.gds cells/%.v cells/%.toml $(SOURCES)
@@ -64,11 +85,11 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice)
 # ------------------------------------------------------------------------------
 
 # The decks are committed; this target writes them again from their generator.
-decks:
+decks: venv
 	$(PYTHON) -m plumbdelay.delay.decks --cell pd_dlys_1 --out benches
 
 # About 30 minutes on 8 cores, so it is not part of CI.
-study:
+study: venv
 	$(PYTHON) -m plumbdelay.delay.study $(STUDY) --fine pd_dlys_1 --report runs/study_topology.md
 
 # ------------------------------------------------------------------------------
@@ -87,7 +108,7 @@ isolation: cells views
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-unit:
+unit: venv
 	$(PYTHON) -m pytest -q -m "not built" tests
 
 built: extract

@@ -313,6 +313,12 @@ is 0.318 uA at ss and 0.0001 uA at tt (row ``body_current_dlys``, at most
    * - ``trim_pct``
      - 10% at least
      - ``sens_CELL``, pair delay change over the trim span as a share of the pair delay at ``VBN`` = 0
+   * - ``vdd_sens_pct``
+     - 2.0 %/% at most either way
+     - ``sens_CELL``, pair delay change per share of VDD, by central difference at +-20 mV
+   * - ``spread_ps``
+     - 2 ps at most
+     - ``pattern_CELL``, trains from rest with edges 1.5, 2, 3 and 6 tt pair delays apart (the same spacings in ps at both corners), the largest change of a pair's rise or fall delay on edges 2 to 4 against a lone edge; a swallowed edge fails
 
 ``pair_load_CELL`` prints every point's rise and fall delay, and
 ``python -m plumbdelay.delay.pairs`` reduces them to ``loaded_mismatch_ps``,
@@ -443,12 +449,15 @@ E3 sizings are given below.
      - 1.38
      - 11.11
 
-No row of the specification limits these figures yet. E3.10 was chosen over
-E3 for its trim range (11.1% against 7.6% at tt, where 10% is required), and
-it pays with a larger pattern dependence, because its longer mirror devices
-and weaker bias branch recover more slowly. The choice must be weighed again
-once the pattern dependence that the transmitter allows is written down, and
-the sizing loop is where both figures meet.
+E3.10 was chosen over E3 for its trim range (11.1% against 7.6% at tt, where
+10% is required), and it pays with a larger pattern dependence, because its
+longer mirror devices and weaker bias branch recover more slowly. Two rows
+now limit the pattern spread (``spread_ps``) and the VDD sensitivity of both
+delay cells, and pd_dlys_1 misses the second at both corners (section 4.6).
+``pattern_dlys`` still reads the fourth edge of the 300 ps train and prints
+no ``spread_ps``, so the pattern row stands open until the bench is reworked
+to section 4.2 by the memory study, which also looks for a starved stage
+without edge memory.
 
 Extraction makes the pattern dependence worse (section 4.6). ``pd_dlyl_1`` is
 to take the same topology with weaker starving.
@@ -595,16 +604,17 @@ study (commit 24294df). The in-chain mismatch and the two terms are those of
      - 19.6
      - 11.1
 
-Every row of the specification for pd_dlys_1 is met on the extracted netlist.
-The loaded mismatch at tt rose from 1.28 to 1.88 ps, 0.12 ps under the limit,
+The mismatch, trim and body-current rows for pd_dlys_1 are met on the
+extracted netlist. The VDD sensitivity misses its row (at most 2.0 %/%
+either way) at both corners, and the pattern spread is not yet measured to
+its row's definition (section 4.4). The loaded mismatch at tt rose from 1.28 to 1.88 ps, 0.12 ps under the limit,
 because the driver term turned from -0.36 to +1.33 ps with the wiring's
 capacitance on the starved and mirror nodes. Wiring slows the pair by 5.7% at
 tt and 8.8% at ss. gm times R of the starving NMOS and its rsil bar is 0.0018
 at tt and 0.0015 at ss (the bar is about 25 ohm at a starved current of 76 uA),
 so the degeneration changes the delay and its VDD sensitivity by less than
 0.2%. The pattern dependence grows with extraction, to 19.6 ps of mismatch at
-ss. It has no row yet, and it is the first figure to settle before the cell is
-used in a data path.
+ss. It is the first figure to settle before the cell is used in a data path.
 
 The pair delay is checked by hand in ``test_delay_pair_hand.py``. The starved
 node's first half swing is carried by the switch, which shares its charge
@@ -628,6 +638,7 @@ at tt, ``pair_load_dlys`` at a 0.1 ps step moved no delay by more than
 58693ad its drc, lvs, pex, lef, abutment, original, logic, rebuilt and lock
 checks pass for pd_inv_1, pd_dlys_1, pd_tap_1 and pd_fill_1, the faults
 ``body_to_vss`` and ``nbulay_dropped`` are caught, and the kit comparison rows
-and the pd_dlys_1 rows of the spec check pass. The routed block, the Liberty
-files, pd_dlyl_1, the comb study, the sizing loop and their faults are open,
-each with a row and its reason in ``signoff/pending``.
+and the pd_dlys_1 rows of the spec check that existed then pass. The routed
+block, the Liberty files, pd_dlyl_1, the comb study, the sizing loop and
+their faults are open, each with a row and its reason in ``signoff/pending``,
+and so are the pattern-spread and VDD-sensitivity rows of both delay cells.

@@ -18,6 +18,8 @@ planning, outside the review, and is entered with the others. Each fix changed
 the architecture, and no requirement was eased. A later second review of the
 plan added case 9.1, which is entered in section 3, and the review of the
 delay-cell topology added findings 12 to 18, which are entered in section 4.
+The third review, of the delay cell's edge memory and supply sensitivity,
+added findings 19 to 23, which are entered in section 5.
 
 The status of a finding names the issue that builds the part holding its test
 or run. Issue 2 builds the template module, the first row cells (pd_inv_1,
@@ -69,7 +71,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 7.2. The pair is measured inside a chain of four equal cells driven by pd_inv_1, at 0.1 ps resolution, and the 2 ps figure comes only from the bench.
      - Benches ``pair_dlys`` and ``pair_dlyl`` at tt and ss, and a hand calculation of the pair delay in the tests
-     - ``pair_dlys`` is part of issue 3 and is not built yet. ``pair_dlyl`` comes with pd_dlyl_1. Case 9.1 adds loaded benches.
+     - Built in issues 12 and 13 for pd_dlys_1. ``pair_dlys`` runs in every signoff run since pd_dlys_1 was drawn, and its pair mismatch is 0.11 ps at tt and 1.01 ps at ss on the extracted netlist (row ``pair_match_dlys``, run on commit 58693ad). The hand calculation in ``test_delay_pair_hand.py`` gives 231.9 ps against the bench's 266.8 ps at tt (13% low, within its 25% bound). ``pair_dlyl`` comes with pd_dlyl_1 and stands in ``signoff/pending``. Case 9.1 adds the loaded bench ``pair_load_dlys``.
    * - 6
      - An rsil comb is at most about 1.4 squares (11 ohm) against 1/gm of about 2.5 kohm, so gm x R is at most about 0.006 and the comb barely degenerates.
      - high
@@ -87,7 +89,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 11. Each stage has a budget measured from the first four cells, and characterisation runs one ngspice process per cell and corner.
      - ``runs/ci_time.csv`` at each landing
-     - Issue 2 records ``runs/ci_time.csv``. On 2 cores the whole CI run took 43 s for three cells, with 12 s of abutment over 21 junctions. Scaled to 576 junctions and 12 cells, abutment is estimated at 318 s and CI before characterisation at about 6.5 minutes. The estimate does not tell how signoff treats more than 500 junctions.
+     - ``runs/ci_time.csv`` holds the CI run of a fresh clone of commit 4783dbb on 2 cores with four cells, 5 min 28 s in all, with 20.0 s of abutment over 36 junctions. Scaled to 576 junctions and 12 cells, abutment is estimated at 320 s and CI before characterisation at about 11 minutes. Characterisation (issue 4) is not built, so its share is not measured, and the estimate does not tell how signoff treats more than 500 junctions.
    * - 9
      - Forward back-gate bias at 125 C can forward-bias the junction between the isolated p-well and the source.
      - medium
@@ -136,16 +138,15 @@ The entry for the case is given below.
    * - Fix in the design
      - The chain row stays. The configuration adds the rows ``loaded_match_dlys`` and ``loaded_match_dlyl`` (figure ``loaded_mismatch_ps`` of the benches ``pair_load_dlys`` and ``pair_load_dlyl``, at most 2 ps). Each bench drives a pair with pd_inv_1 and loads its output from 1 to 10 fF, over the input slews and the trim span, at tt and ss. The rule is written into the delay cells' section of the datasheet, and the sizing loop is to use the loaded figure.
    * - Status
-     - Not built yet. Both rows stand on the pending list until the delay cells and their benches exist.
+     - Built for pd_dlys_1 in issues 12 and 13. ``loaded_match_dlys`` reads 1.88 ps at tt and 0.99 ps at ss on the extracted netlist (run on commit 58693ad). ``loaded_match_dlyl`` stands on the pending list until pd_dlyl_1 is drawn.
 
 4 Review of the delay-cell topology
 ===================================
 
-The second review led to a change of the delay cell's topology and to six
+The second review led to a change of the delay cell's topology and to seven
 findings on the changed plan, entered below. Finding 18 concerns the comb
-corner rows and is entered with the comb study. The figures quoted are those
-of the topology study (schematic, tt and ss) in its report, section 2 and 3,
-run on commit 24294df.
+corner rows. The schematic figures quoted are those of the topology study
+(tt and ss) in its report, sections 2 and 3, run on commit 24294df.
 
 .. list-table::
    :header-rows: 1
@@ -193,3 +194,63 @@ run on commit 24294df.
      - Section 3. pd_inv_1 is resized before the delay benches run, and each inverter's input capacitance is held to the kit inverter of equal drive.
      - The kit comparison bench at tt and ss
      - Built in issue 11 (commit c4ed27b). pd_inv_1 is 1.26/2.30 um, with FO4 rise and fall 3.3% apart at tt and an input capacitance 0.975 of sg13g2_inv_2's. pd_inv_4's comparison comes with its layout.
+   * - 18
+     - The locked corner rows presumed the comb paper's network values. As the parallel element of the paper's own model a square corner is exactly 1/(1 - 2 ln2 / pi) = 1.790 squares, and 2.266 only against a centre-line reference, so a correct solver and model would fail the square row.
+     - high
+     - Section 8.3 and the lock. The square row is held to 1% of the exact value (1.772 to 1.808), the chamfered row to the paper's EM band for its chamfered combs (1.89 to 2.00), and the study reports both readings.
+     - Bench ``comb_corner``, the solver's acceptance tests
+     - Issue 6, not built yet. Rows ``comb_corner_square`` and ``comb_corner_chamfered`` stand in ``signoff/pending``.
+
+5 Review of delay-cell memory and supply sensitivity
+====================================================
+
+Schematic probes at the third review found that the first pd_dlys_1 meets its
+mismatch and trim rows by charge sharing, remembers edges for about 1.5 ns and
+follows VDD more than the kit's plain delay gates. The lock gained the rows
+``pattern_spread_CELL`` (at most 2 ps) and ``supply_sens_CELL`` (at most
+2.0 %/% either way) for both delay cells, and the findings on the changed
+plan are entered below. On the extracted pd_dlys_1 the VDD sensitivity is
+-2.50 %/% at tt and -2.79 %/% at ss (run on commit 58693ad), so that row and
+the pattern row stand in ``signoff/pending`` until the memory study and the
+redrawn cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 19
+     - Ranking every miss by one sum of excesses trades the mismatch and trim rows for the new ones. The start point E3.10 sums 35.8, while E3.11 sums 22.8 and misses both mismatch rows at ss, so the loop would keep E3.11.
+     - high
+     - Section 9. Two tiers: mismatch and trim (a short trim counts as a miss) first, then pattern and supply excesses, each divided by its limit. The loop never writes a winner that misses a row that its start point meets.
+     - Loop tests with the three candidates in both orders
+     - Issue 7, not built yet.
+   * - 20
+     - The fourth edge of a train is not its worst. At ss with 620 ps spacing edge 2 shifts by -31.3 ps and edge 4 by -21.8 ps, so reading edge 4 misses 9.5 ps.
+     - high
+     - Section 7.2. Every edge from the second to the fourth is read, and the worst is taken.
+     - ``pattern_dlys`` prints each edge's shift, and a reduction test with the worst on edge 2 and on edge 4
+     - Issue 18, not built yet. ``pattern_dlys`` still reads the fourth edge of one train.
+   * - 21
+     - Spacings scaled to each corner's own delay skip the spacings that hurt at ss, where a 378 ps train shifts edge 2 by -67.4 ps against -31.3 ps at 620 ps.
+     - medium
+     - Section 7.2 and the lock. Spacings are set in ps from the cell's tt pair delay and used at every corner, and a swallowed or missing edge fails the row.
+     - ``pattern_dlys`` at tt and ss with the same spacings
+     - Issue 18, not built yet.
+   * - 22
+     - The pattern bench's run time is not in the CI budget. Five chains over up to 19.6 ns at ss are estimated at 70 to 140 s a corner for pd_dlys_1, and six loop evaluations could add 6 to 15 minutes on 2 cores.
+     - medium
+     - Section 9. One evaluation is timed with the pattern bench before the CI evaluation count is fixed, only edges 2 to 4 are read, and lone edges come from chains that start from rest.
+     - ``runs/ci_time.csv``
+     - Issues 18 and 7, not built yet. The present 300 ps train took 10 s at tt and 12 s at ss on the extracted netlist (``runs/ci_time.csv``).
+   * - 23
+     - The loop cost dropped the back-gate sensitivity, so two candidates that differ only in ``vbn_sens_ps`` would tie.
+     - medium
+     - Section 9. The back-gate sensitivity is back in the weighted sum, and the trim range stays a first-tier row.
+     - Loop test with the two candidates in both orders
+     - Issue 7, not built yet.

@@ -47,6 +47,18 @@ def test_corner_without_vdd():
         bench.corners(CASES / "no_vdd.toml")
 
 
+# TOML reads true as a bool, which Python takes for the integer 1.
+@pytest.mark.parametrize("name, key", [
+    ("vdd_string",  "vdd"),
+    ("vdd_bool",    "vdd"),
+    ("temp_string", "temp"),
+    ("temp_bool",   "temp"),
+])
+def test_corner_value_not_a_number(name, key):
+    with pytest.raises(BenchError, match=f"corner tt has a {key} that is not a number"):
+        bench.corners(CASES / f"{name}.toml")
+
+
 # ------------------------------------------------------------------------------
 # Header
 # ------------------------------------------------------------------------------

@@ -125,6 +125,48 @@ def test_report_names_command_and_step_check():
     assert "largest change of any\npair delay in pair_load_dlys was 0.040 ps" in text
 
 
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+class StubRunner:
+    def __init__(self, folder, jobs):
+        pass
+
+    def study(self, results):
+        for one in results:
+            one.forward, one.forward_limit = 0.5, 0.545
+            one.figures = {corner: {key: 1.0 for _, key, _ in study.COLUMNS} for corner in study.CORNERS}
+            one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm",
+                                  "load_term_ps": "r80_vm"} for corner in study.CORNERS}
+
+
+def test_main_names_files_inside_the_checkout_relative(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "Runner", StubRunner)
+    monkeypatch.setattr(study, "commit", lambda: "abc1234")
+    inside = study.ROOT / "tests" / "cases" / "delay" / ".." / "delay" / "e3.toml"
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "odd.toml").write_text((CASES / "odd.toml").read_text())
+    outside = tmp_path / "sub" / ".." / "odd.toml"
+    report = tmp_path / "report.md"
+
+    assert study.main([str(inside), str(outside), "--out", str(tmp_path / "runs"), "--report", str(report)]) == 0
+    text = report.read_text()
+    assert f"`python -m plumbdelay.delay.study tests/cases/delay/e3.toml {outside}` at commit abc1234" in text
+    assert "| E3 | 3 | tests/cases/delay/e3.toml |" in text
+    assert f"| ODD | 3 | {tmp_path / 'odd.toml'} |" in text
+
+
+def test_main_names_a_relative_file_from_the_checkout(tmp_path, monkeypatch):
+    monkeypatch.setattr(study, "Runner", StubRunner)
+    monkeypatch.setattr(study, "commit", lambda: "abc1234")
+    monkeypatch.chdir(study.ROOT / "tests")
+    report = tmp_path / "report.md"
+
+    assert study.main(["cases/delay/e3.toml", "--out", str(tmp_path / "runs"), "--report", str(report)]) == 0
+    assert "`python -m plumbdelay.delay.study tests/cases/delay/e3.toml` at commit abc1234" in report.read_text()
+
+
 @pytest.mark.parametrize("form, value, text", [
     ("{:.1f}",  -0.04, "0.0"),
     ("{:.1f}",  -0.05, "-0.1"),

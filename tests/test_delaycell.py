@@ -110,6 +110,74 @@ def test_finger_with_no_grid_split_fails():
 
 
 # ------------------------------------------------------------------------------
+# Tap strips
+# ------------------------------------------------------------------------------
+
+# Two contact pitches between the end contacts. At some places the span
+# divides to just under 2.0 in floating point.
+STRIP = 2 * delaycell.CNT_PITCH + 2 * (rules.CNT_ACT_ENC + rules.CNT_SIZE / 2)
+
+
+def strip_contacts(start, length, horizontal):
+    canvas = delaycell.Canvas("strip")
+    if horizontal:
+        canvas.tap_strip(start, 0.0, start + length, 0.30)
+    else:
+        canvas.tap_strip(0.0, start, 0.30, start + length)
+    found = boxes(canvas, "Cont")
+    return sorted((box.left, box.right) if horizontal else (box.bottom, box.top) for box in found)
+
+
+@pytest.mark.parametrize("horizontal", [True, False])
+@pytest.mark.parametrize("start", [0.0, 3.05, 10.37])
+def test_two_pitch_strip_gets_three_contacts(start, horizontal):
+    assert STRIP == pytest.approx(0.98)
+    found = strip_contacts(start, 0.98, horizontal)
+    assert len(found) == 3
+    assert found[0][0] == pytest.approx(start + rules.CNT_ACT_ENC)
+    assert found[-1][1] == pytest.approx(start + 0.98 - rules.CNT_ACT_ENC)
+
+
+@pytest.mark.parametrize("horizontal", [True, False])
+def test_strip_just_short_of_two_pitches_gets_two_contacts(horizontal):
+    found = strip_contacts(3.05, 0.975, horizontal)
+    assert len(found) == 2
+    assert found[-1][0] - found[0][0] == pytest.approx(delaycell.CNT_PITCH)
+
+
+# ------------------------------------------------------------------------------
+# Output inverters
+# ------------------------------------------------------------------------------
+
+def test_output_pmos_under_the_tie_limit_stays_one_finger():
+    inverter = delaycell.inverter({"wn": 1.15, "wp": 2.3}, "x")
+    assert inverter["count"] == 1
+    assert (inverter["n"].w, inverter["p"].w) == (1.15, 2.3)
+
+
+def test_output_pmos_past_the_tie_limit_splits():
+    # The one-finger limit ends the PMOS pSD short of the VDD tie.
+    assert delaycell.C_FINGER_P_MAX == pytest.approx(2.315)
+    inverter = delaycell.inverter({"wn": 1.2, "wp": 2.4}, "x")
+    assert inverter["count"] == 2
+    assert inverter["p"].fingers == inverter["n"].fingers == 2
+    assert (inverter["n"].w, inverter["p"].w) == (0.6, 1.2)
+
+
+def test_drawn_output_pmos_stays_under_the_vdd_tie(spec):
+    moved = copy.deepcopy(spec)
+    moved["output"][1] |= {"wn": 1.2, "wp": 2.4}
+    canvas = delaycell.draw(moved)
+    tie = kdb.Region(kdb.DBox(0, delaycell.VDD_TAP[0], 100, delaycell.VDD_TAP[1]).to_itype(tpl.DBU))
+    gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
+    upper = [box for box in (p.bbox().to_dtype(tpl.DBU) for p in (gates - tie).each())
+             if box.bottom == pytest.approx(delaycell.P_BOTTOM)]
+    tallest = max(box.top for box in upper)
+    assert tallest <= delaycell.VDD_TAP[0] - rules.PSD_NW_N_SPACE - rules.PSD_PGATE_ENC + 1e-6
+    assert sorted(round(box.height(), 3) for box in upper).count(1.2) == 2
+
+
+# ------------------------------------------------------------------------------
 # Template
 # ------------------------------------------------------------------------------
 

@@ -12,18 +12,22 @@ centred on the cell edges, Metal2 signal pins on 0.48 um vertical tracks).
 
 ## 1 Set-up
 
-The library needs KLayout, Magic, Netgen, ngspice, GNU Make 4.3 or later and
-the sign-off command `signoff` on the path, and Python 3.11 with the packages
-pinned in `requirements.lock`. `PDK_ROOT` must name the folder that contains
-the kit's `ihp-sg13g2` folder (here `/opt/pdk`, so that the models are in
+The library needs KLayout, Magic, Netgen, ngspice, GNU Make 4.3 or later,
+Python 3.11 and the sign-off command `signoff` on the path. `PDK_ROOT` must
+name the folder that contains the kit's `ihp-sg13g2` folder (here
+`/opt/pdk`, so that the models are in
 `/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models`). The variable `PDK` is not
-read, because it may name another kit.
+read, because it may name another kit. A fresh clone needs only the two
+commands below.
 
 ```
-python3.11 -m venv .venv && .venv/bin/pip install -r requirements.lock
 make signoff      # build the library and run signoff on it
 make test         # unit tests, then build the cells and their views
 ```
+
+Both create `.venv` with the packages pinned in `requirements.lock` when it
+is missing or older than the lock. Python 3.11 is taken from pyenv's versions
+folder or the path, and `make PYTHON311=/path/to/python3.11` names another.
 
 `make test` runs the unit tests, builds the cells and their LEF, extracts the
 cells and `sg13g2_inv_2` with `signoff extract`, and then runs the tests that
