@@ -89,7 +89,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 11. Each stage has a budget measured from the first four cells, and characterisation runs one ngspice process per cell and corner.
      - ``runs/ci_time.csv`` at each landing
-     - ``runs/ci_time.csv`` holds the CI run of a fresh clone of commit 4783dbb on 2 cores with four cells, 5 min 28 s in all, with 20.0 s of abutment over 36 junctions. Scaled to 576 junctions and 12 cells, abutment is estimated at 320 s and CI before characterisation at about 11 minutes. Characterisation (issue 4) is not built, so its share is not measured, and the estimate does not tell how signoff treats more than 500 junctions.
+     - ``runs/ci_time.csv`` holds the CI run of a fresh clone of commit 4a3c006 on 2 cores with four cells, 5 min 4 s in all, with 21.1 s of abutment over 36 junctions. Scaled to 576 junctions and 12 cells, abutment is estimated at 338 s and CI before characterisation at about 11 minutes. Characterisation (issue 4) is not built, so its share is not measured, and the estimate does not tell how signoff treats more than 500 junctions.
    * - 9
      - Forward back-gate bias at 125 C can forward-bias the junction between the isolated p-well and the source.
      - medium

@@ -96,14 +96,19 @@ def test_forward_end_needs_one_step():
 # Tables
 # ------------------------------------------------------------------------------
 
-def result(name: str, loaded: float) -> study.Result:
-    one = study.Result(candidate.read(CASES / "e3.toml"), CASES / "e3.toml", 0.5, 0.545)
-    one.candidate.name = name
+def fill(one: study.Result, loaded: float = 1.0) -> study.Result:
+    one.forward, one.forward_limit = 0.5, 0.545
     figures = {key: 1.0 for _, key, _ in study.COLUMNS} | {"loaded_mismatch_ps": loaded}
     one.figures = {corner: dict(figures) for corner in study.CORNERS}
     one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm", "load_term_ps": "r80_vm"}
                  for corner in study.CORNERS}
     return one
+
+
+def result(name: str, loaded: float) -> study.Result:
+    one = study.Result(candidate.read(CASES / "e3.toml"), CASES / "e3.toml")
+    one.candidate.name = name
+    return fill(one, loaded)
 
 
 def test_table_keeps_candidate_order():
@@ -135,10 +140,7 @@ class StubRunner:
 
     def study(self, results):
         for one in results:
-            one.forward, one.forward_limit = 0.5, 0.545
-            one.figures = {corner: {key: 1.0 for _, key, _ in study.COLUMNS} for corner in study.CORNERS}
-            one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm",
-                                  "load_term_ps": "r80_vm"} for corner in study.CORNERS}
+            fill(one)
 
 
 def test_main_names_files_inside_the_checkout_relative(tmp_path, monkeypatch):
