@@ -168,13 +168,11 @@ def test_drawn_output_pmos_stays_under_the_vdd_tie(spec):
     moved = copy.deepcopy(spec)
     moved["output"][1] |= {"wn": 1.2, "wp": 2.4}
     canvas = delaycell.draw(moved)
-    tie = kdb.Region(kdb.DBox(0, delaycell.VDD_TAP[0], 100, delaycell.VDD_TAP[1]).to_itype(tpl.DBU))
     gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
-    upper = [box for box in (p.bbox().to_dtype(tpl.DBU) for p in (gates - tie).each())
+    upper = [box for box in (p.bbox().to_dtype(tpl.DBU) for p in gates.each())
              if box.bottom == pytest.approx(delaycell.P_BOTTOM)]
-    tallest = max(box.top for box in upper)
-    assert tallest <= delaycell.VDD_TAP[0] - rules.PSD_NW_N_SPACE - rules.PSD_PGATE_ENC + 1e-6
-    assert sorted(round(box.height(), 3) for box in upper).count(1.2) == 2
+    assert max(box.top for box in upper) <= delaycell.VDD_TAP[0] - rules.PSD_NW_N_SPACE - rules.PSD_PGATE_ENC + 1e-6
+    assert [round(box.height(), 3) for box in upper].count(1.2) == 2
 
 
 # ------------------------------------------------------------------------------
