@@ -22,11 +22,15 @@ SOURCES := $(wildcard plumbdelay/*.py plumbdelay/*/*.py)
 KIT_CELLS  := sg13g2_inv_2
 EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 
+CORNERS := tt ss
+LIBS    := $(CORNERS:%=$(BUILD)/lib/plumb_%.lib)
+MODELS  := $(CELLS:%=$(BUILD)/verilog/%.v)
+
 STUDY := study/topology/a.toml study/topology/c2.toml study/topology/c3.toml \
          study/topology/e1.toml study/topology/e3.toml study/topology/e3r.toml \
          study/topology/e1_sweep.toml study/topology/e3_sweep.toml cells/pd_dlys_1.toml
 
-.PHONY: all venv cells views extract decks study isolation signoff test unit built clean
+.PHONY: all venv cells views extract lib decks study isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -81,6 +85,21 @@ $(EXTRACTED) &: $(GDS) $(CELLS:%=cells/%.spice)
 	signoff extract signoff/plumb.toml $(CELLS) $(KIT_CELLS)
 
 # ------------------------------------------------------------------------------
+# Liberty and timed Verilog
+# ------------------------------------------------------------------------------
+
+# One ngspice process for each cell and corner, as many at once as there are
+# cores. The Verilog models carry the typical corner's delays.
+lib: $(LIBS) $(MODELS)
+
+$(LIBS) &: cells/library.toml signoff/plumb.limits.toml $(EXTRACTED) $(LEF) $(SOURCES) | $(VENV)/installed
+	$(PYTHON) -m plumbdelay.characterise cells/library.toml --out $(BUILD)/lib
+
+$(BUILD)/verilog/%.v: cells/%.v $(BUILD)/lib/plumb_tt.lib cells/library.toml $(SOURCES)
+	$(PYTHON) -m plumbdelay.views.verilog --cell $* --model cells/$*.v \
+	    --liberty $(BUILD)/lib/plumb_tt.lib --out $@
+
+# ------------------------------------------------------------------------------
 # Delay-cell decks and study
 # ------------------------------------------------------------------------------
 
@@ -111,12 +130,12 @@ isolation: cells views
 unit: venv
 	$(PYTHON) -m pytest -q -m "not built" tests
 
-built: extract
+built: extract lib
 	$(PYTHON) -m pytest -q -m built tests
 
 test: unit views built
 
-signoff: views
+signoff: views lib
 	signoff run signoff/plumb.toml
 
 clean:

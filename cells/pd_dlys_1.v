@@ -1,7 +1,7 @@
 // -----------------------------------------------------------------------------
 // pd_dlys_1.v   short delay cell model
 // -----------------------------------------------------------------------------
-`timescale 1ns/10ps
+`timescale 1ns/1ps
 `celldefine
 module pd_dlys_1 (A, VBN, Y);
     input  A;

@@ -1,0 +1,20 @@
+pd_dlys_1 one edge
+* ------------------------------------------------------------------------------
+* arc_dlys.sp   one pd_dlys_1 edge with VBN at 0 V, measured by .meas
+* ------------------------------------------------------------------------------
+
+xdut a y vbn vdd vss pd_dlys_1
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vvbn vbn 0 0
+va   a 0 pwl(0 {level0} {start} {level0} {stop} {level1})
+cl   y 0 {load}
+
+.tran 1p 8n
+
+.meas tran t_in   when v(a)={vdd/2} cross=1
+.meas tran t_out  when v(y)={vdd/2} cross=1
+.meas tran t_low  when v(y)={0.2*vdd} cross=1
+.meas tran t_high when v(y)={0.8*vdd} cross=1
+
+.end

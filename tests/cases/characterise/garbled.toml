@@ -1,0 +1,2 @@
+name = "tc"
+transitions = [0.02, 0.1

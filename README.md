@@ -30,8 +30,9 @@ is missing or older than the lock. Python 3.11 is taken from pyenv's versions
 folder or the path, and `make PYTHON311=/path/to/python3.11` names another.
 
 `make test` runs the unit tests, builds the cells and their LEF, extracts the
-cells and `sg13g2_inv_2` with `signoff extract`, and then runs the tests that
-simulate the extracted netlists. Only a `signoff run` whose last line reads
+cells and `sg13g2_inv_2` with `signoff extract`, characterises the cells into
+Liberty and timed Verilog (`make lib`), and then runs the tests that simulate
+the extracted netlists. Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
@@ -95,7 +96,23 @@ The `_dlys` decks are written by `python -m plumbdelay.delay.decks` (`make
 decks`), which takes the forward end of the trim span from the cell's sizes
 file. A test checks that the committed decks equal the generator's output.
 
-## 5 Source tree
+## 5 Liberty and Verilog
+
+`make lib` characterises the cells from their `signoff extract` netlists at tt
+and ss into `build/lib/plumb_tt.lib` and `build/lib/plumb_ss.lib`, one
+single-threaded ngspice process for each cell and corner over all cores, and
+writes timed Verilog models into `build/verilog/`. The grid, the cells' pins
+and pd_dlys_1's bias are in `cells/library.toml`, and the method is in
+`doc/characterisation.rst`. After a change to a cell, copy both folders into
+`lib/` and `verilog/` and commit them, because signoff's rebuilt check holds
+the committed copies to the built ones.
+
+```
+make lib
+cp build/lib/plumb_*.lib lib/ && cp build/verilog/*.v verilog/
+```
+
+## 6 Source tree
 
 The folders are laid out as follows. Build output goes under `build/` and is
 never committed.
@@ -103,11 +120,13 @@ never committed.
 | path          | contents                                                                         |
 |---------------|----------------------------------------------------------------------------------|
 | `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study |
-| `cells/`      | per cell: schematic, sizes, Verilog model; `paths.csv`                           |
+| `cells/`      | per cell: schematic, sizes, functional Verilog; `paths.csv`, `library.toml`      |
 | `lef/`        | committed LEF, compared with the rebuilt copy by signoff                         |
+| `lib/`        | committed Liberty of tt and ss, compared with the rebuilt copy by signoff        |
+| `verilog/`    | committed timed Verilog models, generated from `cells/` and the tt Liberty       |
 | `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`                          |
 | `tests/`      | pytest suite, `cases/` for project inputs, `faults/` for planted-bug patches     |
 | `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
 | `study/`      | sizes and sweep files of the delay-cell topology study; the isolation check      |
-| `doc/`        | datasheet and design review                                                      |
+| `doc/`        | datasheet, characterisation and design review                                    |
 | `runs/`       | short reports, each naming the command that made it                              |
