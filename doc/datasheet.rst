@@ -631,14 +631,62 @@ at tt, ``pair_load_dlys`` at a 0.1 ps step moved no delay by more than
 0.015 ps against the 1 ps step (the chain rise at 20 ps and -0.4 V). The
 0.1 ps run took 882 s on one core, against 102 s at 1 ps.
 
-5 Sign-off status
+5 Timing views
+==============
+
+The Liberty files ``lib/plumb_tt.lib`` and ``lib/plumb_ss.lib`` and the timed
+Verilog models in ``verilog/`` are characterised from the extracted cells by
+the project's ngspice driver, by the method of the plumb-delay
+characterisation, section 2.
+pd_dlys_1 is characterised with ``VBN`` at 0 V. The figures below are the
+tables' entries at the reference point, 0.05 ns input transition into 5 fF,
+from ``make lib`` on commit 52c224e. Energy is the sum of the rise and fall
+internal energy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - pd_inv_1 tt
+     - pd_dlys_1 tt
+     - pd_inv_1 ss
+     - pd_dlys_1 ss
+   * - Rise / fall delay (ps)
+     - 34.7 / 34.8
+     - 143.0 / 140.7
+     - 45.4 / 45.3
+     - 225.3 / 229.9
+   * - Rise / fall transition (ps)
+     - 22.7 / 19.3
+     - 21.1 / 18.8
+     - 28.1 / 24.6
+     - 34.1 / 32.0
+   * - Internal energy (fJ)
+     - 5.50
+     - 46.59
+     - 4.73
+     - 36.94
+   * - Input capacitance (fF)
+     - 5.82
+     - 6.95
+     - 5.60
+     - 6.81
+   * - Leakage, mean of states
+     - 111 pW
+     - 23.05 uW
+     - 612 pW
+     - 10.40 uW
+
+6 Sign-off status
 =================
 
-``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the run on commit
-58693ad its drc, lvs, pex, lef, abutment, original, logic, rebuilt and lock
-checks pass for pd_inv_1, pd_dlys_1, pd_tap_1 and pd_fill_1, the faults
-``body_to_vss`` and ``nbulay_dropped`` are caught, and the kit comparison rows
-and the pd_dlys_1 rows of the spec check that existed then pass. The routed
-block, the Liberty files, pd_dlyl_1, the comb study, the sizing loop and
-their faults are open, each with a row and its reason in ``signoff/pending``,
-and so are the pattern-spread and VDD-sensitivity rows of both delay cells.
+``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the CI run of a
+fresh clone of commit 52c224e its drc, lvs, pex, lef, abutment, original,
+logic, liberty, arcs, rebuilt and lock checks pass for pd_inv_1, pd_dlys_1,
+pd_tap_1 and pd_fill_1 at tt and ss, the faults ``body_to_vss``,
+``nbulay_dropped`` and ``edge_tables_swapped`` are caught, and the kit
+comparison rows and the met pd_dlys_1 rows of the spec check pass. The routed
+block, pd_dlyl_1, the comb study, the sizing loop and their faults are open,
+each with a row and its reason in ``signoff/pending``, and so are the
+pattern-spread and VDD-sensitivity rows of pd_dlys_1.

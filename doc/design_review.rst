@@ -89,7 +89,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 11. Each stage has a budget measured from the first four cells, and characterisation runs one ngspice process per cell and corner.
      - ``runs/ci_time.csv`` at each landing
-     - ``runs/ci_time.csv`` holds the CI run of a fresh clone of commit 4a3c006 on 2 cores with four cells, 5 min 4 s in all, with 21.1 s of abutment over 36 junctions. Scaled to 576 junctions and 12 cells, abutment is estimated at 338 s and CI before characterisation at about 11 minutes. Characterisation (issue 4) is not built, so its share is not measured, and the estimate does not tell how signoff treats more than 500 junctions.
+     - ``runs/ci_time.csv`` holds the CI run of a fresh clone of commit 52c224e on 2 cores with four cells, 7 min 30 s in all, with 51.6 s of abutment over 36 junctions and 62.9 s for ``make lib``. Characterisation takes 59.6 s on 2 cores, 98 transients for each cell and corner and one more for the bias pin, and pd_dlys_1's 52 s process sets the pace. Scaled to 576 junctions and 12 cells, abutment is estimated at 826 s, characterisation at 138 s and CI at about 22 minutes. The estimate does not tell how signoff treats more than 500 junctions.
    * - 9
      - Forward back-gate bias at 125 C can forward-bias the junction between the isolated p-well and the source.
      - medium

@@ -10,10 +10,11 @@ project's machines. Sign-off runs the same decks with its own runner.
 import os
 import re
 import subprocess
-import tomllib
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
+
+from plumbdelay import sizes
 
 KIT         = "ihp-sg13g2"
 MODELS      = "libs.tech/ngspice/models"
@@ -49,12 +50,7 @@ class Corner:
 
 def corners(path: Path) -> dict[str, Corner]:
     path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path}: no corner file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise BenchError(f"{path}: garbled TOML ({error})")
+    data = sizes.load(path, BenchError, "corner file")
 
     tables = data.get("corner", [])
     if not isinstance(tables, list) or not tables:

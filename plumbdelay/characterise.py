@@ -10,17 +10,15 @@ measured here.
 """
 
 import argparse
-import math
 import os
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from plumbdelay import bench
+from plumbdelay import bench, sizes
 from plumbdelay.bench import BenchError, Corner
 from plumbdelay.extracted import NetlistError, subcircuit
 
@@ -148,12 +146,7 @@ def read_cell(path: Path, table: dict) -> Cell:
 
 def read_library(path: Path) -> Library:
     path = Path(path)
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no library file")
-    try:
-        data = tomllib.loads(path.read_text())
-    except (tomllib.TOMLDecodeError, UnicodeDecodeError) as error:
-        raise CharacteriseError(f"{path}: garbled TOML ({error})")
+    data = sizes.load(path, CharacteriseError, "library file")
 
     for key in ("name", "transitions", "loads", "reference", "cell"):
         if key not in data:

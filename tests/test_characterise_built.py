@@ -66,3 +66,13 @@ def test_arc_against_second_simulation(tt, tmp_path, cell, deck, kind, transitio
     fall = second(cell, deck, tt, tmp_path / "fall", True, transition, load)[column]
     assert close(rise_table, rise), f"{cell} {kind} rise: table {rise_table:.4g} s, ngspice {rise:.4g} s"
     assert close(fall_table, fall), f"{cell} {kind} fall: table {fall_table:.4g} s, ngspice {fall:.4g} s"
+
+
+# Signoff does not simulate a bias pin, so the transient charge of a 10 mV
+# step is checked against the small-signal capacitance from an AC run.
+def test_bias_capacitance_against_ac(tt, tmp_path):
+    pin = liberty.read(LIB).one("cell", "pd_dlys_1").one("pin", "VBN")
+    table = float(pin.value("capacitance")) * 1e3
+    found = bench.run(CASES / "vbn_ac.sp", [ROOT / "build" / "extracted" / "pd_dlys_1.spice"], tt,
+                      tmp_path, expect=["vbn_cap_ff"])
+    assert table == pytest.approx(found["vbn_cap_ff"], rel=0.03)

@@ -102,8 +102,8 @@ file. A test checks that the committed decks equal the generator's output.
 and ss into `build/lib/plumb_tt.lib` and `build/lib/plumb_ss.lib`, one
 single-threaded ngspice process for each cell and corner over all cores, and
 writes timed Verilog models into `build/verilog/`. The grid, the cells' pins
-and pd_dlys_1's bias are in `cells/library.toml`, and the method is in
-`doc/characterisation.rst`. After a change to a cell, copy both folders into
+and pd_dlys_1's bias are in `cells/library.toml`, and the method is section 2
+of the plumb-delay characterisation. After a change to a cell, copy both folders into
 `lib/` and `verilog/` and commit them, because signoff's rebuilt check holds
 the committed copies to the built ones.
 
