@@ -410,10 +410,10 @@ def collect(cell: Cell, library: Library, corner: Corner, folder: Path) -> Figur
 
 
 def characterise(cell: Cell, library: Library, corner: Corner, netlist: Path, folder: Path) -> Figures:
+    # bench.run reads the whole netlist again before ngspice starts
     try:
         ports, _ = subcircuit(netlist, cell.name)
-        bench.read_netlist(netlist)
-    except (NetlistError, BenchError) as error:
+    except NetlistError as error:
         raise CharacteriseError(str(error))
 
     folder = Path(folder)

@@ -149,6 +149,12 @@ def test_garbled_netlist(tmp_path):
         ch.characterise(library.cell("tc_inv"), library, TT, CASES / "tc_inv_open.spice", tmp_path / "run")
 
 
+def test_garbled_netlist_past_the_cell(tmp_path):
+    library = ch.read_library(BASE)
+    with pytest.raises(CharacteriseError, match="subckt tc_rest has no .ends"):
+        ch.characterise(library.cell("tc_inv"), library, TT, CASES / "tc_inv_trailing.spice", tmp_path / "run")
+
+
 def test_netlist_with_stray_port(tmp_path):
     library = ch.read_library(BASE)
     with pytest.raises(CharacteriseError, match="port EN has no source"):
