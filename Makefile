@@ -30,7 +30,7 @@ STUDY := study/topology/a.toml study/topology/c2.toml study/topology/c3.toml \
          study/topology/e1.toml study/topology/e3.toml study/topology/e3r.toml \
          study/topology/e1_sweep.toml study/topology/e3_sweep.toml cells/pd_dlys_1.toml
 
-.PHONY: all venv cells views extract lib decks study isolation signoff test unit built clean
+.PHONY: all venv cells views extract lib block bias picture decks study isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -100,6 +100,39 @@ $(BUILD)/verilog/%.v: cells/%.v $(BUILD)/lib/plumb_tt.lib cells/library.toml $(S
 	    --liberty $(BUILD)/lib/plumb_tt.lib --out $@
 
 # ------------------------------------------------------------------------------
+# Delay-path block
+# ------------------------------------------------------------------------------
+
+# The OpenROAD flow places and routes block/ on the cells as now built. Its
+# work folder is emptied first, because the flow skips steps whose odb exists.
+BLOCK_WORK    := $(BUILD)/block/work
+BLOCK_RESULTS := $(BLOCK_WORK)/results/ihp-sg13g2/plumb_block/base
+BLOCK_FINAL   := $(BUILD)/block/6_final.odb $(BUILD)/block/6_final.gds $(BUILD)/block/6_final.def
+BLOCK_SOURCES := $(wildcard block/*.v block/*.sdc block/*.tcl block/*.mk block/platform/*)
+
+block: $(BLOCK_FINAL)
+
+$(BLOCK_FINAL) &: $(BLOCK_SOURCES) $(GDS) $(LEF) $(BUILD)/lib/plumb_tt.lib
+	@test -n "$(FLOW_HOME)" || { echo "make: FLOW_HOME is not set" >&2; exit 1; }
+	rm -rf $(BLOCK_WORK) $(BLOCK_FINAL)
+	mkdir -p $(BLOCK_WORK)
+	MAKEFLAGS= $(MAKE) --no-print-directory -C $(FLOW_HOME) -f $(FLOW_HOME)/Makefile \
+	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	    NUM_CORES=$$(nproc) > $(BUILD)/block/flow.log 2>&1 \
+	    || { tail -30 $(BUILD)/block/flow.log >&2; exit 1; }
+	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BUILD)/block/
+
+# The picture in doc/ is committed, so this target is not part of CI.
+picture: $(BLOCK_FINAL) | $(VENV)/installed
+	$(PYTHON) -m plumbdelay.views.picture $(BUILD)/block/6_final.gds --out doc/block.png
+
+# Each bias net joins only its port and its own delay cells' VBN pins.
+bias: $(BLOCK_FINAL) | $(VENV)/installed
+	$(PYTHON) -m plumbdelay.block.bias_nets --odb $(BUILD)/block/6_final.odb \
+	    --netlist block/plumb_block.v --port VBN_CLK --port VBN_DATA \
+	    --report $(BUILD)/block/bias_nets.txt
+
+# ------------------------------------------------------------------------------
 # Delay-cell decks and study
 # ------------------------------------------------------------------------------
 
@@ -130,12 +163,12 @@ isolation: cells views
 unit: venv
 	$(PYTHON) -m pytest -q -m "not built" tests
 
-built: extract lib
+built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests
 
-test: unit views built
+test: unit views built bias
 
-signoff: views lib
+signoff: views lib block
 	signoff run signoff/plumb.toml
 
 clean:

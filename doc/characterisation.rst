@@ -162,6 +162,15 @@ their committed copies are ``lib/`` and ``verilog/``, which signoff's rebuilt
 check holds to the files just built. Signoff's liberty, logic and arcs checks
 read the built Liberty and the committed Verilog.
 
+The delay tables index the transition as ``input_net_transition`` and the
+energy tables as ``input_transition_time``, as the Liberty format requires of
+a ``power_lut_template``. The first Liberty of commit 52c224e used the delay
+axis name for both. OpenSTA read it and signoff's checks passed it, but
+OpenSTA's power analysis stopped with STA-0226 (unsupported table axes) when
+the block flow first reported power. The test
+``test_opensta_power_reads_tables`` now runs ``report_power`` on a pd_inv_1
+and pd_dlys_1 netlist at both corners.
+
 6 Checks
 ========
 

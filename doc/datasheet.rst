@@ -682,11 +682,14 @@ internal energy.
 =================
 
 ``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the CI run of a
-fresh clone of commit 52c224e its drc, lvs, pex, lef, abutment, original,
-logic, liberty, arcs, rebuilt and lock checks pass for pd_inv_1, pd_dlys_1,
-pd_tap_1 and pd_fill_1 at tt and ss, the faults ``body_to_vss``,
-``nbulay_dropped`` and ``edge_tables_swapped`` are caught, and the kit
-comparison rows and the met pd_dlys_1 rows of the spec check pass. The routed
-block, pd_dlyl_1, the comb study, the sizing loop and their faults are open,
-each with a row and its reason in ``signoff/pending``, and so are the
+fresh clone of commit COMMIT_OF_BLOCK its drc, lvs, pex, lef, abutment,
+original, logic, liberty, arcs, rebuilt and lock checks pass for pd_inv_1,
+pd_dlys_1, pd_tap_1 and pd_fill_1 at tt and ss. The routed check passes on
+the delay-path block, which places all four cells with the clock and data
+delay cells side by side (the plumb-delay delay-path block). The faults
+``body_to_vss``, ``nbulay_dropped``, ``edge_tables_swapped``,
+``bias_buffered`` and ``strap_full_width`` are caught, and the kit
+comparison rows and the met pd_dlys_1 rows of the spec check pass.
+pd_dlyl_1, the comb study, the sizing loop and their faults are open, each
+with a row and its reason in ``signoff/pending``, and so are the
 pattern-spread and VDD-sensitivity rows of pd_dlys_1.

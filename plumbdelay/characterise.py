@@ -582,10 +582,12 @@ def liberty(library: Library, corner: Corner, figures: dict, areas: dict) -> str
         "  }",
         f"  default_operating_conditions : {corner.name};",
     ]
-    for group, name in (("lu_table_template", templates[0]), ("power_lut_template", templates[1])):
+    # Delay and power templates name the same transition axis differently.
+    for group, name, axis in (("lu_table_template", templates[0], "input_net_transition"),
+                              ("power_lut_template", templates[1], "input_transition_time")):
         lines += [
             f"  {group} ({name}) {{",
-            "    variable_1 : input_net_transition;",
+            f"    variable_1 : {axis};",
             "    variable_2 : total_output_net_capacitance;",
             f"    {index_line('index_1', library.transitions)}",
             f"    {index_line('index_2', library.loads)}",

@@ -315,6 +315,16 @@ def test_liberty_round_trip(written):
     assert whens == {"!A": 80.0, "A": 100.0}
 
 
+def test_liberty_template_axes(written):
+    # OpenSTA's power analysis refuses input_net_transition on a power table
+    top = liberty.read(written)
+    [delay] = top.find("lu_table_template")
+    [energy] = top.find("power_lut_template")
+    assert delay.value("variable_1") == "input_net_transition"
+    assert energy.value("variable_1") == "input_transition_time"
+    assert energy.value("variable_2") == delay.value("variable_2") == "total_output_net_capacitance"
+
+
 def test_liberty_bias_pin_and_physical_cells(written):
     top = liberty.read(written)
     buf = top.one("cell", "tc_buf")

@@ -2,6 +2,8 @@
 # test_characterise_built.py   built Liberty against a second simulation
 # ------------------------------------------------------------------------------
 
+import os
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -76,3 +78,16 @@ def test_bias_capacitance_against_ac(tt, tmp_path):
     found = bench.run(CASES / "vbn_ac.sp", [ROOT / "build" / "extracted" / "pd_dlys_1.spice"], tt,
                       tmp_path, expect=["vbn_cap_ff"])
     assert table == pytest.approx(found["vbn_cap_ff"], rel=0.03)
+
+
+def test_opensta_power_reads_tables():
+    # OpenSTA reads any table axes, and complains only once power is asked for
+    for lib in (LIB, LIB.with_name("plumb_ss.lib")):
+        run = subprocess.run(["sta", "-no_init", "-exit", str(CASES / "power_chain.tcl")],
+                             env={**os.environ, "PLUMB_LIB": str(lib), "PLUMB_CASES": str(CASES)},
+                             capture_output=True, text=True)
+        output = run.stdout + run.stderr
+        assert run.returncode == 0, output
+        assert "Critical" not in output and "Error" not in output, output
+        assert "power_chain done" in output, output
+        assert "Combinational" in output, output

@@ -12,8 +12,9 @@ centred on the cell edges, Metal2 signal pins on 0.48 um vertical tracks).
 
 ## 1 Set-up
 
-The library needs KLayout, Magic, Netgen, ngspice, GNU Make 4.3 or later,
-Python 3.11 and the sign-off command `signoff` on the path. `PDK_ROOT` must
+The library needs KLayout, Magic, Netgen, ngspice, OpenROAD with OpenSTA,
+GNU Make 4.3 or later, Python 3.11 and the sign-off command `signoff` on the
+path, and OpenROAD flow scripts in `FLOW_HOME`. `PDK_ROOT` must
 name the folder that contains the kit's `ihp-sg13g2` folder (here
 `/opt/pdk`, so that the models are in
 `/opt/pdk/ihp-sg13g2/libs.tech/ngspice/models`). The variable `PDK` is not
@@ -31,8 +32,9 @@ folder or the path, and `make PYTHON311=/path/to/python3.11` names another.
 
 `make test` runs the unit tests, builds the cells and their LEF, extracts the
 cells and `sg13g2_inv_2` with `signoff extract`, characterises the cells into
-Liberty and timed Verilog (`make lib`), and then runs the tests that simulate
-the extracted netlists. Only a `signoff run` whose last line reads
+Liberty and timed Verilog (`make lib`), places and routes the delay-path
+block (`make block`), runs the tests that simulate the extracted netlists, and
+checks the block's bias nets (`make bias`). Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
@@ -112,21 +114,40 @@ make lib
 cp build/lib/plumb_*.lib lib/ && cp build/verilog/*.v verilog/
 ```
 
-## 6 Source tree
+## 6 Delay-path block
+
+`make block` places and routes `block/plumb_block.v`, a clock and a data path
+of pd_inv_1 and pd_dlys_1 with their own bias ports `VBN_CLK` and `VBN_DATA`,
+through OpenROAD flow scripts with the platform overlay in `block/platform/`.
+It reads the cells' GDS and LEF and the tt Liberty from `build/`, works in
+`build/block/work/` and copies the final odb, GDS and DEF to `build/block/`,
+where signoff's routed check reads them. `make bias` checks that each bias
+net joins only its port and its own delay cells' `VBN` pins, and `make
+picture` draws `doc/block.png`. The block and its settings are described in
+the plumb-delay delay-path block.
+
+```
+make block
+make bias
+signoff run signoff/plumb.toml --only routed
+```
+
+## 7 Source tree
 
 The folders are laid out as follows. Build output goes under `build/` and is
 never committed.
 
 | path          | contents                                                                         |
 |---------------|----------------------------------------------------------------------------------|
-| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study |
+| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study, bias-net check |
 | `cells/`      | per cell: schematic, sizes, functional Verilog; `paths.csv`, `library.toml`      |
 | `lef/`        | committed LEF, compared with the rebuilt copy by signoff                         |
 | `lib/`        | committed Liberty of tt and ss, compared with the rebuilt copy by signoff        |
 | `verilog/`    | committed timed Verilog models, generated from `cells/` and the tt Liberty       |
+| `block/`      | gate-level netlist, SDC and flow settings of the delay-path block; `platform/` overlay |
 | `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`                          |
 | `tests/`      | pytest suite, `cases/` for project inputs, `faults/` for planted-bug patches     |
 | `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
 | `study/`      | sizes and sweep files of the delay-cell topology study; the isolation check      |
-| `doc/`        | datasheet, characterisation and design review                                    |
+| `doc/`        | datasheet, characterisation, delay-path block and design review                  |
 | `runs/`       | short reports, each naming the command that made it                              |
