@@ -159,7 +159,7 @@ signoff's drc, lvs and abutment checks, and the routed LVS of the block finds
 =========
 
 The figures below are those of ``make block`` and ``signoff run
-signoff/plumb.toml`` in the CI run of a fresh clone of commit COMMIT_OF_BLOCK.
+signoff/plumb.toml`` in the CI run of a fresh clone of commit 7e43db6.
 
 .. list-table::
    :header-rows: 1
@@ -179,8 +179,8 @@ signoff/plumb.toml`` in the CI run of a fresh clone of commit COMMIT_OF_BLOCK.
      - 0.94 ns
    * - signoff routed
      - pass, 100 devices match, the kit's DRC finds no violation
-   * - Flow run time, 2 cores
-     - see ``runs/ci_time.csv``, row ``block``
+   * - ``make block`` run time, 2 cores
+     - 27.2 s (row ``block`` of ``runs/ci_time.csv``)
 
 Signoff's routed check does not judge the block's timing, antennas or metal
 density, and the flow was run at tt only.

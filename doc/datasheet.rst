@@ -682,7 +682,7 @@ internal energy.
 =================
 
 ``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the CI run of a
-fresh clone of commit COMMIT_OF_BLOCK its drc, lvs, pex, lef, abutment,
+fresh clone of commit 7e43db6 its drc, lvs, pex, lef, abutment,
 original, logic, liberty, arcs, rebuilt and lock checks pass for pd_inv_1,
 pd_dlys_1, pd_tap_1 and pd_fill_1 at tt and ss. The routed check passes on
 the delay-path block, which places all four cells with the clock and data

@@ -53,7 +53,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Sections 2 and 5. The strap is 0.20 um wide and ends 0.16 um short of each cell side. The block has two bias ports, with cells of both paths side by side.
      - Routed LVS of the block (signoff routed) with ``VBN_CLK`` and ``VBN_DATA``
-     - The strap is set in the template of issue 2, and pd_dlys_1 draws it 0.16 um short of each side (test ``test_vbn_strap_on_metal3_short_of_the_sides``; signoff's lef check passes on commit 58693ad). The block of ``block/`` abuts a clock and a data delay cell in four rows, and signoff's routed check passes it in the CI run of commit COMMIT_OF_BLOCK. The fault ``strap_full_width`` runs the strap to both edges, and the routed LVS then finds ``VBN_CLK`` and ``VBN_DATA`` shorted.
+     - The strap is set in the template of issue 2, and pd_dlys_1 draws it 0.16 um short of each side (test ``test_vbn_strap_on_metal3_short_of_the_sides``; signoff's lef check passes on commit 58693ad). The block of ``block/`` abuts a clock and a data delay cell in four rows, and signoff's routed check passes it in the CI run of commit 7e43db6. The fault ``strap_full_width`` runs the strap to both edges, and the routed LVS then finds ``VBN_CLK`` and ``VBN_DATA`` shorted.
    * - 3
      - A candidate with moved sizes fails LVS against a fixed hand-written schematic, and parallel extractions can write one output.
      - high
@@ -65,7 +65,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 5. ``DONT_BUFFER_PORTS = 1`` and ``SKIP_REPAIR_TIE_FANOUT = 1`` are set, the bias nets are dont_touch, and the project checks the routed bias nets.
      - Bias-net check on the routed database, with a buffer-inserted case that must fail
-     - ``make bias`` (``plumbdelay.block.bias_nets``) passes on the routed block in the CI run of commit COMMIT_OF_BLOCK. A built test inserts two inverters on ``VBN_CLK`` in a copy of the database and the check fails, and the fault ``bias_buffered``, which the routed LVS passes, is refused by it. The flow settings are in the plumb-delay delay-path block, section 3.
+     - ``make bias`` (``plumbdelay.block.bias_nets``) passes on the routed block in the CI run of commit 7e43db6. A built test inserts two inverters on ``VBN_CLK`` in a copy of the database and the check fails, and the fault ``bias_buffered``, which the routed LVS passes, is refused by it. The flow settings are in the plumb-delay delay-path block, section 3.
    * - 5
      - The pair bench loaded stage two with pd_inv_4, which may not be drawn before the first block routes. The unequal load leaves a (kf - kr) x 8.3 fF term of 2 to 5 ps at ss.
      - high
