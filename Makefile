@@ -118,6 +118,7 @@ $(BLOCK_FINAL) &: $(BLOCK_SOURCES) $(GDS) $(LEF) $(BUILD)/lib/plumb_tt.lib
 	mkdir -p $(BLOCK_WORK)
 	MAKEFLAGS= $(MAKE) --no-print-directory -C $(FLOW_HOME) -f $(FLOW_HOME)/Makefile \
 	    DESIGN_CONFIG=$(CURDIR)/block/config.mk WORK_HOME=$(CURDIR)/$(BLOCK_WORK) \
+	    PLUMB_BUILD=$(CURDIR)/$(BUILD) PLUMB_CELLS="$(CELLS)" \
 	    NUM_CORES=$$(nproc) > $(BUILD)/block/flow.log 2>&1 \
 	    || { tail -30 $(BUILD)/block/flow.log >&2; exit 1; }
 	cp $(BLOCK_RESULTS)/6_final.odb $(BLOCK_RESULTS)/6_final.gds $(BLOCK_RESULTS)/6_final.def $(BUILD)/block/

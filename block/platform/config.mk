@@ -2,9 +2,14 @@
 # config.mk   plumb-delay platform overlay on IHP SG13G2
 # ------------------------------------------------------------------------------
 
-PLUMB_BUILD := $(abspath $(PLATFORM_DIR)/../../build)
-KIT_DIR     := $(FLOW_HOME)/platforms/ihp-sg13g2
-PLUMB_CELLS := pd_inv_1 pd_dlys_1 pd_tap_1 pd_fill_1
+# The project's Makefile gives its build folder and its cell list.
+ifeq ($(PLUMB_BUILD),)
+  $(error PLUMB_BUILD is not set, run the block through make block)
+endif
+ifeq ($(PLUMB_CELLS),)
+  $(error PLUMB_CELLS is not set, run the block through make block)
+endif
+KIT_DIR := $(FLOW_HOME)/platforms/ihp-sg13g2
 
 export PROCESS = ihp-sg13g2
 
