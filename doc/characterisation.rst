@@ -162,6 +162,23 @@ their committed copies are ``lib/`` and ``verilog/``, which signoff's rebuilt
 check holds to the files just built. Signoff's liberty, logic and arcs checks
 read the built Liberty and the committed Verilog.
 
+The Verilog generator and the tests read Liberty back through liberty-parser
+(0.0.29, pinned in ``requirements.lock``) in place of the tokenizer and
+parser that the project had written. ``plumbdelay.views.liberty`` parses the
+file inside an outer group and refuses, with the file's name, a file that
+holds anything but one ``library`` group, braces that do not balance, a
+statement cut short, an attribute given twice or without a value, and a
+table whose entries are not finite numbers or do not fill its indices. The table lookup at a grid point
+is the project's own. On the commit that brought in liberty-parser, the
+Liberty and Verilog that ``make lib`` wrote were byte-identical to the
+committed copies (compared with ``cmp``).
+
+liberty-parser takes the semicolon after a simple attribute as optional, so a
+file that lacks one is read on. OpenSTA 3.1.0 reads the same file here and
+gives the cell its area, so the reader agrees with the flow's, but the
+project's earlier reader refused it. The test stays as a listed miss
+(``test_liberty_without_semicolon``).
+
 The delay tables index the transition as ``input_net_transition`` and the
 energy tables as ``input_transition_time``, as the Liberty format requires of
 a ``power_lut_template``. The first Liberty of commit 52c224e used the delay
@@ -215,7 +232,9 @@ Unit tests in ``tests/test_characterise.py`` hold the grid limits (each at the
 limit and just past it), a missing and a garbled library file, netlist and
 waveform, the measurement of delay, transition, energy, charge and leakage on
 waveforms of known value, the Liberty writer and reader, and the Verilog
-generator. The fault ``edge_tables_swapped`` files each table under the
+generator. Each garbled Liberty case in ``tests/cases/characterise/`` must be
+refused by the reader with the file's name, and the Verilog generator must
+exit with status 1 on it. The fault ``edge_tables_swapped`` files each table under the
 input's edge instead of the output's, and signoff's arcs check must fail on
 it.
 

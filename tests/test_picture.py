@@ -1,11 +1,12 @@
 # ------------------------------------------------------------------------------
-# test_picture.py   PNG label of the layout picture
+# test_picture.py   PNG label and kit colours of the layout picture
 # ------------------------------------------------------------------------------
 
 import struct
 import zlib
 
 import pytest
+from klayout import db
 
 from plumbdelay.views import picture
 
@@ -47,3 +48,37 @@ def test_label_refuses_other_files(tmp_path):
 
 def test_missing_layout(tmp_path):
     assert picture.main([str(tmp_path / "none.gds"), "--out", str(tmp_path / "out.png")]) == 1
+
+
+def test_kit_folder_without_layer_properties(tmp_path, monkeypatch):
+    # a kit folder of the right shape that lacks sg13g2.lyp
+    (tmp_path / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech").mkdir(parents=True)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(picture.PictureError, match="no layer properties at .*ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"):
+        picture.layer_properties()
+
+
+def test_kit_folder_of_another_kit(tmp_path, monkeypatch):
+    (tmp_path / "nokit" / "libs.tech" / "klayout" / "tech").mkdir(parents=True)
+    (tmp_path / "nokit" / "libs.tech" / "klayout" / "tech" / "nokit.lyp").write_text("<layer-properties/>\n")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(picture.PictureError, match="no layer properties"):
+        picture.layer_properties()
+
+
+def test_kit_root_not_set(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(picture.PictureError, match="PDK_ROOT is not set"):
+        picture.layer_properties()
+
+
+def test_drawing_stops_without_layer_properties(tmp_path, monkeypatch):
+    layout = db.Layout()
+    top = layout.create_cell("tc_box")
+    top.shapes(layout.layer(8, 0)).insert(db.Box(0, 0, 1000, 1000))
+    gds = tmp_path / "tc_box.gds"
+    layout.write(str(gds))
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    out = tmp_path / "tc_box.png"
+    assert picture.main([str(gds), "--out", str(out)]) == 1
+    assert not out.exists()

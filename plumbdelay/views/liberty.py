@@ -2,15 +2,18 @@
 # liberty.py   Liberty reader for the project's own files
 # ------------------------------------------------------------------------------
 """Groups, simple and complex attributes of a Liberty file, as written by
-plumbdelay.characterise. Expressions and defines are not read."""
+plumbdelay.characterise, read through liberty-parser. Defines are not read."""
 
-import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
+from liberty.parser import ExceptionWithLineNum, LibertyParserError, parse_liberty
+from liberty.tokenized import UnexpectedEndOfFile, UnexpectedToken
+from liberty.types import ArithExpression, EscapedString
 
-TOKEN = re.compile(r'\s*(?:("(?:[^"\\]|\\.)*")|([A-Za-z0-9_.+\-!&|^*]+)|([(){}:;,]))')
+# A simple attribute whose value is one of these has lost its value
+PUNCTUATION = {"(", ")", "{", "}", ":", ";", ","}
 
 
 class LibertyError(ValueError):
@@ -42,92 +45,73 @@ class Group:
 
 
 # ------------------------------------------------------------------------------
-# Tokens
-# ------------------------------------------------------------------------------
-
-def tokens(text: str) -> list[str]:
-    text = re.sub(r"/\*.*?\*/", " ", text, flags=re.S)
-    text = re.sub(r"//[^\n]*", " ", text)
-    text = re.sub(r"\\\s*\n", " ", text)
-    found, position = [], 0
-    while position < len(text):
-        if text[position:].strip() == "":
-            break
-        match = TOKEN.match(text, position)
-        if not match or match.end() == position:
-            line = text.count("\n", 0, position) + 1
-            raise LibertyError(f"garbled Liberty at line {line}: {text[position:position + 20].strip()!r}")
-        found.append(match.group(1) or match.group(2) or match.group(3))
-        position = match.end()
-    return found
-
-
-def unquote(token: str) -> str:
-    return token[1:-1] if token.startswith('"') else token
-
-
-# ------------------------------------------------------------------------------
 # Parse
 # ------------------------------------------------------------------------------
 
-def parse_statements(items: list[str], position: int, group: Group, top: bool) -> int:
-    while position < len(items):
-        token = items[position]
-        if token == "}":
-            if top:
-                raise LibertyError("garbled Liberty, a '}' closes no group")
-            return position + 1
-        if token in "(){}:;,":
-            raise LibertyError(f"garbled Liberty, '{token}' where a name should be")
-        name = token
-        after = items[position + 1] if position + 1 < len(items) else ""
+# The file is parsed inside an outer group of this name, so that a statement
+# beside the library reaches the checks below. liberty-parser alone fails on a
+# stray attribute with an IndexError from its own stack.
+OUTER = "plumb_liberty_file"
 
-        if after == ":":
-            end = position + 2
-            while end < len(items) and items[end] != ";":
-                if items[end] in "{}":
-                    raise LibertyError(f"garbled Liberty, attribute {name} has no ';'")
-                end += 1
-            if end >= len(items) or end == position + 2:
-                raise LibertyError(f"garbled Liberty, attribute {name} has no value")
-            group.attributes[name] = " ".join(unquote(item) for item in items[position + 2:end])
-            position = end + 1
-        elif after == "(":
-            end = position + 2
-            args = []
-            while end < len(items) and items[end] != ")":
-                if items[end] != ",":
-                    if items[end] in "(){};:":
-                        raise LibertyError(f"garbled Liberty, '{items[end]}' in the arguments of {name}")
-                    args.append(unquote(items[end]))
-                end += 1
-            if end >= len(items):
-                raise LibertyError(f"garbled Liberty, {name} ( has no ')'")
-            follow = items[end + 1] if end + 1 < len(items) else ""
-            if follow == "{":
-                child = Group(kind=name, args=args)
-                group.groups.append(child)
-                position = parse_statements(items, end + 2, child, top=False)
-            elif follow == ";":
-                group.attributes.setdefault(name, []).append(args)
-                position = end + 2
-            else:
-                raise LibertyError(f"garbled Liberty, {name} (...) is followed by {follow!r}")
-        else:
-            raise LibertyError(f"garbled Liberty, {name} is followed by {after!r}")
-    if not top:
-        raise LibertyError(f"garbled Liberty, group {group.kind} is not closed")
-    return position
+
+def plain(value) -> str:
+    if isinstance(value, (EscapedString, ArithExpression)):
+        return str(value.value)
+    return str(value)
+
+
+def convert(parsed) -> Group:
+    label = f"{parsed.group_name} ({', '.join(plain(arg) for arg in parsed.args)})"
+    group = Group(kind=parsed.group_name, args=[plain(arg) for arg in parsed.args])
+    for attribute in parsed.attributes:
+        name = attribute.name
+        complex_attribute = isinstance(attribute.value, list)
+        if name in group.attributes and not (complex_attribute and isinstance(group.attributes[name], list)):
+            raise LibertyError(f"{label} gives {name} twice")
+        if complex_attribute:
+            group.attributes.setdefault(name, []).append([plain(item) for item in attribute.value])
+            continue
+        value = plain(attribute.value)
+        if value in PUNCTUATION:
+            raise LibertyError(f"{label}: attribute {name} has no value")
+        group.attributes[name] = value
+    group.groups = [convert(child) for child in parsed.groups]
+    return group
+
+
+def garbled(error: ExceptionWithLineNum, lines: int) -> str:
+    # The outer group's first line shifts the lexer's count from zero-based to
+    # the file's own line numbers. Past the last line stands the outer '}'.
+    cause = error.e
+    ended = isinstance(cause, UnexpectedEndOfFile) or getattr(cause, "actual", "") is None
+    if ended or error.line_num > lines:
+        return "garbled Liberty, its braces do not balance or its last statement is cut short"
+    if isinstance(cause, UnexpectedToken):
+        return f"garbled Liberty at line {error.line_num}, unexpected {''.join(cause.actual)!r}"
+    return f"garbled Liberty at line {error.line_num} ({type(cause).__name__}: {cause})"
 
 
 def parse(text: str) -> Group:
-    items = tokens(text)
-    root = Group(kind="", args=[])
-    parse_statements(items, 0, root, top=True)
-    libraries = root.find("library")
-    if len(libraries) != 1 or len(root.groups) != 1 or root.attributes:
-        raise LibertyError("a Liberty file holds exactly one library group")
-    return libraries[0]
+    try:
+        outer = parse_liberty(f"{OUTER} () {{\n{text}\n}}\n")
+    except ExceptionWithLineNum as error:
+        raise LibertyError(garbled(error, text.count("\n") + 1))
+    except LibertyParserError as error:
+        raise LibertyError(f"garbled Liberty ({error})")
+    root = convert(outer)
+    if [group.kind for group in root.groups] != ["library"] or root.attributes:
+        raise LibertyError("a Liberty file holds exactly one library group and nothing beside it")
+    library = root.groups[0]
+    for group in walk(library):
+        if "values" in group.attributes:
+            table(group)
+    return library
+
+
+def walk(group: Group):
+    yield group
+    for child in group.groups:
+        yield from walk(child)
 
 
 def read(path: Path) -> Group:
@@ -136,6 +120,8 @@ def read(path: Path) -> Group:
         raise LibertyError(f"{path}: no Liberty file")
     try:
         return parse(path.read_text())
+    except UnicodeDecodeError:
+        raise LibertyError(f"{path}: garbled Liberty, not a text file")
     except LibertyError as error:
         raise LibertyError(f"{path}: {error}")
 
@@ -161,7 +147,10 @@ def table(group: Group) -> tuple[list[float], list[float], np.ndarray]:
         raise LibertyError(f"{group.kind}: garbled table")
     if len(rows) != len(first) or any(len(row) != len(second) for row in rows):
         raise LibertyError(f"{group.kind}: {len(rows)} rows for {len(first)} by {len(second)} indices")
-    return first, second, np.array(rows)
+    values = np.array(rows)
+    if not (np.all(np.isfinite(values)) and np.all(np.isfinite(first)) and np.all(np.isfinite(second))):
+        raise LibertyError(f"{group.kind}: a table entry is not a finite number")
+    return first, second, values
 
 
 def grid_index(values: list[float], point: float, name: str) -> int:

@@ -102,13 +102,13 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--library", type=Path, default=Path("cells/library.toml"))
     parser.add_argument("--out", type=Path, required=True)
     args = parser.parse_args(argv)
-    write(args.model, args.cell, args.liberty, args.library, args.out)
+    try:
+        write(args.model, args.cell, args.liberty, args.library, args.out)
+    except (VerilogError, LibertyError, CharacteriseError) as error:
+        print(f"verilog: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (VerilogError, LibertyError, CharacteriseError) as error:
-        print(f"verilog: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

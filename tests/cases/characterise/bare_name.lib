@@ -1,0 +1,6 @@
+library (tc_tt) {
+  delay_model : table_lookup;
+  cell (tc_inv) {
+    area
+  }
+}

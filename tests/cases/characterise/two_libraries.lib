@@ -1,0 +1,12 @@
+library (tc_tt) {
+  delay_model : table_lookup;
+  cell (tc_inv) {
+    area : 9.6768;
+  }
+}
+library (tc_ss) {
+  delay_model : table_lookup;
+  cell (tc_inv) {
+    area : 9.6768;
+  }
+}

@@ -107,7 +107,9 @@ writes timed Verilog models into `build/verilog/`. The grid, the cells' pins
 and pd_dlys_1's bias are in `cells/library.toml`, and the method is section 2
 of the plumb-delay characterisation. After a change to a cell, copy both folders into
 `lib/` and `verilog/` and commit them, because signoff's rebuilt check holds
-the committed copies to the built ones.
+the committed copies to the built ones. Liberty is read back through the
+liberty-parser package, which takes a missing semicolon after a simple
+attribute as optional, as OpenSTA does.
 
 ```
 make lib
