@@ -399,16 +399,18 @@ def test_liberty_without_one_library(tmp_path, body, message):
         liberty.read(path)
 
 
+# The garbled table case with its letter O put right, then spoilt again
 @pytest.mark.parametrize("old, new, message", [
-    ('"0.03, O.04"', '"0.03, 0.04"', None),
-    ('"0.03, O.04"', '"0.03, nan"', "not a finite number"),
-    ('"0.03, O.04"', '"0.03"', "2 rows for 2 by 2 indices"),
+    ('"0.03, 0.04"', '"0.03, 0.04"', None),
+    ('"0.03, 0.04"', '"0.03, nan"', "not a finite number"),
+    ('"0.03, 0.04"', '"0.03"', "2 rows for 2 by 2 indices"),
     ('index_2 ("0.001, 0.01");', 'index_2 ("0.001, inf");', "not a finite number"),
 ])
 def test_liberty_table_entries(tmp_path, old, new, message):
     path = tmp_path / "table.lib"
     text = (CASES / "garbled_table.lib").read_text().replace("O.04", "0.04")
-    path.write_text(text.replace(old.replace("O.04", "0.04"), new))
+    assert old in text
+    path.write_text(text.replace(old, new))
     if message is None:
         timing = liberty.read(path).one("cell", "tc_inv").one("pin", "Y").one("timing")
         assert liberty.entry(timing.one("cell_rise"), 0.4, 0.01) == pytest.approx(0.04)
