@@ -168,10 +168,10 @@ parser that the project had written. ``plumbdelay.views.liberty`` parses the
 file inside an outer group and refuses, with the file's name, a file that
 holds anything but one ``library`` group, braces that do not balance, a
 statement cut short, an attribute given twice or without a value, and a
-table whose entries are not finite numbers or do not fill its indices. The table lookup at a grid point
-is the project's own. On the commit that brought in liberty-parser, the
-Liberty and Verilog that ``make lib`` wrote were byte-identical to the
-committed copies (compared with ``cmp``).
+table whose entries are not finite numbers or do not fill its indices. The
+table lookup at a grid point is the project's own. On the commit that brought
+in liberty-parser, the Liberty and Verilog that ``make lib`` wrote were
+byte-identical to the committed copies (compared with ``cmp``).
 
 liberty-parser takes the semicolon after a simple attribute as optional, so a
 file that lacks one is read on. OpenSTA 3.1.0 reads the same file here and
@@ -234,9 +234,9 @@ waveform, the measurement of delay, transition, energy, charge and leakage on
 waveforms of known value, the Liberty writer and reader, and the Verilog
 generator. Each garbled Liberty case in ``tests/cases/characterise/`` must be
 refused by the reader with the file's name, and the Verilog generator must
-exit with status 1 on it. The fault ``edge_tables_swapped`` files each table under the
-input's edge instead of the output's, and signoff's arcs check must fail on
-it.
+exit with status 1 on it. The fault ``edge_tables_swapped`` files each table
+under the input's edge instead of the output's, and signoff's arcs check must
+fail on it.
 
 7 Run time
 ==========

@@ -390,6 +390,7 @@ def test_liberty_not_text(tmp_path):
     ("/* no library */\n", "nothing beside it"),
     ("library (tc_tt) {\n}\n}\n", "braces do not balance"),
     ("library (tc_tt) {\n  cell (tc_inv) {\n  }\n}\n}\n}\n", "braces do not balance"),
+    ("library (tc_tt) {\n}\n}\ncell (tc_inv) {\n", "braces do not balance"),
     ("cell (tc_inv) {\n}\n", "nothing beside it"),
 ])
 def test_liberty_without_one_library(tmp_path, body, message):

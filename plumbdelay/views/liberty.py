@@ -52,6 +52,7 @@ class Group:
 # beside the library reaches the checks below. liberty-parser alone fails on a
 # stray attribute with an IndexError from its own stack.
 OUTER = "plumb_liberty_file"
+UNBALANCED = "garbled Liberty, its braces do not balance or its last statement is cut short"
 
 
 def plain(value) -> str:
@@ -85,7 +86,7 @@ def garbled(error: ExceptionWithLineNum, lines: int) -> str:
     cause = error.e
     ended = isinstance(cause, UnexpectedEndOfFile) or getattr(cause, "actual", "") is None
     if ended or error.line_num > lines:
-        return "garbled Liberty, its braces do not balance or its last statement is cut short"
+        return UNBALANCED
     if isinstance(cause, UnexpectedToken):
         return f"garbled Liberty at line {error.line_num}, unexpected {''.join(cause.actual)!r}"
     return f"garbled Liberty at line {error.line_num} ({type(cause).__name__}: {cause})"
@@ -96,8 +97,9 @@ def parse(text: str) -> Group:
         outer = parse_liberty(f"{OUTER} () {{\n{text}\n}}\n")
     except ExceptionWithLineNum as error:
         raise LibertyError(garbled(error, text.count("\n") + 1))
-    except LibertyParserError as error:
-        raise LibertyError(f"garbled Liberty ({error})")
+    except LibertyParserError:
+        # a second top group, which only a '}' that closes the outer one lets in
+        raise LibertyError(UNBALANCED)
     root = convert(outer)
     if [group.kind for group in root.groups] != ["library"] or root.attributes:
         raise LibertyError("a Liberty file holds exactly one library group and nothing beside it")
