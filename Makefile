@@ -30,7 +30,13 @@ STUDY := study/topology/a.toml study/topology/c2.toml study/topology/c3.toml \
          study/topology/e1.toml study/topology/e3.toml study/topology/e3r.toml \
          study/topology/e1_sweep.toml study/topology/e3_sweep.toml cells/pd_dlys_1.toml
 
-.PHONY: all venv cells views extract lib block bias picture decks study isolation signoff test unit built clean
+MEMORY := study/memory/e3_10.toml study/memory/e3.toml study/memory/kit_sd1.toml study/memory/kit_sd3.toml \
+          study/memory/degenerated_1.toml study/memory/degenerated_1n.toml study/memory/degenerated_3.toml \
+          study/memory/degenerated_3_sweep.toml study/memory/degenerated_4i.toml study/memory/alternating_3.toml \
+          study/memory/swapped.toml study/memory/decoupled_sweep.toml study/memory/bias.toml \
+          study/memory/chosen.toml study/memory/chosen_sweep.toml
+
+.PHONY: all venv cells views extract lib block bias picture decks study memory isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -141,9 +147,14 @@ bias: $(BLOCK_FINAL) | $(VENV)/installed
 decks: venv
 	$(PYTHON) -m plumbdelay.delay.decks --cell pd_dlys_1 --out benches
 
-# About 30 minutes on 8 cores, so it is not part of CI.
+# About 30 minutes on 8 cores each, so neither is part of CI.
 study: venv
-	$(PYTHON) -m plumbdelay.delay.study $(STUDY) --fine pd_dlys_1 --report runs/study_topology.md
+	$(PYTHON) -m plumbdelay.delay.study $(STUDY) --fine pd_dlys_1 --title "Delay-cell topology study" \
+	    --report runs/study_topology.md
+
+memory: venv
+	$(PYTHON) -m plumbdelay.delay.study $(MEMORY) --fine D3n --title "Delay-cell memory study" \
+	    --report runs/study_memory.md
 
 # ------------------------------------------------------------------------------
 # Empty isolation

@@ -112,6 +112,140 @@ def test_odd_stages_with_input_accepted():
     assert devices["n_out_1"].drain == "Y"
 
 
+def degenerated(stages=3, outputs=2, **starved):
+    """A degenerated section of equal stages, with starved-stage entries replaced or added."""
+    table = {
+        "kind":         "degenerated",
+        "degeneration": {"w": 0.5, "l": 0.5},
+        "stage":        [{"n": {"w": 0.8, "l": 0.25}, "p": {"w": 3.0}} for _ in range(stages)],
+    }
+    return {"name": "T", "starved": table | starved, "output": [{"wn": 1.0, "wp": 2.0}] * outputs}
+
+
+def test_degenerated_stages():
+    found = candidate.build(degenerated())
+    devices = {device.name: device for device in found.devices}
+    assert found.stages == 5
+    assert devices["slow_n_1"] == Device("slow_n_1", NMOS, "slow_1", "A", "tail_1", "VBN", 0.8, 0.25)
+    assert devices["slow_p_1"] == Device("slow_p_1", PMOS, "slow_1", "A", "VDD", "VDD", 3.0)
+    assert devices["slow_n_2"] == Device("slow_n_2", NMOS, "slow_2", "slow_1", "tail_2", "VBN", 0.8, 0.25)
+    assert devices["slow_n_3"].drain == "starved" and devices["slow_n_3"].gate == "slow_2"
+    assert devices["n_out_1"].gate == "starved"
+    assert found.resistors == [Resistor(f"degeneration_{index}", f"tail_{index}", "VSS", 0.5, 0.5)
+                               for index in (1, 2, 3)]
+    assert found.first_slow == "slow_1"
+    assert not any(name.startswith(("switch", "starve")) for name in devices)
+
+
+def test_degenerated_single_stage_drives_y():
+    found = candidate.build(degenerated(stages=1, outputs=0))
+    assert found.stages == 1
+    assert {device.name: device.drain for device in found.devices} == {"slow_n_1": "Y", "slow_p_1": "Y"}
+    assert found.first_slow == "Y"
+
+
+@pytest.mark.parametrize("stages, outputs", [(2, 2), (4, 0), (3, 1)])
+def test_degenerated_even_count_refused(stages, outputs):
+    with pytest.raises(CandidateError, match="non-inverting"):
+        candidate.build(degenerated(stages, outputs))
+
+
+@pytest.mark.parametrize("starved, message", [
+    ({"stage": []},                                 "needs a list of stages"),
+    ({"stage": {"n": {"w": 1}}},                    "needs a list of stages"),
+    ({"stage": [{"n": {"w": 0.8}}]},                "stage 1 p is not a table"),
+    ({"stage": [{"n": {"w": 0.8}, "p": {"w": 1}, "q": {"w": 1}}]}, "stage 1 takes no q"),
+    ({"stage": [{"n": {"w": 0.14}, "p": {"w": 1}}]}, "under the least"),
+    ({"degeneration": None},                        "needs its degeneration"),
+    ({"switch_n": {"w": 1.0}},                      "takes no switch_n"),
+])
+def test_degenerated_refused(starved, message):
+    data = degenerated(stages=1, outputs=0)
+    data["starved"] |= starved
+    if starved.get("degeneration", 0) is None:
+        del data["starved"]["degeneration"]
+    with pytest.raises(CandidateError, match=message):
+        candidate.build(data)
+
+
+def test_mirror_starving_order():
+    data = candidate.load(E3)
+    data["starved"]["order"] = "starving"
+    devices = {device.name: device for device in candidate.build(data).devices}
+    assert devices["starve_n"] == Device("starve_n", NMOS, "starved", "VDD", "foot", "VBN", 1.0, 0.9)
+    assert devices["switch_n"] == Device("switch_n", NMOS, "foot", "A", "tail", "VBN", 1.3)
+    assert devices["starve_p"] == Device("starve_p", PMOS, "starved", "bias", "head", "VDD", 2.95, 0.3)
+    assert devices["switch_p"] == Device("switch_p", PMOS, "head", "A", "VDD", "VDD", 2.6)
+
+
+@pytest.mark.parametrize("order, message", [("rail", "none of switch, starving")])
+def test_bad_order_refused(order, message):
+    data = candidate.load(E3)
+    data["starved"]["order"] = order
+    with pytest.raises(CandidateError, match=message):
+        candidate.build(data)
+
+
+def test_plain_takes_no_starving_order():
+    with pytest.raises(CandidateError, match="takes no order"):
+        candidate.build(plain(order="starving"))
+
+
+def test_mirror_decoupled():
+    data = candidate.load(E3)
+    data["starved"]["decouple"] = {"w": 4.0, "l": 5.0}
+    devices = {device.name: device for device in candidate.build(data).devices}
+    assert devices["decouple"] == Device("decouple", PMOS, "VDD", "bias", "VDD", "VDD", 4.0, 5.0)
+
+
+def test_kit_section():
+    found = candidate.build({"name": "K", "starved": {"kind": "kit", "kit_cell": "sg13g2_dlygate4sd1_1"}})
+    assert found.kind == "kit" and found.devices == [] and found.stages == 0
+
+
+@pytest.mark.parametrize("data, message", [
+    ({"starved": {"kind": "kit", "kit_cell": "nokit_dlygate"}}, "none of"),
+    ({"starved": {"kind": "kit"}},                                "none of"),
+    ({"starved": {"kind": "kit", "kit_cell": "sg13g2_dlygate4sd1_1"}, "output": [{"wn": 1, "wp": 2}]},
+     "takes no inverters"),
+])
+def test_kit_section_refused(data, message):
+    with pytest.raises(CandidateError, match=message):
+        candidate.build({"name": "K"} | data)
+
+
+def test_kit_subcircuit_read_whole():
+    text = candidate.kit_subcircuit("cell_a", CASES / "kit_cells.spice")
+    assert text.splitlines()[0] == ".subckt cell_a X A VDD VSS"
+    assert text.splitlines()[-1] == ".ends"
+    assert candidate.kit_sizes(text) == [pytest.approx((1.0, 0.5)), pytest.approx((0.42, 0.13))]
+
+
+@pytest.mark.parametrize("name, message", [
+    ("cell_b", "has no w or l"),
+    ("cell_c", "no whole subcircuit"),
+    ("cell_d", "no whole subcircuit"),
+])
+def test_kit_subcircuit_refused(name, message):
+    with pytest.raises(CandidateError, match=message):
+        candidate.kit_sizes(candidate.kit_subcircuit(name, CASES / "kit_cells.spice"))
+
+
+def test_kit_netlist_missing_fails(tmp_path):
+    with pytest.raises(CandidateError, match="no kit netlist"):
+        candidate.kit_subcircuit("cell_a", tmp_path / "absent.spice")
+
+
+def test_kit_netlist_wraps_the_kit_cell():
+    found = candidate.build({"name": "K", "starved": {"kind": "kit", "kit_cell": "sg13g2_dlygate4sd3_1"}})
+    text = candidate.netlist(found)
+    assert text.startswith(".subckt pd_dlys_1 A Y VBN VDD VSS\nXkit Y A VDD VSS sg13g2_dlygate4sd3_1\n")
+    assert ".subckt sg13g2_dlygate4sd3_1 X A VDD VSS" in text
+    # By hand from the kit's sg13g2_dlygate4sd3_1: four PMOS and four NMOS.
+    assert found.sum_wl == pytest.approx(1.12 * 0.13 + 2 * 1.0 * 0.5 + 0.42 * 0.13
+                                         + 0.74 * 0.13 + 2 * 0.42 * 0.5 + 0.42 * 0.13)
+
+
 def test_missing_file_fails(tmp_path):
     with pytest.raises(CandidateError, match="no sizes file"):
         candidate.read(tmp_path / "absent.toml")

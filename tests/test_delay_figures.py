@@ -114,14 +114,3 @@ def test_energy_leaves_out_the_load(setup):
     large = bench.run(BENCHES / "energy_dlys.sp", [netlist], tt, folder / "energy_20f", {"cload": "20f"})
     assert small["energy_fj"] > 0
     assert abs(large["energy_fj"] - small["energy_fj"]) < 1.5
-
-
-# ------------------------------------------------------------------------------
-# Pattern
-# ------------------------------------------------------------------------------
-
-def test_pattern_shift_vanishes_for_slow_train(setup):
-    folder, netlist, tt = setup
-    found = bench.run(BENCHES / "pattern_dlys.sp", [netlist], tt, folder / "pattern_slow",
-                      {"fast": "1.5n", "t_stop": "12n"})
-    assert abs(found["pattern_shift_ps"]) < 0.5

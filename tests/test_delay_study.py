@@ -19,12 +19,32 @@ SWEEP = CASES / "sweep"
 # ------------------------------------------------------------------------------
 
 def test_sizes_file_is_one_candidate():
-    [(found, source)] = study.load(CASES / "e3.toml")
+    [(found, source, base)] = study.load(CASES / "e3.toml")
     assert found.name == "E3" and source == CASES / "e3.toml"
+    assert base == 335
+
+
+@pytest.mark.parametrize("value", [None, 0, -250, "250", True])
+def test_spacing_base_refused(tmp_path, value):
+    text = (CASES / "e3.toml").read_text().replace("pair_delay_tt_ps = 335\n", "")
+    if value is not None:
+        text = f"pair_delay_tt_ps = {value!r}\n".replace("'", '"').replace("True", "true") + text
+    (tmp_path / "e3.toml").write_text(text)
+    with pytest.raises(StudyError, match="no pair_delay_tt_ps"):
+        study.load(tmp_path / "e3.toml")
+
+
+@pytest.mark.parametrize("delay, missed", [(270.0, False), (228.0, False), (276.0, True), (224.0, True)],
+                         ids=["under_high", "under_low", "just_past_high", "just_past_low"])
+def test_spacing_base_off_the_delay(delay, missed):
+    one = result("X", 1.0)
+    one.pair_tt = 250.0
+    one.figures["tt"]["delay_ps"] = delay
+    assert study.base_misses([one]) == (["X"] if missed else [])
 
 
 def test_sweep_variants():
-    found = {one.name: one for one, _ in study.load(SWEEP / "good.toml")}
+    found = {one.name: one for one, _, _ in study.load(SWEEP / "good.toml")}
     assert set(found) == {"E3.a", "E3.b"}
     starve = {device.name: device for device in found["E3.a"].devices}["starve_n"]
     assert starve.l == 2.0
@@ -36,7 +56,7 @@ def test_sweep_variants():
 
 def test_sweep_variants_start_from_base():
     # A variant's change must not leak into the next one.
-    found = {one.name: one for one, _ in study.load(SWEEP / "good.toml")}
+    found = {one.name: one for one, _, _ in study.load(SWEEP / "good.toml")}
     starve = {device.name: device for device in found["E3.b"].devices}["starve_n"]
     assert starve.l != 2.0
 
@@ -100,13 +120,13 @@ def fill(one: study.Result, loaded: float = 1.0) -> study.Result:
     one.forward, one.forward_limit = 0.5, 0.545
     figures = {key: 1.0 for _, key, _ in study.COLUMNS} | {"loaded_mismatch_ps": loaded}
     one.figures = {corner: dict(figures) for corner in study.CORNERS}
-    one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm", "load_term_ps": "r80_vm"}
-                 for corner in study.CORNERS}
+    one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm", "load_term_ps": "r80_vm",
+                          "pattern_spread_ps": "s15_dn_e2"} for corner in study.CORNERS}
     return one
 
 
 def result(name: str, loaded: float) -> study.Result:
-    one = study.Result(candidate.read(CASES / "e3.toml"), CASES / "e3.toml")
+    one = study.Result(candidate.read(CASES / "e3.toml"), CASES / "e3.toml", 250.0)
     one.candidate.name = name
     return fill(one, loaded)
 
@@ -215,26 +235,30 @@ def test_deck_forward_end_missing_file(tmp_path, monkeypatch):
 def test_lost_train_is_shown():
     assert study.shown("{:+.2f}", study.LOST) == "lost"
     one = result("X", 1.0)
-    one.figures["tt"]["pattern_pattern_shift_ps"] = study.LOST
+    one.figures["tt"]["pattern_spread_ps"] = study.LOST
     assert "| lost |" in study.table([one], "tt")[2]
 
 
 class FailingRunner(study.Runner):
     def __init__(self, message):
         self.message = message
-        self.decks = Path("benches")
+
+    def deck(self, result, kind):
+        return Path("benches") / f"{kind}_dlys.sp"
 
     def run(self, *args, **kwargs):
         raise study.bench.BenchError(self.message)
 
 
-def test_swallowed_train_is_lost():
-    runner = FailingRunner("Error: measure  rise_fast  trig(TARG) : out of interval, see run.log")
-    assert runner.pattern(None, "ss") == {"pattern_shift_ps": study.LOST, "pattern_mismatch_ps": study.LOST}
+def test_swallowed_edge_is_lost():
+    runner = FailingRunner("measure d_s15_up_e3 failed: Error: measure  d_s15_up_e3  (TARG) : out of interval")
+    found = runner.pattern(None, "ss")
+    assert found.value == study.LOST
+    assert found.where == "a swallowed edge"
 
 
 @pytest.mark.parametrize("message", [
-    "Error: measure  rise_slow  trig(TARG) : out of interval, see run.log",
+    "measure lone_rise failed: Error: measure  lone_rise  (TARG) : out of interval",
     "ngspice exited with 1, see run.log",
 ])
 def test_other_pattern_failures_stop_the_study(message):

@@ -1,14 +1,22 @@
 # ------------------------------------------------------------------------------
 # candidate.py   delay-cell sizes and their netlists
 # ------------------------------------------------------------------------------
-"""A delay cell holds one starved stage between even numbers of inverters.
+"""A delay cell holds a slow section between even numbers of inverters.
 
-The sizes file names the starved stage's kind and devices and lists the
+The sizes file names the slow section's kind and devices and lists the
 inverters in front of it and behind it. Widths and lengths are in um on the
 0.01 um grid that the sizing loop moves on.
+
+A plain or mirror section is one starved stage, whose pull-down is a switch
+and a starving NMOS in series. A degenerated section is one or more
+inverters whose NMOS sits in the isolated p-well and returns to VSS through
+its own rsil degeneration, with no series switch, so none of its nodes
+floats. A kit section wraps one of the kit's cells, read from the kit at
+run time, as a reference.
 """
 
 import math
+import os
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -24,12 +32,22 @@ LEAST_RSIL  = 0.5        # Rsil.a and Rsil.f
 GRID        = 0.01
 
 KINDS = {
-    "plain":  ("switch_n", "switch_p", "starve_n"),
-    "mirror": ("switch_n", "switch_p", "starve_n", "starve_p", "diode_p", "bias_n"),
+    "plain":       ("switch_n", "switch_p", "starve_n"),
+    "mirror":      ("switch_n", "switch_p", "starve_n", "starve_p", "diode_p", "bias_n"),
+    "degenerated": (),
+    "kit":         (),
 }
 
 # A plain stage may starve its rise too, through a PMOS whose gate is on VSS.
-OPTIONAL = {"plain": ("starve_p",), "mirror": ()}
+# A mirror stage may hold a PMOS capacitor on its mirror node.
+OPTIONAL = {"plain": ("starve_p",), "mirror": ("decouple",), "degenerated": (), "kit": ()}
+
+# Other entries of each kind's table, besides kind and degeneration
+SETTINGS = {"plain": (), "mirror": ("order",), "degenerated": ("stage",), "kit": ("kit_cell",)}
+ORDERS   = ("switch", "starving")     # which device of a starved stage meets the starved node
+
+KIT_NETLIST = "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_CELLS   = ("sg13g2_dlygate4sd1_1", "sg13g2_dlygate4sd3_1")
 
 
 class CandidateError(ValueError):
@@ -66,14 +84,22 @@ class Candidate:
     devices: list[Device] = field(default_factory=list)
     resistors: list[Resistor] = field(default_factory=list)
     stages: int = 0
+    kit_cell: str = ""
+    first_slow: str = ""      # the first slow stage's output, held in the gm R measure
+
+    def sizes(self) -> list[tuple[float, float]]:
+        """Width and length of every transistor, in um; a kit cell's from the kit."""
+        if self.kind == "kit":
+            return kit_sizes(kit_subcircuit(self.kit_cell))
+        return [(device.w, device.l) for device in self.devices]
 
     @property
     def sum_w(self) -> float:
-        return sum(device.w for device in self.devices)
+        return sum(w for w, _ in self.sizes())
 
     @property
     def sum_wl(self) -> float:
-        return sum(device.w * device.l for device in self.devices)
+        return sum(w * l for w, l in self.sizes())
 
 
 # ------------------------------------------------------------------------------
@@ -143,14 +169,20 @@ def build(data: dict) -> Candidate:
     kind = starved.get("kind")
     if kind not in KINDS:
         raise CandidateError(f"starved kind {kind!r} is none of {', '.join(KINDS)}")
-    unknown = sorted(set(starved) - set(KINDS[kind]) - set(OPTIONAL[kind]) - {"kind", "degeneration"})
+    unknown = sorted(set(starved) - set(KINDS[kind]) - set(OPTIONAL[kind]) - set(SETTINGS[kind])
+                     - {"kind", "degeneration"})
     if unknown:
         raise CandidateError(f"starved stage of kind {kind} takes no {', '.join(unknown)}")
 
     inputs = inverters("input", data.get("input", []))
     outputs = inverters("output", data.get("output", []))
-    stages = len(inputs) + 1 + len(outputs)
-    if stages % 2 == 0:
+    slow = slow_stages(starved) if kind == "degenerated" else []
+    stages = len(inputs) + max(len(slow), 1) + len(outputs)
+    if kind == "kit":
+        if inputs or outputs:
+            raise CandidateError("a kit section takes no inverters")
+        stages = 0
+    elif stages % 2 == 0:
         raise CandidateError(f"{stages} stages would make the cell non-inverting")
 
     candidate = Candidate(
@@ -160,6 +192,9 @@ def build(data: dict) -> Candidate:
         kind=kind,
         stages=stages,
     )
+    if kind == "kit":
+        candidate.kit_cell = kit_cell(starved)
+        return candidate
     devices, resistors = candidate.devices, candidate.resistors
 
     # Input inverters
@@ -170,33 +205,22 @@ def build(data: dict) -> Candidate:
         devices.append(Device(f"p_in_{index}", PMOS, out, node, "VDD", "VDD", wp))
         node = out
 
-    # Starved stage
-    sizes = {key: mos(f"starved {key}", starved.get(key)) for key in KINDS[kind] + OPTIONAL[kind]
-             if key in KINDS[kind] or key in starved}
     starved_out = "starved" if outputs else "Y"
-    tail = "tail"
-    devices.append(Device("switch_n", NMOS, starved_out, node, "foot", "VBN", *sizes["switch_n"]))
-    degeneration = starved.get("degeneration")
-    if degeneration is not None:
-        if not isinstance(degeneration, dict):
-            raise CandidateError("starved degeneration is not a table")
-        width = size("starved degeneration", degeneration, LEAST_RSIL, "w")
-        length = size("starved degeneration", degeneration, LEAST_RSIL, "l")
-        resistors.append(Resistor("degeneration", tail, "VSS", width, length))
+    degeneration = resistor(starved)
+    if kind == "degenerated":
+        if degeneration is None:
+            raise CandidateError("a degenerated section needs its degeneration")
+        for index, ((wn, ln), (wp, lp)) in enumerate(slow, 1):
+            out = starved_out if index == len(slow) else f"slow_{index}"
+            tail = f"tail_{index}"
+            devices.append(Device(f"slow_n_{index}", NMOS, out, node, tail, "VBN", wn, ln))
+            devices.append(Device(f"slow_p_{index}", PMOS, out, node, "VDD", "VDD", wp, lp))
+            resistors.append(Resistor(f"degeneration_{index}", tail, "VSS", *degeneration))
+            node = out
+        candidate.first_slow = "slow_1" if len(slow) > 1 else starved_out
     else:
-        tail = "VSS"
-    devices.append(Device("starve_n", NMOS, "foot", "VDD", tail, "VBN", *sizes["starve_n"]))
-
-    if kind == "plain" and "starve_p" not in sizes:
-        devices.append(Device("switch_p", PMOS, starved_out, node, "VDD", "VDD", *sizes["switch_p"]))
-    elif kind == "plain":
-        devices.append(Device("switch_p", PMOS, starved_out, node, "head", "VDD", *sizes["switch_p"]))
-        devices.append(Device("starve_p", PMOS, "head", "VSS", "VDD", "VDD", *sizes["starve_p"]))
-    else:
-        devices.append(Device("switch_p", PMOS, starved_out, node, "head", "VDD", *sizes["switch_p"]))
-        devices.append(Device("starve_p", PMOS, "head", "bias", "VDD", "VDD", *sizes["starve_p"]))
-        devices.append(Device("diode_p", PMOS, "bias", "bias", "VDD", "VDD", *sizes["diode_p"]))
-        devices.append(Device("bias_n", NMOS, "bias", "VDD", "VSS", "VBN", *sizes["bias_n"]))
+        starved_stage(candidate, kind, starved, node, starved_out, degeneration)
+        candidate.first_slow = starved_out
 
     # Output inverters
     node = starved_out
@@ -206,6 +230,83 @@ def build(data: dict) -> Candidate:
         devices.append(Device(f"p_out_{index}", PMOS, out, node, "VDD", "VDD", wp))
         node = out
     return candidate
+
+
+def resistor(starved: dict) -> tuple[float, float] | None:
+    degeneration = starved.get("degeneration")
+    if degeneration is None:
+        return None
+    if not isinstance(degeneration, dict):
+        raise CandidateError("starved degeneration is not a table")
+    return (size("starved degeneration", degeneration, LEAST_RSIL, "w"),
+            size("starved degeneration", degeneration, LEAST_RSIL, "l"))
+
+
+def slow_stages(starved: dict) -> list[tuple[tuple[float, float], tuple[float, float]]]:
+    """The NMOS and PMOS sizes of each degenerated stage."""
+    tables = starved.get("stage")
+    if not isinstance(tables, list) or not tables:
+        raise CandidateError("a degenerated section needs a list of stages")
+    found = []
+    for index, table in enumerate(tables, 1):
+        if not isinstance(table, dict):
+            raise CandidateError(f"starved stage {index} is not a table")
+        unknown = sorted(set(table) - {"n", "p"})
+        if unknown:
+            raise CandidateError(f"starved stage {index} takes no {', '.join(unknown)}")
+        found.append((mos(f"starved stage {index} n", table.get("n")),
+                      mos(f"starved stage {index} p", table.get("p"))))
+    return found
+
+
+def kit_cell(starved: dict) -> str:
+    name = starved.get("kit_cell")
+    if name not in KIT_CELLS:
+        raise CandidateError(f"kit cell {name!r} is none of {', '.join(KIT_CELLS)}")
+    return name
+
+
+def starved_stage(candidate: Candidate, kind: str, starved: dict, node: str, out: str,
+                  degeneration: tuple[float, float] | None):
+    """A plain or mirror stage: switch and starving device in series on each edge."""
+    devices = candidate.devices
+    sizes = {key: mos(f"starved {key}", starved.get(key)) for key in KINDS[kind] + OPTIONAL[kind]
+             if key in KINDS[kind] or key in starved}
+    order = starved.get("order", "switch")
+    if order not in ORDERS:
+        raise CandidateError(f"starved order {order!r} is none of {', '.join(ORDERS)}")
+    if order == "starving" and kind != "mirror":
+        raise CandidateError("only a mirror stage takes the starving order")
+    tail = "VSS"
+    if degeneration is not None:
+        tail = "tail"
+        candidate.resistors.append(Resistor("degeneration", tail, "VSS", *degeneration))
+
+    # Pull-down. The switch order puts the switch at the starved node, the
+    # starving order puts the starving device there and the switch at the rail.
+    if order == "switch":
+        devices.append(Device("switch_n", NMOS, out, node, "foot", "VBN", *sizes["switch_n"]))
+        devices.append(Device("starve_n", NMOS, "foot", "VDD", tail, "VBN", *sizes["starve_n"]))
+    else:
+        devices.append(Device("starve_n", NMOS, out, "VDD", "foot", "VBN", *sizes["starve_n"]))
+        devices.append(Device("switch_n", NMOS, "foot", node, tail, "VBN", *sizes["switch_n"]))
+
+    # Pull-up
+    if kind == "plain" and "starve_p" not in sizes:
+        devices.append(Device("switch_p", PMOS, out, node, "VDD", "VDD", *sizes["switch_p"]))
+        return
+    gate = "VSS" if kind == "plain" else "bias"
+    if order == "switch":
+        devices.append(Device("switch_p", PMOS, out, node, "head", "VDD", *sizes["switch_p"]))
+        devices.append(Device("starve_p", PMOS, "head", gate, "VDD", "VDD", *sizes["starve_p"]))
+    else:
+        devices.append(Device("starve_p", PMOS, out, gate, "head", "VDD", *sizes["starve_p"]))
+        devices.append(Device("switch_p", PMOS, "head", node, "VDD", "VDD", *sizes["switch_p"]))
+    if kind == "mirror":
+        devices.append(Device("diode_p", PMOS, "bias", "bias", "VDD", "VDD", *sizes["diode_p"]))
+        devices.append(Device("bias_n", NMOS, "bias", "VDD", "VSS", "VBN", *sizes["bias_n"]))
+        if "decouple" in sizes:
+            devices.append(Device("decouple", PMOS, "VDD", "bias", "VDD", "VDD", *sizes["decouple"]))
 
 
 # ------------------------------------------------------------------------------
@@ -221,6 +322,10 @@ def netlist(candidate: Candidate, form: str = "kit") -> str:
     if form not in ("kit", "schematic"):
         raise CandidateError(f"no netlist form {form!r}")
     lines = [f".subckt {candidate.cell} {' '.join(PORTS)}"]
+    if candidate.kind == "kit":
+        # VBN is left open: the kit's cell has no back-gate pin.
+        lines += [f"Xkit Y A VDD VSS {candidate.kit_cell}", f".ends {candidate.cell}", ""]
+        return "\n".join(lines) + kit_subcircuit(candidate.kit_cell)
     for device in candidate.devices:
         letter = "X" if form == "kit" else "M"
         lines.append(f"{letter}{device.name} {device.drain} {device.gate} {device.source} {device.body} "
@@ -230,6 +335,53 @@ def netlist(candidate: Candidate, form: str = "kit") -> str:
                      f"w={micron(resistor.w)} l={micron(resistor.l)}")
     lines.append(f".ends {candidate.cell}")
     return "\n".join(lines) + "\n"
+
+
+def kit_subcircuit(name: str, path: Path | None = None) -> str:
+    """One subcircuit of the kit's standard-cell netlist, as the kit holds it."""
+    if path is None:
+        root = os.environ.get("PDK_ROOT", "")
+        if not root:
+            raise CandidateError("PDK_ROOT is not set")
+        path = Path(root) / "ihp-sg13g2" / KIT_NETLIST
+    if not Path(path).is_file():
+        raise CandidateError(f"{path}: no kit netlist")
+    found, inside = [], False
+    for line in Path(path).read_text(errors="replace").splitlines():
+        words = line.split()
+        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
+            inside = True
+        if inside:
+            found.append(line)
+            if words and words[0].lower() == ".ends":
+                return "\n".join(found) + "\n"
+    raise CandidateError(f"{path}: no whole subcircuit {name}")
+
+
+def metres(text: str) -> float:
+    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
+    try:
+        if text[-1].lower() in scale:
+            return float(text[:-1]) * scale[text[-1].lower()]
+        return float(text)
+    except (ValueError, IndexError):
+        raise CandidateError(f"kit netlist: size {text!r} is not a number")
+
+
+def kit_sizes(text: str) -> list[tuple[float, float]]:
+    """Width and length in um of each transistor of a kit subcircuit."""
+    found = []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0][0].upper() not in "XM" or not any(model in words for model in (NMOS, PMOS)):
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        if "w" not in values or "l" not in values:
+            raise CandidateError(f"kit netlist: {words[0]} has no w or l")
+        found.append((metres(values["w"]) * 1e6, metres(values["l"]) * 1e6))
+    if not found:
+        raise CandidateError("kit netlist: no transistor")
+    return found
 
 
 def inverter(name: str, wn: float, wp: float) -> str:

@@ -10,9 +10,10 @@ netlist under signoff.
 """
 
 import argparse
+from dataclasses import dataclass
 from pathlib import Path
 
-from plumbdelay.delay.candidate import CandidateError, load
+from plumbdelay.delay.candidate import CandidateError, load, read
 
 ROOT   = Path(__file__).resolve().parents[2]
 DRIVER = "pd_inv_1"
@@ -41,6 +42,22 @@ def banner(name: str, about: str, cell: str) -> list[str]:
 
 def section(title: str) -> list[str]:
     return ["", RULE, f"* {title}", RULE, ""]
+
+
+MOVED = ("gate_lo", "gate_hi", "vss_lo", "vss_hi")
+
+
+@dataclass(frozen=True)
+class Stage:
+    """What a deck needs of a cell's slow section."""
+    kind: str
+    first_slow: str
+    inverting: bool = True
+
+
+def cell_stage(cell: str) -> Stage:
+    found = read(ROOT / "cells" / f"{cell}.toml")
+    return Stage(found.kind, found.first_slow, found.kind != "kit")
 
 
 def forward(cell: str) -> float:
@@ -194,7 +211,45 @@ def pair_load(cell: str) -> str:
 # sens_CELL
 # ------------------------------------------------------------------------------
 
-def sens(cell: str) -> str:
+def degeneration(cell: str, stage: Stage) -> list[str]:
+    """The gm R measure of the first slow stage, for the kinds that have one."""
+    lines = section("Degeneration")
+    if stage.kind == "kit":
+        return lines + ["* The kit's cell has no degeneration."]
+    lines += [
+        "* gm_r is gm R of the starving NMOS and the degeneration resistor, with the",
+        "* NMOS on and its drain held at half supply. Four more cells move the",
+        "* starving gate or the resistor's VSS end by step_vdd. The tail then",
+        "* follows the gate by gm R / D and VSS by 1 / D, and the ratio of the two",
+        "* is gm R whatever gmb and gds are.",
+    ]
+    if stage.kind == "degenerated":
+        # The first degenerated inverter's gate is the cell's input, so the
+        # input pin moves; its drain is held, and it has no foot.
+        lines += ["* The first degenerated inverter's NMOS starves, and its gate is A."]
+        pins = {"0": ("vdd", "vdd", "vss"), "gate_lo": ("vdd_lo", "vdd", "vss"),
+                "gate_hi": ("vdd_hi", "vdd", "vss"), "vss_lo": ("vdd", "vdd", "vss_lo"),
+                "vss_hi": ("vdd", "vdd", "vss_hi")}
+        lines += [f"xgm_{tag} {gate} gm_out_{tag} vbn_0 {supply} {ground} {cell}"
+                  for tag, (gate, supply, ground) in pins.items()]
+        lines += [f"vhold_{tag} xgm_{tag}.{stage.first_slow} 0 {{vdd / 2}}" for tag in pins]
+        return lines
+    lines += [
+        "* The starving gate is on the cell's VDD, so the VDD pin moves with the",
+        "* input high. The foot must be held at the first cell's level, because",
+        "* the starving NMOS is in triode at this current and its gds would",
+        "* otherwise enter the ratio.",
+    ]
+    pins = {"0": ("vdd", "vss"), "gate_lo": ("vdd_lo", "vss"), "gate_hi": ("vdd_hi", "vss"),
+            "vss_lo": ("vdd", "vss_lo"), "vss_hi": ("vdd", "vss_hi")}
+    lines += [f"xgm_{tag} vdd gm_out_{tag} vbn_0 {supply} {ground} {cell}" for tag, (supply, ground) in pins.items()]
+    lines += [f"vhold_{tag} xgm_{tag}.{stage.first_slow} 0 {{vdd / 2}}" for tag in pins]
+    lines += [f"efoot_{tag} xgm_{tag}.foot 0 xgm_0.foot 0 1" for tag in MOVED]
+    return lines
+
+
+def sens(cell: str, stage: Stage | None = None) -> str:
+    stage = stage or cell_stage(cell)
     name = short(cell)
     lines = [f"{cell} pair sensitivity to VDD and back-gate bias, trim range and body current"]
     lines += banner(f"sens_{name}.sp", f"{cell} sensitivities and trim", cell)
@@ -237,23 +292,7 @@ def sens(cell: str) -> str:
         f"xbody_lo vss body_out_lo body_lo vdd vss {cell}",
         f"xbody_hi vdd body_out_hi body_hi vdd vss {cell}",
     ]
-    lines += section("Degeneration")
-    lines += [
-        "* gm_r is gm R of the starving NMOS and the degeneration resistor, with the",
-        "* input high and the starved node held at half supply. The starving gate is",
-        "* on the cell's VDD and the resistor ends on its VSS. Four more cells move",
-        "* one of those pins by step_vdd and hold their foot at the first cell's",
-        "* level. The tail then follows the gate by gm R / D and VSS by 1 / D, and",
-        "* the ratio of the two is gm R whatever gmb and gds are. The foot must be",
-        "* held because the starving NMOS is in triode at this current, and its gds",
-        "* would otherwise enter the ratio.",
-    ]
-    pins = {"0": ("vdd", "vss"), "gate_lo": ("vdd_lo", "vss"), "gate_hi": ("vdd_hi", "vss"),
-            "vss_lo": ("vdd", "vss_lo"), "vss_hi": ("vdd", "vss_hi")}
-    moved = list(pins)[1:]
-    lines += [f"xgm_{tag} vdd gm_out_{tag} vbn_0 {supply} {ground} {cell}" for tag, (supply, ground) in pins.items()]
-    lines += [f"vhold_{tag} xgm_{tag}.starved 0 {{vdd / 2}}" for tag in pins]
-    lines += [f"efoot_{tag} xgm_{tag}.foot 0 xgm_0.foot 0 1" for tag in moved]
+    lines += degeneration(cell, stage)
     lines += section("Transient")
     lines += transient()
     lines += section("Measures")
@@ -263,9 +302,12 @@ def sens(cell: str) -> str:
     lines += [
         ".meas tran body_lo_a find i(vbody_lo) at={t_up / 2}",
         ".meas tran body_hi_a find i(vbody_hi) at={t_up / 2}",
-        ".meas tran starved_a find i(vhold_0) at={t_up / 2}",
     ]
-    lines += [f".meas tran tail_{tag} find v(xgm_{tag}.tail) at={{t_up / 2}}" for tag in moved]
+    if stage.kind in ("mirror", "plain", "degenerated"):
+        lines += [".meas tran starved_a find i(vhold_0) at={t_up / 2}"]
+    if stage.kind in ("mirror", "plain", "degenerated"):
+        tail = "tail_1" if stage.kind == "degenerated" else "tail"
+        lines += [f".meas tran tail_{tag} find v(xgm_{tag}.{tail}) at={{t_up / 2}}" for tag in MOVED]
     lines += [
         "",
         "* Figures. Sensitivities are per 10 mV, by central differences.",
@@ -277,9 +319,12 @@ def sens(cell: str) -> str:
         ".meas tran trim_ps         param='((rise_trim_m + fall_trim_m) - (rise_trim_f + fall_trim_f)) / 2 * 1e12'",
         ".meas tran trim_pct        param='trim_ps / delay_ps * 100'",
         ".meas tran body_ua         param='max(abs(body_lo_a), abs(body_hi_a)) * 1e6'",
-        ".meas tran gm_r            param='(tail_gate_hi - tail_gate_lo) / (tail_vss_hi - tail_vss_lo)'",
-        ".meas tran starved_ua      param='-starved_a * 1e6'",
     ]
+    if stage.kind in ("mirror", "plain", "degenerated"):
+        lines += [
+            ".meas tran gm_r            param='(tail_gate_hi - tail_gate_lo) / (tail_vss_hi - tail_vss_lo)'",
+            ".meas tran starved_ua      param='-starved_a * 1e6'",
+        ]
     return "\n".join(lines + ["", ".end"]) + "\n"
 
 
@@ -332,40 +377,117 @@ def energy(cell: str) -> str:
 # pattern_CELL
 # ------------------------------------------------------------------------------
 
-def pattern(cell: str) -> str:
+SPACINGS   = {"s15": 1.5, "s20": 2.0, "s30": 3.0, "s60": 6.0}
+TRAINS     = ("up", "dn")          # the pair's input starts low, or high
+TRAIN_EDGE = 4                     # edges in each train; edges 2 to 4 are read
+READ_EDGES = (2, 3, 4)
+
+
+def pair_delay_tt(cell: str) -> float:
+    """The cell's tt pair delay in ps, from its sizes file, which sets the spacings."""
+    path = ROOT / "cells" / f"{cell}.toml"
+    try:
+        value = load(path)["pair_delay_tt_ps"]
+    except (CandidateError, KeyError) as error:
+        raise ValueError(f"{path}: no pair_delay_tt_ps ({error})")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10000:
+        raise ValueError(f"{path}: pair_delay_tt_ps {value!r} is no delay in ps")
+    return float(value)
+
+
+def edge_of(train: str, edge: int) -> tuple[str, int]:
+    """Direction of the pair input's edge and its count in that direction."""
+    rising = (edge % 2 == 1) == (train == "up")
+    return ("rise" if rising else "fall"), (edge + 1) // 2
+
+
+def train_source(name: str, node: str, start: str, other: str) -> str:
+    points = ["0", start, "{t_up}", start]
+    level = start
+    for edge in range(TRAIN_EDGE):
+        level = other if level == start else start
+        at = f"t_up + {edge} * space" if edge else "t_up"
+        points += [f"{{{at} + slew / 0.6}}", level]
+        if edge + 1 < TRAIN_EDGE:
+            points += [f"{{t_up + {edge + 1} * space}}", level]
+    return f"{name} {node} 0 pwl({' '.join(points)})"
+
+
+def pattern(cell: str, stage: Stage | None = None, pair_tt: float | None = None) -> str:
+    inverting = (stage or cell_stage(cell)).inverting
     name = short(cell)
-    lines = [f"{cell} pair delay after closely spaced edges"]
+    pair_tt = pair_delay_tt(cell) if pair_tt is None else pair_tt
+    lines = [f"{cell} pair delay in edge trains against a lone edge"]
     lines += banner(f"pattern_{name}.sp", f"{cell} pair delay against edge spacing", cell)
     lines += [
-        "* Two pair_CELL chains, one fed by a single pulse with two half periods of",
-        "* quiet and one by a pulse train of half period fast. The fourth pair of",
-        "* edges of the train is measured, when the cells' inner nodes no longer",
-        "* start from rest.",
+        "* pair_CELL chains, each starting from rest. Two take a lone edge, rising",
+        "* and falling at the pair's input. The others take trains of four edges",
+        "* spaced 1.5, 2, 3 and 6 times the cell's tt pair delay, the same spacing in",
+        "* ps at every corner, with the pair's input starting low (up) or high (dn).",
+        "* Edges 2 to 4 of each train are measured by their count, so a swallowed or",
+        "* missing edge leaves a measure without a crossing and voids the run.",
+        "* plumbdelay.delay.pattern reduces the delays to spread_ps.",
     ]
+    if not inverting:
+        lines += ["* The cell does not invert, so the sources feed the opposite chains."]
     lines += section("Stimulus")
-    lines += stimulus(cell)
-    lines += [".param fast = 300p", ""]
     lines += [
+        ".param slew    = 20p",
+        ".param t_up    = 200p",
+        f".param pair_tt = {pair_tt:g}p",
+        f".param t_stop  = {{t_up + {TRAIN_EDGE - 1} * {max(SPACINGS.values()):g} * pair_tt + 4 * pair_tt}}",
+        f".param tmax    = {STEP}",
+        "",
         "vsupply vdd 0 {vdd}",
         "vground vss 0 0",
         "vbias   vbn 0 0",
-        ramp("vin", "in", "slew"),
-        "vtrain  train 0 pulse(0 {vdd} {t_up} {slew / 0.6} {slew / 0.6} {fast - slew / 0.6} {2 * fast})",
     ]
+    # Each chain is named by its pair input's start; a non-inverting cell
+    # takes the opposite source.
+    def start(train: str) -> tuple[str, str]:
+        low = (train == "up") == inverting
+        return ("0", "{vdd}") if low else ("{vdd}", "0")
+
+    for train in TRAINS:
+        low, high = start(train)
+        lines.append(f"vlone_{train} lone_{train} 0 pwl(0 {low} {{t_up}} {low} {{t_up + slew / 0.6}} {high})")
+    for spacing, times in SPACINGS.items():
+        lines.append(f".param space_{spacing} = {{{times:g} * pair_tt}}")
+    for spacing in SPACINGS:
+        for train in TRAINS:
+            low, high = start(train)
+            lines.append(train_source(f"v{spacing}_{train}", f"{spacing}_{train}", low, high)
+                         .replace("space", f"space_{spacing}"))
+
     lines += section("Chains")
-    lines += chain(cell, "slow", "in", "vbn")
-    lines += chain(cell, "fast", "train", "vbn")
+    for train in TRAINS:
+        lines += chain(cell, f"lone_{train}", f"lone_{train}", "vbn")
+    for spacing in SPACINGS:
+        for train in TRAINS:
+            lines += chain(cell, f"{spacing}_{train}", f"{spacing}_{train}", "vbn")
+
     lines += section("Transient")
-    lines += transient()
+    lines += [".tran 0.1p {t_stop} 0 {tmax}"]
     lines += section("Measures")
-    lines += pair_measures("slow")
+    lines += ["* Delays are 50% to 50%, in seconds. The pair's rise follows a rising pair input."]
     lines += [
-        ".meas tran rise_fast trig v(p_fast) val={vdd/2} rise=4 targ v(q_fast) val={vdd/2} rise=4",
-        ".meas tran fall_fast trig v(p_fast) val={vdd/2} fall=4 targ v(q_fast) val={vdd/2} fall=4",
-        "",
-        ".meas tran pattern_shift_ps    param='((rise_fast + fall_fast) - (rise_slow + fall_slow)) / 2 * 1e12'",
-        ".meas tran pattern_mismatch_ps param='abs(rise_fast - fall_fast) * 1e12'",
+        ".meas tran lone_rise trig v(p_lone_up) val={vdd/2} rise=1 targ v(q_lone_up) val={vdd/2} rise=1",
+        ".meas tran lone_fall trig v(p_lone_dn) val={vdd/2} fall=1 targ v(q_lone_dn) val={vdd/2} fall=1",
     ]
+    for spacing in SPACINGS:
+        for train in TRAINS:
+            tag = f"{spacing}_{train}"
+            for edge in READ_EDGES:
+                way, count = edge_of(train, edge)
+                lines.append(f".meas tran d_{tag}_e{edge} trig v(p_{tag}) val={{vdd/2}} {way}={count} "
+                             f"targ v(q_{tag}) val={{vdd/2}} {way}={count}")
+    lines += ["", "* Shift of each edge against the lone edge of its direction, in ps"]
+    for spacing in SPACINGS:
+        for train in TRAINS:
+            tag = f"{spacing}_{train}"
+            for edge in READ_EDGES:
+                way, _ = edge_of(train, edge)
+                lines.append(f".meas tran shift_{tag}_e{edge}_ps param='(d_{tag}_e{edge} - lone_{way}) * 1e12'")
     return "\n".join(lines + ["", ".end"]) + "\n"
 
 
@@ -376,13 +498,20 @@ def file_name(kind: str, cell: str) -> str:
     return f"{kind}_{short(cell)}.sp"
 
 
-def write(cell: str, folder: Path) -> list[Path]:
+def write(cell: str, folder: Path, stage: Stage | None = None, pair_tt: float | None = None) -> list[Path]:
+    """Every deck of the cell; a study gives its candidate's stage and tt pair delay."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    stage = stage or cell_stage(cell)
     written = []
     for kind, make in DECKS.items():
         path = folder / file_name(kind, cell)
-        path.write_text(make(cell))
+        if kind == "pattern":
+            path.write_text(pattern(cell, stage, pair_tt))
+        elif kind == "sens":
+            path.write_text(sens(cell, stage))
+        else:
+            path.write_text(make(cell))
         written.append(path)
     return written
 

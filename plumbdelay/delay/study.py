@@ -4,9 +4,9 @@
 """Run every candidate's benches at tt and ss and tabulate the figures.
 
 Each candidate is written from its sizes file, with pd_inv_1 from its own
-sizes, and runs the decks that plumbdelay.delay.decks writes. One ngspice
-process runs each deck at each corner, single-threaded, and the runs share
-the cores.
+sizes, and runs the decks that plumbdelay.delay.decks writes for its kind
+and its tt pair delay. One ngspice process runs each deck at each corner,
+single-threaded, and the runs share the cores.
 """
 
 import argparse
@@ -20,7 +20,7 @@ from pathlib import Path
 
 from plumbdelay import bench
 from plumbdelay.delay import candidate as sizes
-from plumbdelay.delay import decks, pairs
+from plumbdelay.delay import decks, pairs, pattern
 
 ROOT         = Path(__file__).resolve().parents[2]
 LIMITS       = ROOT / "signoff" / "plumb.limits.toml"
@@ -31,6 +31,8 @@ FORWARD_STEP = 0.05        # the forward end is a whole number of steps
 FORWARD_MOST = 0.8         # end of the body-current sweep
 FINE_STEP    = "0.1p"
 LOST         = math.inf     # the pulse train never reached the pair's output
+KIT_FORWARD  = 0.5          # a kit cell has no back-gate, so any forward end serves
+BASE_OFF     = 0.10         # largest share by which the spacing base may miss the tt pair delay
 
 
 class StudyError(RuntimeError):
@@ -41,6 +43,7 @@ class StudyError(RuntimeError):
 class Result:
     candidate: sizes.Candidate
     source: Path
+    pair_tt: float = math.nan       # ps, the spacing base from the sizes file
     forward: float = math.nan
     forward_limit: float = math.nan
     figures: dict[str, dict[str, float]] = field(default_factory=dict)
@@ -61,12 +64,23 @@ def set_path(data: dict, key: str, value):
             node = node[part]
         else:
             raise StudyError(f"sweep key {key}: no entry {part}")
-    if not isinstance(node, dict) or parts[-1] not in node:
-        raise StudyError(f"sweep key {key}: no size {parts[-1]}")
-    node[parts[-1]] = value
+    last = parts[-1]
+    if isinstance(node, list) and last.isdigit() and int(last) < len(node):
+        node[int(last)] = value
+        return
+    if not isinstance(node, dict) or last not in node:
+        raise StudyError(f"sweep key {key}: no size {last}")
+    node[last] = value
 
 
-def load(path: Path) -> list[tuple[sizes.Candidate, Path]]:
+def spacing_base(path: Path, data: dict) -> float:
+    value = data.get("pair_delay_tt_ps")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10000:
+        raise StudyError(f"{path}: {data.get('name', '')} has no pair_delay_tt_ps in ps")
+    return float(value)
+
+
+def load(path: Path) -> list[tuple[sizes.Candidate, Path, float]]:
     """A sizes file gives one candidate; a sweep file gives one for each variant."""
     path = Path(path)
     if not path.is_file():
@@ -76,7 +90,7 @@ def load(path: Path) -> list[tuple[sizes.Candidate, Path]]:
     except sizes.CandidateError as error:
         raise StudyError(str(error))
     if "base" not in data:
-        return [(sizes.read(path), path)]
+        return [(sizes.read(path), path, spacing_base(path, data))]
 
     base_path = path.parent / data["base"]
     if not base_path.is_file():
@@ -92,7 +106,7 @@ def load(path: Path) -> list[tuple[sizes.Candidate, Path]]:
             if key not in ("name", "about"):
                 set_path(base, key, value)
         try:
-            found.append((sizes.build(base), path))
+            found.append((sizes.build(base), path, spacing_base(path, base)))
         except sizes.CandidateError as error:
             raise StudyError(f"{path}: variant {variant['name']}: {error}")
     if not found:
@@ -142,22 +156,30 @@ class Runner:
         self.jobs = jobs
         self.corners = bench.corners(LIMITS)
         self.driver = sizes.driver(DRIVER)
-        self.decks = ROOT / "benches"
 
     def netlist(self, result: Result) -> Path:
         return self.folder / result.candidate.name / "cells.spice"
 
+    def deck(self, result: Result, kind: str) -> Path:
+        return self.folder / result.candidate.name / "decks" / decks.file_name(kind, result.candidate.cell)
+
     def write(self, result: Result):
         # Written once before any run, because runs of one candidate at both
-        # corners read it at the same time.
+        # corners read them at the same time.
         self.netlist(result).parent.mkdir(parents=True, exist_ok=True)
         self.netlist(result).write_text(sizes.netlist(result.candidate) + self.driver)
+        found = result.candidate
+        stage = decks.Stage(found.kind, found.first_slow, found.kind != "kit")
+        decks.write(found.cell, self.deck(result, "pair").parent, stage, result.pair_tt)
 
     def run(self, result: Result, deck: Path, corner: str, tag: str, params: dict | None = None) -> dict[str, float]:
         place = self.folder / result.candidate.name / f"{tag}_{corner}"
         return bench.run(deck, [self.netlist(result)], self.corners[corner], place, params)
 
     def body(self, result: Result):
+        if result.candidate.kind == "kit":
+            result.forward = KIT_FORWARD
+            return
         deck = self.folder / result.candidate.name / "body.sp"
         deck.write_text(body_deck(result.candidate.cell))
         found = self.run(result, deck, "ss", "body")
@@ -166,31 +188,34 @@ class Runner:
 
     def benches(self, result: Result, corner: str):
         params = {"vbn_forward": f"{result.forward:g}"}
-        loaded = self.run(result, self.decks / decks.file_name("pair_load", "pd_dlys_1"), corner, "pair_load", params)
+        loaded = self.run(result, self.deck(result, "pair_load"), corner, "pair_load", params)
         reduced = pairs.reduce(loaded)
         figures = {name: worst.value for name, worst in reduced.items()}
         where = {name: worst.where for name, worst in reduced.items()}
         figures |= {f"sens_{name}": value for name, value in
-                    self.run(result, self.decks / decks.file_name("sens", "pd_dlys_1"), corner, "sens", params).items()}
+                    self.run(result, self.deck(result, "sens"), corner, "sens", params).items()}
         figures |= {f"energy_{name}": value for name, value in
-                    self.run(result, self.decks / decks.file_name("energy", "pd_dlys_1"), corner, "energy", params).items()}
-        figures |= {f"pattern_{name}": value for name, value in self.pattern(result, corner).items()}
+                    self.run(result, self.deck(result, "energy"), corner, "energy", params).items()}
+        spread = self.pattern(result, corner)
+        figures["pattern_spread_ps"] = spread.value
+        where["pattern_spread_ps"] = spread.where
         result.figures[corner] = figures
         result.where[corner] = where
 
-    def pattern(self, result: Result, corner: str) -> dict[str, float]:
-        # A cell too slow for the train swallows its pulses, and the measure
-        # of the fourth edge then finds none. That is a result of its own.
+    def pattern(self, result: Result, corner: str) -> pattern.Spread:
+        # A cell too slow for a train swallows its edges, and a measure then
+        # finds no crossing. That is a result of its own.
         try:
-            return self.run(result, self.decks / decks.file_name("pattern", "pd_dlys_1"), corner, "pattern")
+            values = self.run(result, self.deck(result, "pattern"), corner, "pattern")
         except bench.BenchError as error:
-            if "rise_fast" not in str(error) and "fall_fast" not in str(error) or "out of interval" not in str(error):
+            if not ("out of interval" in str(error) and "measure d_" in str(error)):
                 raise
-            return {"pattern_shift_ps": LOST, "pattern_mismatch_ps": LOST}
+            return pattern.Spread(LOST, "a swallowed edge", {})
+        return pattern.reduce(values)
 
     def fine(self, result: Result) -> float:
         """Largest change of any loaded-pair delay between a 1 ps and a 0.1 ps step, in ps."""
-        deck = self.decks / decks.file_name("pair_load", "pd_dlys_1")
+        deck = self.deck(result, "pair_load")
         params = {"vbn_forward": f"{result.forward:g}"}
         coarse = self.run(result, deck, "tt", "pair_load", params)
         fine = self.run(result, deck, "tt", "pair_load_fine", params | {"tmax": FINE_STEP})
@@ -221,13 +246,13 @@ COLUMNS = (
     ("driver term (ps)",           "driver_term_ps",        "{:+.2f}"),
     ("load term (ps)",             "load_term_ps",          "{:+.2f}"),
     ("trim (%)",                   "sens_trim_pct",         "{:.1f}"),
+    ("pattern spread (ps)",        "pattern_spread_ps",     "{:.2f}"),
     ("VDD sensitivity (%/%)",      "sens_vdd_sens_pct",     "{:.2f}"),
     ("VDD sensitivity (ps/10 mV)", "sens_vdd_sens_ps",      "{:.2f}"),
+    ("back-gate sensitivity (ps/10 mV)", "sens_vbn_sens_ps", "{:.2f}"),
     ("body current (uA)",          "sens_body_ua",          "{:.3f}"),
     ("energy per edge (fJ)",       "energy_energy_fj",      "{:.1f}"),
-    ("static current (uA)",        "energy_static_ua",      "{:.1f}"),
-    ("delay shift at 300 ps (ps)", "pattern_pattern_shift_ps",    "{:+.2f}"),
-    ("mismatch at 300 ps (ps)",    "pattern_pattern_mismatch_ps", "{:.2f}"),
+    ("static current (uA)",        "energy_static_ua",      "{:.2f}"),
 )
 
 
@@ -250,22 +275,31 @@ def table(results: list[Result], corner: str) -> list[str]:
 
 
 def worst_points(results: list[Result], corner: str) -> list[str]:
-    lines = ["| candidate | loaded mismatch at | driver term at | load term at |", "|---|---|---|---|"]
+    lines = ["| candidate | loaded mismatch at | driver term at | load term at | pattern spread at |",
+             "|---|---|---|---|---|"]
     for result in results:
         where = result.where[corner]
         lines.append(f"| {result.candidate.name} | {where['loaded_mismatch_ps']} | "
-                     f"{where['driver_term_ps']} | {where['load_term_ps']} |")
+                     f"{where['driver_term_ps']} | {where['load_term_ps']} | {where['pattern_spread_ps']} |")
     return lines
 
 
+def base_misses(results: list[Result]) -> list[str]:
+    """Candidates whose spacing base is off their measured tt pair delay by more than BASE_OFF."""
+    return [result.candidate.name for result in results
+            if abs(result.figures["tt"]["delay_ps"] / result.pair_tt - 1) > BASE_OFF]
+
+
 def size_table(results: list[Result]) -> list[str]:
-    lines = ["| candidate | stages | sizes file | sum of W (um) | sum of W L (um2) | forward end (V) | 1 uA at ss (V) | about |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| candidate | stages | sizes file | sum of W (um) | sum of W L (um2) | spacing base (ps) | "
+             "forward end (V) | 1 uA at ss (V) | about |",
+             "|---|---|---|---|---|---|---|---|---|"]
     for result in results:
         source = result.source.resolve()
         source = source.relative_to(ROOT) if source.is_relative_to(ROOT) else source
+        limit = "" if math.isnan(result.forward_limit) else f"{result.forward_limit:.3f}"
         lines.append(f"| {result.candidate.name} | {result.candidate.stages} | {source} | {result.candidate.sum_w:.2f} | "
-                     f"{result.candidate.sum_wl:.3f} | {result.forward:.2f} | {result.forward_limit:.3f} | "
+                     f"{result.candidate.sum_wl:.3f} | {result.pair_tt:g} | {result.forward:.2f} | {limit} | "
                      f"{result.candidate.about} |")
     return lines
 
@@ -281,17 +315,20 @@ def commit() -> str:
     return head + (" with uncommitted changes" if dirty else "")
 
 
-def report(results: list[Result], command: str, fine: tuple[str, float] | None, made: str = "") -> str:
+def report(results: list[Result], command: str, fine: tuple[str, float] | None, made: str = "",
+           title: str = "Delay-cell study") -> str:
     lines = [
         "<!-- Generated by plumbdelay.delay.study; rerun the command below, do not edit. -->",
         "",
-        "# Delay-cell topology study, schematic",
+        f"# {title}, schematic",
         "",
         f"Made by `{command}` at commit {made or commit()}, on schematic netlists written from the sizes",
-        "files with the kit's devices (no layout, no extraction). pd_inv_1 drives every pair with",
-        "its sizes from cells/pd_inv_1.toml. The trim span runs from -0.4 V to the forward end,",
-        "which is the greatest 50 mV step at which the body current of one cell stays under 1 uA",
-        "at ss.",
+        "files with the kit's devices (no layout, no extraction); a kit cell's netlist is read from the",
+        "kit at run time. pd_inv_1 drives every pair with its sizes from cells/pd_inv_1.toml. The trim",
+        "span runs from -0.4 V to the forward end, which is the greatest 50 mV step at which the body",
+        "current of one cell stays under 1 uA at ss; a kit cell has no back-gate and takes 0.5 V. The",
+        "pattern bench spaces its edges 1.5, 2, 3 and 6 times the spacing base, the same ps at both",
+        "corners.",
         "",
         "## 1 Candidates",
         "",
@@ -299,13 +336,16 @@ def report(results: list[Result], command: str, fine: tuple[str, float] | None, 
         "",
     ]
     lines += size_table(results)
+    missed = base_misses(results)
+    lines += ["", f"The spacing base of {', '.join(missed)} is more than {BASE_OFF:.0%} off the measured tt pair delay."
+              if missed else f"Every spacing base is within {BASE_OFF:.0%} of the measured tt pair delay."]
     for number, corner in enumerate(CORNERS, 2):
         lines += ["", f"## {number} Figures at {corner}", "",
                   f"The figures below were taken at {corner}. Terms are pair rise less fall, in ps.", ""]
         lines += table(results, corner)
-        lines += ["", "A pattern figure reads lost where the fourth edge of the 300 ps train never reached the",
-                  "pair's output, because the cell swallowed the pulses."]
-        lines += ["", f"The worst points at {corner} are listed below (ramp, load, back-gate bias).", ""]
+        lines += ["", "A pattern spread reads lost where an edge of a train never reached the pair's output."]
+        lines += ["", f"The worst points at {corner} are listed below (ramp, load, back-gate bias; spacing, train,",
+                  "edge).", ""]
         lines += worst_points(results, corner)
     if fine:
         name, change = fine
@@ -326,11 +366,13 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "study")
     parser.add_argument("--report", type=Path)
     parser.add_argument("--fine", help="candidate to run again at a 0.1 ps step")
+    parser.add_argument("--title", default="Delay-cell study", help="the report's title")
     args = parser.parse_args(argv)
 
     made = commit()
     try:
-        results = [Result(candidate, source) for path in args.files for candidate, source in load(path)]
+        results = [Result(candidate, source, pair_tt)
+                   for path in args.files for candidate, source, pair_tt in load(path)]
         names = [result.candidate.name for result in results]
         if len(set(names)) != len(names):
             raise StudyError("two candidates share a name")
@@ -350,7 +392,8 @@ def main(argv=None):
         str(path.resolve().relative_to(ROOT) if path.resolve().is_relative_to(ROOT) else path) for path in args.files)
     if args.fine:
         command += f" --fine {args.fine}"
-    text = report(results, command, fine, made)
+    command += f" --title '{args.title}'" if args.title != "Delay-cell study" else ""
+    text = report(results, command, fine, made, args.title)
     if args.report:
         args.report.write_text(text)
     print(text)

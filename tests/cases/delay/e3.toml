@@ -7,6 +7,7 @@
 
 name  = "E3"
 about = "mirror-starved stage, then two inverters, the last about four times X1"
+pair_delay_tt_ps = 335
 
 [starved]
 kind         = "mirror"

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 name = "ODD"
+pair_delay_tt_ps = 335
 cell = "pd_dlys_2"
 
 [starved]

@@ -4,6 +4,7 @@
 
 # The stage's output is the cell's Y, so a capacitor on Y loads the starved node.
 name = "stage"
+pair_delay_tt_ps = 335
 cell = "stage"
 
 [starved]
