@@ -320,7 +320,13 @@ is 0.318 uA at ss and 0.0001 uA at tt (row ``body_current_dlys``, at most
      - 2 ps at most
      - ``pattern_CELL``, trains from rest with edges 1.5, 2, 3 and 6 tt pair delays apart (the same spacings in ps at both corners), the largest change of a pair's rise or fall delay on edges 2 to 4 against a lone edge; a swallowed edge fails
 
-``pair_load_CELL`` prints every point's rise and fall delay, and
+``pattern_CELL`` takes its spacings from ``pair_delay_tt_ps`` in the cell's
+sizes file (267 ps for pd_dlys_1, its extracted tt pair delay), reads edges 2
+to 4 of trains that start low and of trains that start high, and prints each
+edge's shift against the lone edge of its direction;
+``python -m plumbdelay.delay.pattern`` reduces them to ``spread_ps`` and fails
+when an edge is missing. ``pair_load_CELL`` prints every point's rise and
+fall delay, and
 ``python -m plumbdelay.delay.pairs`` reduces them to ``loaded_mismatch_ps``,
 the driver term (pair rise less fall at 0 fF, less the same in a chain) and
 the load term (at 10 fF less at 0 fF). Crossings are interpolated at a 1 ps
@@ -416,51 +422,212 @@ to +0.4 V alone is 9.8% at tt. No parasitic bipolar is in the models or in the
 extraction, so the current that a forward-biased source junction injects into
 the nBuLay (on VDD) is not counted in that figure.
 
-4.4 Open points
----------------
+4.4 Edge memory and the memory study
+------------------------------------
 
-The mirror node of the starved stage is pulled down through the starving
-PMOS's gate-drain capacitance on every rising edge (0.31 V to 0.20 V at tt in
-the test ``test_rise_delay_by_hand``, on the stage alone into 400 fF) and
-recovers over nanoseconds. The held-current estimate of the rise therefore
-runs 19% slow, and the test stands as an expected failure. The same memory
-makes the pair delay depend on the spacing of edges. The bench
-``pattern_dlys`` feeds a train of 300 ps half periods and measures the fourth
-pair of edges against a single pulse. The figures of the study for the two
-E3 sizings are given below.
+The first pd_dlys_1 remembers its past edges. Its starved node's first half
+swing is carried by charge sharing with the foot (fall) and head (rise)
+nodes, which float while their switch is off and then recover through the
+starving devices over nanoseconds, and the mirror node is kicked through the
+starving PMOS's gate-drain capacitance on every rising edge (0.31 V to 0.20 V
+at tt in the test ``test_rise_delay_by_hand``, on the stage alone into
+400 fF). The pair delay therefore depends on the time since the last edge. On
+its extracted netlist ``pattern_dlys`` (section 4.2) reads a pattern spread of
+20.9 ps at tt and 92.1 ps at ss, both on edge 2 of the train spaced 1.5 tt
+pair delays (``signoff sim signoff/plumb.toml pattern_dlys`` on commit
+c49d377), against at most 2 ps. Its VDD sensitivity of -2.50 %/% at tt and
+-2.79 %/% at ss (section 4.6) misses its row too. Both rows stand in
+``signoff/pending``.
+
+The memory study looked, in schematic, for a stage that meets every row of
+section 4.2 at tt and ss. Each candidate is a sizes file in
+``study/memory/``, and ``make memory`` ran them all through the ``_dlys``
+decks, written for each candidate's kind and tt pair delay, at tt and ss
+(``runs/study_memory.md``, commit c49d377, with the command in its head). The
+kit's sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd3_1 ran through the same
+benches, two in series as a pair, read from the kit's netlist at run time;
+they do not invert, so their pairs keep their rise/fall difference and their
+mismatch figures do not compare. The main candidates are listed below; the
+report holds every figure of every candidate, its worst points and its
+sweeps.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 18 18 18 18
+   :widths: 25 10 9 11 10 8 7 9 9
 
    * - Candidate
-     - Delay shift tt (ps)
-     - Delay shift ss (ps)
-     - Mismatch tt (ps)
-     - Mismatch ss (ps)
-   * - E3 (starving L 2 um, bias 28.3 uA)
-     - -2.08
-     - -18.57
-     - 0.07
-     - 0.16
-   * - pd_dlys_1 (E3.10, starving L 3 um)
-     - -13.90
-     - -24.83
-     - 1.38
-     - 11.11
+     - Loaded mismatch tt / ss (ps)
+     - Trim tt / ss (%)
+     - Pattern spread tt / ss (ps)
+     - VDD sens. tt / ss (%/%)
+     - Energy tt (fJ/edge)
+     - Static tt (uA)
+     - Sum of W L (um2)
+     - Pair delay tt (ps)
+   * - pd_dlys_1 (E3.10), mirror-starved
+     - 1.28 / 0.73
+     - 11.1 / 13.3
+     - 17.87 / 71.56
+     - -2.41 / -2.67
+     - 25.2
+     - 19.4
+     - 36.8
+     - 252
+   * - E3, mirror-starved
+     - 1.40 / 1.80
+     - 7.6 / 9.3
+     - 2.01 / 19.15
+     - -2.26 / -2.50
+     - 21.1
+     - 28.3
+     - 19.3
+     - 251
+   * - Sw, starving devices at the starved node
+     - 14.19 / 23.54
+     - 11.0 / 12.0
+     - 18.30 / 68.73
+     - -1.84 / -2.02
+     - 48.3
+     - 122.8
+     - 6.4
+     - 535
+   * - Dc80, 80 um2 on the mirror node
+     - 1.44 / 2.27
+     - 11.6 / 13.9
+     - 18.38 / 59.37
+     - -2.36 / -2.62
+     - 25.6
+     - 19.3
+     - 116.8
+     - 235
+   * - Bx4, four times the bias current
+     - 0.98 / 1.39
+     - 11.4 / 13.7
+     - 17.70 / 64.31
+     - -2.38 / -2.64
+     - 24.6
+     - 76.8
+     - 61.7
+     - 242
+   * - D1b, one degenerated stage, balanced
+     - 2.15 / 3.08
+     - 4.9 / 6.3
+     - 0.00 / 0.18
+     - -1.79 / -1.96
+     - 22.3
+     - 0.0
+     - 2.2
+     - 258
+   * - D1n, one degenerated stage, NMOS edge slow
+     - 2.54 / 4.53
+     - 8.1 / 10.0
+     - 0.01 / 1.48
+     - -1.81 / -2.00
+     - 21.7
+     - 0.0
+     - 1.7
+     - 223
+   * - D3, three degenerated stages (fourth-review probe)
+     - 1.63 / 2.64
+     - 10.6 / 12.2
+     - 0.00 / 0.00
+     - -1.80 / -2.00
+     - 39.7
+     - 0.0
+     - 2.7
+     - 327
+   * - D4i, input inverter, four degenerated stages
+     - 1.76 / 1.66
+     - 10.0 / 11.4
+     - 0.00 / 0.00
+     - -1.82 / -2.03
+     - 56.7
+     - 0.0
+     - 3.6
+     - 489
+   * - D3n, chosen
+     - 1.39 / 1.68
+     - 12.4 / 14.7
+     - 0.00 / 0.02
+     - -1.70 / -1.89
+     - 36.6
+     - 0.0
+     - 2.5
+     - 477
+   * - two sg13g2_dlygate4sd1_1
+     - 35.45 / 52.70
+     - 0 / 0
+     - 0.03 / 0.05
+     - -2.09 / -2.33
+     - 12.0
+     - 0.0
+     - 0.7
+     - 234
+   * - two sg13g2_dlygate4sd3_1
+     - 27.39 / 58.77
+     - 0 / 0
+     - 0.10 / 0.64
+     - -1.58 / -1.76
+     - 20.7
+     - 0.0
+     - 1.8
+     - 696
 
-E3.10 was chosen over E3 for its trim range (11.1% against 7.6% at tt, where
-10% is required), and it pays with a larger pattern dependence, because its
-longer mirror devices and weaker bias branch recover more slowly. Two rows
-now limit the pattern spread (``spread_ps``) and the VDD sensitivity of both
-delay cells, and pd_dlys_1 misses the second at both corners (section 4.6).
-``pattern_dlys`` still reads the fourth edge of the 300 ps train and prints
-no ``spread_ps``, so the pattern row stands open until the bench is reworked
-to section 4.2 by the memory study, which also looks for a starved stage
-without edge memory.
+Every starved stage with a switch keeps its memory. Putting the starving
+devices at the starved node (Sw) makes the starving current set the delay but
+leaves the mirror node and the node between switch and starving device
+floating, and its driver term of -27.8 ps at tt takes its loaded mismatch to
+14.2 ps. A PMOS capacitor of 80 um2 on the mirror node (Dc80)
+or four times the bias current (Bx4) leave the spread at 18 ps at tt and 59 to
+64 ps at ss, as the foot and head keep theirs, and four times the bias
+current costs 77 uA. None of them brings the VDD sensitivity under 2.0 %/% at
+ss.
 
-Extraction makes the pattern dependence worse (section 4.6). ``pd_dlyl_1`` is
-to take the same topology with weaker starving.
+A degenerated stage is an inverter whose NMOS sits in the isolated p-well
+(body on ``VBN``) and returns to VSS through its own rsil degeneration, with
+no series switch, so every node is driven at all times. Every degenerated
+candidate shifts by under 0.01 ps at 3 and 6 tt pair delays; one slow stage (D1n)
+still shifts by 1.48 ps at 1.5 pair delays at ss, where its one slow node has
+not settled, and spreading the slow NMOS edge over three stages (D3) brings
+that to 0.00 ps. D3 misses the loaded mismatch at ss (2.64 ps, driver term
++2.64 ps) and meets the VDD row by 0.00 %/% at ss. The sweep of D3 showed two
+levers. Narrow long-gate NMOS raise the trim and lower the VDD sensitivity
+together, but they grow the driver term: with three equal 0.5/0.35 um stages (D3n.eq) the trim is
+13.5% and the VDD sensitivity -1.93 %/% at ss, while the loaded mismatch at ss
+is 4.43 ps. A first stage whose rise is slowed by a long-gate PMOS
+(1.0/0.25 um) and output inverters of 1.2/2.4 um and 1.4/2.5 um cut it to
+1.68 ps (D3n), with the driver term at +1.16 ps at tt and +1.68 ps at ss. An input inverter (D4i) also cuts the driver
+term, but it dilutes the trim and the VDD sensitivity.
+
+D3n is chosen. It meets every row of section 4.2 at tt and ss in schematic:
+both mismatch rows (in-chain 0.00 ps, loaded 1.39 and 1.68 ps), trim 12.4%
+and 14.7%, pattern spread 0.00 and 0.02 ps and VDD sensitivity -1.70 and
+-1.89 %/%, and its back-gate moves the pair by -0.62 ps per 10 mV at tt. Its
+sizes are in ``study/memory/chosen.toml``. It draws no bias current, its
+transistors hold 2.5 um2 of gate area against 36.8 um2, and its energy is
+36.6 fJ per edge against 25.2 fJ. Its VDD sensitivity lies between the kit's
+two gates, as the rows ask of a starved cell. The pair delay grows from 252 to
+477 ps at tt (778 ps at ss), because the narrow long-gate stages that give
+the trim and the VDD sensitivity are slow, and pd_dlyl_1 must give twice
+that. Its margins are 0.11 %/% on the VDD row and 0.32 ps on the loaded
+mismatch at ss, and the neighbours in ``chosen_sweep.toml`` show that the
+loaded mismatch at ss moves by 0.35 ps when the pin inverter's PMOS changes
+by 0.1 um (D3n.c and D3n.d), so extraction can take either margin. The
+redrawn cell is judged on its extracted netlist by issue 19, and the sizing
+loop (issue 7) starts from it.
+
+The stage's delay is set by its NMOS currents, not by charge sharing, but
+not by the held current alone. For D3n's last degenerated stage at tt the
+starved node's half swing at its held current (8.32 fF, 125 to 142 uA) takes
+37.0 ps, while the stage takes 63.2 ps in the chain and 56.4 ps from a 2 ps
+input step (``test_delay_memory.py``). The stage is little slower than its
+input edge (27.3 ps, 20% to 80%), and the kick of its gate-drain capacitance
+and the first output inverter's Miller charge add about half as much again.
+The test of the 15% agreement stands as an expected failure.
+
+``pd_dlys_1`` itself, its schematic and its layout stay the first pd_dlys_1
+until issue 19 draws D3n, so that its LVS holds. ``pd_dlyl_1`` is to take
+the chosen stage with slower devices.
 
 4.5 Layout
 ----------
@@ -521,7 +688,8 @@ bottom rail reach the ptap ring through the substrate.
 
 The figures below compare pd_dlys_1's extracted netlist (``signoff run
 signoff/plumb.toml`` on commit 58693ad) with its schematic in the topology
-study (commit 24294df). The in-chain mismatch and the two terms are those of
+study (commit 24294df), except the pattern spread, whose runs are named
+below the table. The in-chain mismatch and the two terms are those of
 ``pair_load_dlys``, whose chains run at both ramps and all three trim points.
 
 .. list-table::
@@ -593,28 +761,25 @@ study (commit 24294df). The in-chain mismatch and the two terms are those of
      - 19.4
      - 9.8
      - 9.7
-   * - pattern delay shift, 300 ps half periods (ps)
-     - -19.3
-     - -13.9
-     - -41.8
-     - -24.8
-   * - pattern mismatch (ps)
-     - 1.67
-     - 1.38
-     - 19.6
-     - 11.1
+   * - pattern spread (ps, at most 2)
+     - 20.85
+     - 17.87
+     - 92.08
+     - 71.56
 
 The mismatch, trim and body-current rows for pd_dlys_1 are met on the
 extracted netlist. The VDD sensitivity misses its row (at most 2.0 %/%
-either way) at both corners, and the pattern spread is not yet measured to
-its row's definition (section 4.4). The loaded mismatch at tt rose from 1.28 to 1.88 ps, 0.12 ps under the limit,
+either way) at both corners, and so does the pattern spread (at most 2 ps,
+section 4.4). The extracted pattern spread is from ``signoff sim`` on commit
+c49d377 with edges spaced by 267 ps, the extracted tt pair delay, and the
+schematic one from the memory study with 252 ps. The loaded mismatch at tt
+rose from 1.28 to 1.88 ps, 0.12 ps under the limit,
 because the driver term turned from -0.36 to +1.33 ps with the wiring's
 capacitance on the starved and mirror nodes. Wiring slows the pair by 5.7% at
 tt and 8.8% at ss. gm times R of the starving NMOS and its rsil bar is 0.0018
 at tt and 0.0015 at ss (the bar is about 25 ohm at a starved current of 76 uA),
 so the degeneration changes the delay and its VDD sensitivity by less than
-0.2%. The pattern dependence grows with extraction, to 19.6 ps of mismatch at
-ss. It is the first figure to settle before the cell is used in a data path.
+0.2%. The pattern spread grows with extraction, to 92.1 ps at ss.
 
 The pair delay is checked by hand in ``test_delay_pair_hand.py``. The starved
 node's first half swing is carried by the switch, which shares its charge

@@ -235,19 +235,19 @@ redrawn cell.
      - high
      - Section 7.2. Every edge from the second to the fourth is read, and the worst is taken.
      - ``pattern_dlys`` prints each edge's shift, and a reduction test with the worst on edge 2 and on edge 4
-     - Issue 18, not built yet. ``pattern_dlys`` still reads the fourth edge of one train.
+     - Built in issue 18. ``pattern_dlys`` reads edges 2 to 4 of trains that start low and high, prints each edge's shift (``shift_*_ps``), and ``plumbdelay.delay.pattern`` takes the worst; ``test_delay_pattern.py`` puts the worst on edge 2 and on edge 4 and on unequal edges in both orders. On the extracted first pd_dlys_1 at ss, edge 2 of the 1.5 spacing train shifts by -92.1 ps and edge 4 by -52.1 ps (``signoff sim`` on commit c49d377).
    * - 21
      - Spacings scaled to each corner's own delay skip the spacings that hurt at ss, where a 378 ps train shifts edge 2 by -67.4 ps against -31.3 ps at 620 ps.
      - medium
      - Section 7.2 and the lock. Spacings are set in ps from the cell's tt pair delay and used at every corner, and a swallowed or missing edge fails the row.
      - ``pattern_dlys`` at tt and ss with the same spacings
-     - Issue 18, not built yet.
+     - Built in issue 18. The spacings are 1.5, 2, 3 and 6 times ``pair_delay_tt_ps`` of the cell's sizes file (267 ps for the first pd_dlys_1), the same ps at every corner (``test_deck_spacings_in_ps_at_every_corner``). Edges are measured by their count, so a swallowed edge leaves a measure without a crossing and voids the run, and the reduction fails on a missing or non-positive delay (``test_missing_edge_fails``, ``test_log_without_edge_fails``).
    * - 22
      - The pattern bench's run time is not in the CI budget. Five chains over up to 19.6 ns at ss are estimated at 70 to 140 s a corner for pd_dlys_1, and six loop evaluations could add 6 to 15 minutes on 2 cores.
      - medium
      - Section 9. One evaluation is timed with the pattern bench before the CI evaluation count is fixed, only edges 2 to 4 are read, and lone edges come from chains that start from rest.
      - ``runs/ci_time.csv``
-     - Issues 18 and 7, not built yet. The present 300 ps train took 10 s at tt and 12 s at ss on the extracted netlist (``runs/ci_time.csv``).
+     - The bench's part is built in issue 18: ten chains, edges 2 to 4 read, and the lone edges from chains that start from rest. Its run time on the extracted netlist is in ``runs/ci_time.csv`` (``pattern_dlys_extracted_tt`` and ``_ss``). The loop's evaluation time and count come with issue 7.
    * - 23
      - The loop cost dropped the back-gate sensitivity, so two candidates that differ only in ``vbn_sens_ps`` would tie.
      - medium

@@ -10,6 +10,7 @@ project's machines. Sign-off runs the same decks with its own runner.
 import os
 import re
 import subprocess
+import sys
 from dataclasses import dataclass
 from functools import lru_cache
 from pathlib import Path
@@ -330,3 +331,38 @@ def run(
     if missing:
         raise BenchError(f"{deck}: no figure {', '.join(missing)}, see {log_path}")
     return found
+
+
+# ------------------------------------------------------------------------------
+# Posts
+# ------------------------------------------------------------------------------
+
+def log_figures(path: Path, error: type[Exception]) -> dict[str, float]:
+    """The figures of a deck's log, or the given error for a missing or failed one."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no log")
+    try:
+        return figures(path.read_text(errors="replace"))
+    except BenchError as problem:
+        raise error(f"{path}: {problem}")
+
+
+def post(argv: list[str] | None, read, show, error: type[Exception]) -> int:
+    """A signoff post: read the named log, or run.log in SIGNOFF_DIR, and print its lines."""
+    argv = sys.argv[1:] if argv is None else argv
+    if argv:
+        path = Path(argv[0])
+    elif os.environ.get("SIGNOFF_DIR"):
+        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    else:
+        print("error: name a log, or set SIGNOFF_DIR", file=sys.stderr)
+        return 2
+    try:
+        found = read(path)
+    except error as problem:
+        print(f"error: {problem}", file=sys.stderr)
+        return 1
+    for line in show(found):
+        print(line)
+    return 0

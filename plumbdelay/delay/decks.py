@@ -60,16 +60,21 @@ def cell_stage(cell: str) -> Stage:
     return Stage(found.kind, found.first_slow, found.kind != "kit")
 
 
-def forward(cell: str) -> float:
-    """The forward end of the trim span, from the cell's sizes file."""
+def sized(cell: str, key: str, least: float, most: float, what: str) -> float:
+    """A number from the cell's sizes file, over least and up to most."""
     path = ROOT / "cells" / f"{cell}.toml"
     try:
-        value = load(path)["vbn_forward"]
+        value = load(path)[key]
     except (CandidateError, KeyError) as error:
-        raise ValueError(f"{path}: no vbn_forward ({error})")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value <= 0.8:
-        raise ValueError(f"{path}: vbn_forward {value!r} is no forward bias")
+        raise ValueError(f"{path}: no {key} ({error})")
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least < value <= most:
+        raise ValueError(f"{path}: {key} {value!r} is no {what}")
     return float(value)
+
+
+def forward(cell: str) -> float:
+    """The forward end of the trim span, from the cell's sizes file."""
+    return sized(cell, "vbn_forward", 0, 0.8, "forward bias")
 
 
 def stimulus(cell: str) -> list[str]:
@@ -385,14 +390,7 @@ READ_EDGES = (2, 3, 4)
 
 def pair_delay_tt(cell: str) -> float:
     """The cell's tt pair delay in ps, from its sizes file, which sets the spacings."""
-    path = ROOT / "cells" / f"{cell}.toml"
-    try:
-        value = load(path)["pair_delay_tt_ps"]
-    except (CandidateError, KeyError) as error:
-        raise ValueError(f"{path}: no pair_delay_tt_ps ({error})")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10000:
-        raise ValueError(f"{path}: pair_delay_tt_ps {value!r} is no delay in ps")
-    return float(value)
+    return sized(cell, "pair_delay_tt_ps", 0, 10000, "delay in ps")
 
 
 def edge_of(train: str, edge: int) -> tuple[str, int]:

@@ -9,7 +9,6 @@ driver_term_ps, load_term_ps and in_chain_mismatch_ps. The terms are signed
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -75,35 +74,16 @@ def reduce(values: dict[str, float]) -> dict[str, Worst]:
 
 
 def read(path: Path) -> dict[str, Worst]:
-    path = Path(path)
-    if not path.is_file():
-        raise PairError(f"{path}: no log")
-    try:
-        values = bench.figures(path.read_text(errors="replace"))
-    except bench.BenchError as error:
-        raise PairError(f"{path}: {error}")
-    return reduce(values)
+    return reduce(bench.log_figures(path, PairError))
+
+
+def show(found: dict[str, Worst]) -> list[str]:
+    return ([f"{name} = {worst.value:.4f}" for name, worst in found.items()]
+            + [f"* {name} at {worst.where}" for name, worst in found.items()])
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("error: name a log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = read(path)
-    except PairError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    for name, worst in found.items():
-        print(f"{name} = {worst.value:.4f}")
-    for name, worst in found.items():
-        print(f"* {name} at {worst.where}")
-    return 0
+    return bench.post(argv, read, show, PairError)
 
 
 if __name__ == "__main__":

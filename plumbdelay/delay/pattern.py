@@ -11,7 +11,6 @@ missing edge.
 """
 
 import math
-import os
 import sys
 from dataclasses import dataclass
 from pathlib import Path
@@ -57,33 +56,15 @@ def reduce(values: dict[str, float]) -> Spread:
 
 
 def read(path: Path) -> Spread:
-    path = Path(path)
-    if not path.is_file():
-        raise PatternError(f"{path}: no log")
-    try:
-        values = bench.figures(path.read_text(errors="replace"))
-    except bench.BenchError as error:
-        raise PatternError(f"{path}: {error}")
-    return reduce(values)
+    return reduce(bench.log_figures(path, PatternError))
+
+
+def show(found: Spread) -> list[str]:
+    return [f"spread_ps = {found.value:.4f}", f"* spread_ps at {found.where}"]
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    if argv:
-        path = Path(argv[0])
-    elif os.environ.get("SIGNOFF_DIR"):
-        path = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
-    else:
-        print("error: name a log, or set SIGNOFF_DIR", file=sys.stderr)
-        return 2
-    try:
-        found = read(path)
-    except PatternError as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 1
-    print(f"spread_ps = {found.value:.4f}")
-    print(f"* spread_ps at {found.where}")
-    return 0
+    return bench.post(argv, read, show, PatternError)
 
 
 if __name__ == "__main__":

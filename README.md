@@ -80,23 +80,31 @@ abutment on it beside the other row cells (`runs/isolation_drc.md`).
 make isolation
 ```
 
-## 4 Delay-cell study
+## 4 Delay-cell studies
 
 The delay cell's topology was chosen by a schematic study. Each candidate is
 a sizes file in `study/topology/` (or a variant of a sweep file there), and
-`cells/pd_dlys_1.toml` holds the chosen sizes. The command below writes each
-candidate's netlist with the kit's devices, runs the `_dlys` decks of
-`benches/` at tt and ss, one single-threaded ngspice process each over all
-cores, and writes `runs/study_topology.md`. It takes about 30 minutes on
-8 cores and is not part of CI.
+`cells/pd_dlys_1.toml` holds the chosen sizes. The first command below writes
+each candidate's netlist with the kit's devices, runs the `_dlys` decks at tt
+and ss, one single-threaded ngspice process each over all cores, and writes
+`runs/study_topology.md`. The second runs the memory study of
+`study/memory/` (starved stages without edge memory, and the kit's
+sg13g2_dlygate4sd1_1 and sg13g2_dlygate4sd3_1 read from the kit at run time)
+and writes `runs/study_memory.md`; its chosen sizes are
+`study/memory/chosen.toml`. Each takes about 30 minutes on 8 cores, and
+neither is part of CI. Every sizes file gives its tt pair delay
+(`pair_delay_tt_ps`), which sets the pattern bench's edge spacings.
 
 ```
 make study
+make memory
 ```
 
 The `_dlys` decks are written by `python -m plumbdelay.delay.decks` (`make
-decks`), which takes the forward end of the trim span from the cell's sizes
-file. A test checks that the committed decks equal the generator's output.
+decks`), which takes the forward end of the trim span and the tt pair delay
+from the cell's sizes file; a study writes its own copies for each
+candidate's kind. A test checks that the committed decks equal the
+generator's output.
 
 ## 5 Liberty and Verilog
 
@@ -150,6 +158,6 @@ never committed.
 | `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`                          |
 | `tests/`      | pytest suite, `cases/` for project inputs, `faults/` for planted-bug patches     |
 | `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
-| `study/`      | sizes and sweep files of the delay-cell topology study; the isolation check      |
+| `study/`      | sizes and sweep files of the delay-cell topology and memory studies; the isolation check |
 | `doc/`        | datasheet, characterisation, delay-path block and design review                  |
 | `runs/`       | short reports, each naming the command that made it                              |
