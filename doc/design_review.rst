@@ -211,8 +211,10 @@ follows VDD more than the kit's plain delay gates. The lock gained the rows
 2.0 %/% either way) for both delay cells, and the findings on the changed
 plan are entered below. On the extracted pd_dlys_1 the VDD sensitivity is
 -2.50 %/% at tt and -2.79 %/% at ss (run on commit 58693ad), so that row and
-the pattern row stand in ``signoff/pending`` until the memory study and the
-redrawn cell.
+the pattern row stand in ``signoff/pending`` until the redrawn cell. The
+memory study (issue 18, ``runs/study_memory.md``) chose the degenerated stage
+D3n, which meets every row of section 7.2 in schematic at tt and ss, and
+issue 19 draws it.
 
 .. list-table::
    :header-rows: 1

@@ -250,8 +250,12 @@ class FailingRunner(study.Runner):
         raise study.bench.BenchError(self.message)
 
 
-def test_swallowed_edge_is_lost():
-    runner = FailingRunner("measure d_s15_up_e3 failed: Error: measure  d_s15_up_e3  (TARG) : out of interval")
+@pytest.mark.parametrize("message", [
+    "Error: measure  d_s15_up_e3  (TARG) : out of interval, see run.log",
+    "measure d_s60_dn_e2 failed: Error: measure d_s60_dn_e2 (TRIG) : out of interval",
+], ids=["from_the_log", "from_the_figures"])
+def test_swallowed_edge_is_lost(message):
+    runner = FailingRunner(message)
     found = runner.pattern(None, "ss")
     assert found.value == study.LOST
     assert found.where == "a swallowed edge"
@@ -259,6 +263,7 @@ def test_swallowed_edge_is_lost():
 
 @pytest.mark.parametrize("message", [
     "measure lone_rise failed: Error: measure  lone_rise  (TARG) : out of interval",
+    "Error: measure  shift_s15_up_e3_ps : out of interval, see run.log",
     "ngspice exited with 1, see run.log",
 ])
 def test_other_pattern_failures_stop_the_study(message):

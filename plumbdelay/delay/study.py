@@ -12,6 +12,7 @@ single-threaded, and the runs share the cores.
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -32,6 +33,7 @@ FORWARD_MOST = 0.8         # end of the body-current sweep
 FINE_STEP    = "0.1p"
 LOST         = math.inf     # the pulse train never reached the pair's output
 KIT_FORWARD  = 0.5          # a kit cell has no back-gate, so any forward end serves
+SWALLOWED    = re.compile(r"measure\s+d_s\d+_(up|dn)_e\d\b", re.I)   # an edge's delay found no crossing
 BASE_OFF     = 0.10         # largest share by which the spacing base may miss the tt pair delay
 
 
@@ -208,7 +210,7 @@ class Runner:
         try:
             values = self.run(result, self.deck(result, "pattern"), corner, "pattern")
         except bench.BenchError as error:
-            if not ("out of interval" in str(error) and "measure d_" in str(error)):
+            if not ("out of interval" in str(error) and SWALLOWED.search(str(error))):
                 raise
             return pattern.Spread(LOST, "a swallowed edge", {})
         return pattern.reduce(values)
