@@ -13,7 +13,7 @@ import argparse
 from dataclasses import dataclass
 from pathlib import Path
 
-from plumbdelay.delay.candidate import CandidateError, load, read
+from plumbdelay.delay.candidate import Candidate, CandidateError, load, read
 
 ROOT   = Path(__file__).resolve().parents[2]
 DRIVER = "pd_inv_1"
@@ -55,9 +55,13 @@ class Stage:
     inverting: bool = True
 
 
+def stage_of(candidate: Candidate) -> Stage:
+    """A kit cell is the only kind that does not invert."""
+    return Stage(candidate.kind, candidate.first_slow, candidate.kind != "kit")
+
+
 def cell_stage(cell: str) -> Stage:
-    found = read(ROOT / "cells" / f"{cell}.toml")
-    return Stage(found.kind, found.first_slow, found.kind != "kit")
+    return stage_of(read(ROOT / "cells" / f"{cell}.toml"))
 
 
 def sized(cell: str, key: str, least: float, most: float, what: str) -> float:

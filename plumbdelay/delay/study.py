@@ -170,9 +170,8 @@ class Runner:
         # corners read them at the same time.
         self.netlist(result).parent.mkdir(parents=True, exist_ok=True)
         self.netlist(result).write_text(sizes.netlist(result.candidate) + self.driver)
-        found = result.candidate
-        stage = decks.Stage(found.kind, found.first_slow, found.kind != "kit")
-        decks.write(found.cell, self.deck(result, "pair").parent, stage, result.pair_tt)
+        decks.write(result.candidate.cell, self.deck(result, "pair").parent, decks.stage_of(result.candidate),
+                    result.pair_tt)
 
     def run(self, result: Result, deck: Path, corner: str, tag: str, params: dict | None = None) -> dict[str, float]:
         place = self.folder / result.candidate.name / f"{tag}_{corner}"
