@@ -217,14 +217,14 @@ def test_kit_section_refused(data, message):
 def test_kit_subcircuit_read_whole():
     text = candidate.kit_subcircuit("cell_a", CASES / "kit_cells.spice")
     assert text.splitlines()[0] == ".subckt cell_a X A VDD VSS"
-    assert text.splitlines()[-1] == ".ends"
+    assert text.splitlines()[-1] == ".ends cell_a"
     assert candidate.kit_sizes(text) == [pytest.approx((1.0, 0.5)), pytest.approx((0.42, 0.13))]
 
 
 @pytest.mark.parametrize("name, message", [
     ("cell_b", "has no w or l"),
-    ("cell_c", "no whole subcircuit"),
-    ("cell_d", "no whole subcircuit"),
+    ("cell_c", "has no .ends"),
+    ("cell_d", "no subcircuit cell_d"),
 ])
 def test_kit_subcircuit_refused(name, message):
     with pytest.raises(CandidateError, match=message):
@@ -232,7 +232,7 @@ def test_kit_subcircuit_refused(name, message):
 
 
 def test_kit_netlist_missing_fails(tmp_path):
-    with pytest.raises(CandidateError, match="no kit netlist"):
+    with pytest.raises(CandidateError, match="kit netlist: .* no netlist"):
         candidate.kit_subcircuit("cell_a", tmp_path / "absent.spice")
 
 

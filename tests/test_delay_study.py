@@ -30,7 +30,7 @@ def test_spacing_base_refused(tmp_path, value):
     if value is not None:
         text = f"pair_delay_tt_ps = {value!r}\n".replace("'", '"').replace("True", "true") + text
     (tmp_path / "e3.toml").write_text(text)
-    with pytest.raises(StudyError, match="no pair_delay_tt_ps"):
+    with pytest.raises(StudyError, match="no pair_delay_tt_ps|no delay in ps"):
         study.load(tmp_path / "e3.toml")
 
 

@@ -16,11 +16,11 @@ run time, as a reference.
 """
 
 import math
-import os
+import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from plumbdelay import sizes
+from plumbdelay import bench, extracted, sizes
 
 PORTS       = ("A", "Y", "VBN", "VDD", "VSS")
 NMOS        = "sg13_lv_nmos"
@@ -338,34 +338,20 @@ def netlist(candidate: Candidate, form: str = "kit") -> str:
 
 
 def kit_subcircuit(name: str, path: Path | None = None) -> str:
-    """One subcircuit of the kit's standard-cell netlist, as the kit holds it."""
-    if path is None:
-        root = os.environ.get("PDK_ROOT", "")
-        if not root:
-            raise CandidateError("PDK_ROOT is not set")
-        path = Path(root) / "ihp-sg13g2" / KIT_NETLIST
-    if not Path(path).is_file():
-        raise CandidateError(f"{path}: no kit netlist")
-    found, inside = [], False
-    for line in Path(path).read_text(errors="replace").splitlines():
-        words = line.split()
-        if not inside and len(words) > 1 and words[0].lower() == ".subckt" and words[1] == name:
-            inside = True
-        if inside:
-            found.append(line)
-            if words and words[0].lower() == ".ends":
-                return "\n".join(found) + "\n"
-    raise CandidateError(f"{path}: no whole subcircuit {name}")
+    """One subcircuit of the kit's standard-cell netlist, continuation lines joined."""
+    try:
+        path = bench.kit_root() / KIT_NETLIST if path is None else path
+        ports, body = extracted.subcircuit(path, name)
+    except (bench.BenchError, extracted.NetlistError) as error:
+        raise CandidateError(f"kit netlist: {error}")
+    return "\n".join([f".subckt {name} {' '.join(ports)}"] + body + [f".ends {name}"]) + "\n"
 
 
 def metres(text: str) -> float:
-    scale = {"u": 1e-6, "n": 1e-9, "m": 1e-3}
-    try:
-        if text[-1].lower() in scale:
-            return float(text[:-1]) * scale[text[-1].lower()]
-        return float(text)
-    except (ValueError, IndexError):
+    match = re.fullmatch(rf"({extracted.NUMBER})([fpnum]?)", text, re.I)
+    if not match:
         raise CandidateError(f"kit netlist: size {text!r} is not a number")
+    return float(match[1]) * extracted.SCALE[match[2].lower()]
 
 
 def kit_sizes(text: str) -> list[tuple[float, float]]:

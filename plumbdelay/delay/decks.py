@@ -64,16 +64,24 @@ def cell_stage(cell: str) -> Stage:
     return stage_of(read(ROOT / "cells" / f"{cell}.toml"))
 
 
+def in_range(where: str, data: dict, key: str, least: float, most: float, what: str) -> float:
+    """A number of a sizes file's data, over least and up to most."""
+    if key not in data:
+        raise ValueError(f"{where}: no {key}")
+    value = data[key]
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least < value <= most:
+        raise ValueError(f"{where}: {key} {value!r} is no {what}")
+    return float(value)
+
+
 def sized(cell: str, key: str, least: float, most: float, what: str) -> float:
     """A number from the cell's sizes file, over least and up to most."""
     path = ROOT / "cells" / f"{cell}.toml"
     try:
-        value = load(path)[key]
-    except (CandidateError, KeyError) as error:
+        data = load(path)
+    except CandidateError as error:
         raise ValueError(f"{path}: no {key} ({error})")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not least < value <= most:
-        raise ValueError(f"{path}: {key} {value!r} is no {what}")
-    return float(value)
+    return in_range(str(path), data, key, least, most, what)
 
 
 def forward(cell: str) -> float:
@@ -312,9 +320,9 @@ def sens(cell: str, stage: Stage | None = None) -> str:
         ".meas tran body_lo_a find i(vbody_lo) at={t_up / 2}",
         ".meas tran body_hi_a find i(vbody_hi) at={t_up / 2}",
     ]
-    if stage.kind in ("mirror", "plain", "degenerated"):
+    if stage.kind != "kit":
         lines += [".meas tran starved_a find i(vhold_0) at={t_up / 2}"]
-    if stage.kind in ("mirror", "plain", "degenerated"):
+    if stage.kind != "kit":
         tail = "tail_1" if stage.kind == "degenerated" else "tail"
         lines += [f".meas tran tail_{tag} find v(xgm_{tag}.{tail}) at={{t_up / 2}}" for tag in MOVED]
     lines += [
@@ -329,7 +337,7 @@ def sens(cell: str, stage: Stage | None = None) -> str:
         ".meas tran trim_pct        param='trim_ps / delay_ps * 100'",
         ".meas tran body_ua         param='max(abs(body_lo_a), abs(body_hi_a)) * 1e6'",
     ]
-    if stage.kind in ("mirror", "plain", "degenerated"):
+    if stage.kind != "kit":
         lines += [
             ".meas tran gm_r            param='(tail_gate_hi - tail_gate_lo) / (tail_vss_hi - tail_vss_lo)'",
             ".meas tran starved_ua      param='-starved_a * 1e6'",

@@ -5,9 +5,9 @@
 
 Run after the deck, this reads the deck's log and prints spread_ps, the
 largest absolute change of a pair's delay on edges 2 to 4 of any train
-against the lone edge of the same direction, and the shift of each edge.
-A missing or non-positive delay fails, because it means a swallowed or
-missing edge.
+against the lone edge of the same direction, and where it was found; the
+deck prints each edge's shift itself. A missing or non-positive delay
+fails, because it means a swallowed or missing edge.
 """
 
 import math

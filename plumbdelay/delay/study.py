@@ -76,10 +76,10 @@ def set_path(data: dict, key: str, value):
 
 
 def spacing_base(path: Path, data: dict) -> float:
-    value = data.get("pair_delay_tt_ps")
-    if isinstance(value, bool) or not isinstance(value, (int, float)) or not 0 < value < 10000:
-        raise StudyError(f"{path}: {data.get('name', '')} has no pair_delay_tt_ps in ps")
-    return float(value)
+    try:
+        return decks.in_range(f"{path}: {data.get('name', '')}", data, "pair_delay_tt_ps", 0, 10000, "delay in ps")
+    except ValueError as error:
+        raise StudyError(str(error))
 
 
 def load(path: Path) -> list[tuple[sizes.Candidate, Path, float]]:
