@@ -19,7 +19,7 @@ LEF := $(CELLS:%=$(BUILD)/lef/%.lef) $(BUILD)/lef/plumb_site.lef
 
 SOURCES := $(wildcard plumbdelay/*.py plumbdelay/*/*.py)
 
-KIT_CELLS  := sg13g2_inv_2
+KIT_CELLS  := sg13g2_inv_2 sg13g2_dlygate4sd1_1
 EXTRACTED  := $(CELLS:%=$(BUILD)/extracted/%.spice) $(KIT_CELLS:%=$(BUILD)/extracted/%.spice)
 
 CORNERS := tt ss

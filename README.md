@@ -31,8 +31,9 @@ is missing or older than the lock. Python 3.11 is taken from pyenv's versions
 folder or the path, and `make PYTHON311=/path/to/python3.11` names another.
 
 `make test` runs the unit tests, builds the cells and their LEF, extracts the
-cells and `sg13g2_inv_2` with `signoff extract`, characterises the cells into
-Liberty and timed Verilog (`make lib`), places and routes the delay-path
+cells, `sg13g2_inv_2` and `sg13g2_dlygate4sd1_1` with `signoff extract`,
+characterises the cells into Liberty and timed Verilog (`make lib`), places
+and routes the delay-path
 block (`make block`), runs the tests that simulate the extracted netlists, and
 checks the block's bias nets (`make bias`). Only a `signoff run` whose last line reads
 `SIGNOFF PASS` is signed off.
@@ -43,8 +44,9 @@ A last line of `SIGNOFF OPEN` means that every failing item stands in
 
 A figure is taken from the netlist that `signoff extract` writes, because
 signoff simulates that netlist and other extractions differ by more than its
-tolerance. The commands below build the cells, extract pd_inv_1 and the kit's
-sg13g2_inv_2 into `build/extracted/`, and run the kit comparison bench at tt.
+tolerance. The commands below build the cells, extract them and the kit's
+sg13g2_inv_2 and sg13g2_dlygate4sd1_1 into `build/extracted/`, and run the kit
+comparison bench at tt.
 
 ```
 make extract
@@ -55,7 +57,8 @@ The project's own runner (`plumbdelay.bench.run`) runs the same deck on given
 netlists at a corner of `signoff/plumb.limits.toml` and returns its figures. A
 deck instantiates cells by name and port order. The port order of a project
 cell is that of its schematic, A Y VDD VSS for pd_inv_1. Kit cells keep the
-kit's order, Y A VDD VSS for sg13g2_inv_2.
+kit's order, Y A VDD VSS for sg13g2_inv_2 and X A VDD VSS for
+sg13g2_dlygate4sd1_1.
 
 ## 3 Cells
 
