@@ -6,7 +6,7 @@ MACRO pd_dlys_1
   CLASS CORE ;
   ORIGIN 0 0 ;
   FOREIGN pd_dlys_1 0 0 ;
-  SIZE 30.72 BY 6.72 ;
+  SIZE 16.32 BY 6.72 ;
   SYMMETRY X Y ;
   SITE plumb_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO pd_dlys_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 0.62 5.49 0.82 6.235 ;
+        RECT 4.46 4.985 4.66 5.705 ;
     END
   END A
   PIN VBN
@@ -22,7 +22,7 @@ MACRO pd_dlys_1
     USE SIGNAL ;
     PORT
       LAYER Metal3 ;
-        RECT 0.16 1.16 30.56 1.36 ;
+        RECT 0.16 1.16 16.16 1.36 ;
     END
   END VBN
   PIN Y
@@ -30,7 +30,7 @@ MACRO pd_dlys_1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 3 3.7 3.72 ;
+        RECT 2.54 3 2.74 3.72 ;
     END
   END Y
   PIN VDD
@@ -39,21 +39,19 @@ MACRO pd_dlys_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 5.17 1.17 5.33 6.335 ;
-        RECT 20.34 1.17 20.5 6.41 ;
-        RECT 23.74 1.27 23.9 6.41 ;
-        RECT 28.5 1.27 28.66 6.41 ;
-        RECT 23.23 1.325 23.39 6.41 ;
-        RECT 3.01 3.74 3.17 6.335 ;
-        RECT 4.03 3.74 4.19 6.335 ;
-        RECT 1.48 3.87 1.64 6.335 ;
-        RECT 2.5 3.87 2.66 6.335 ;
-        RECT 15.97 4.25 18.61 4.41 ;
-        RECT 17.14 4.41 17.44 6.335 ;
-        RECT 7.68 4.89 13.7 5.05 ;
-        RECT 8.85 5.05 9.15 6.335 ;
-        RECT 0.18 6.335 20.34 6.41 ;
-        RECT 0 6.41 30.72 7.03 ;
+        RECT 4.21 1.17 4.37 6.335 ;
+        RECT 10.92 1.17 11.08 6.335 ;
+        RECT 11.78 3.71 11.94 6.335 ;
+        RECT 12.92 3.79 13.08 6.335 ;
+        RECT 13.94 3.79 14.1 6.335 ;
+        RECT 14.45 3.79 14.61 6.335 ;
+        RECT 15.47 3.79 15.63 6.335 ;
+        RECT 0.52 3.81 0.68 6.335 ;
+        RECT 1.54 3.81 1.7 6.335 ;
+        RECT 2.05 3.835 2.21 6.335 ;
+        RECT 3.07 3.835 3.23 6.335 ;
+        RECT 0.21 6.335 16.11 6.41 ;
+        RECT 0 6.41 16.32 7.03 ;
     END
   END VDD
   PIN VSS
@@ -62,82 +60,89 @@ MACRO pd_dlys_1
     SHAPE ABUTMENT ;
     PORT
       LAYER Metal1 ;
-        RECT 0 -0.31 30.72 0.31 ;
-        RECT 0.27 0.31 30.45 0.385 ;
-        RECT 0.28 0.385 0.58 1.305 ;
-        RECT 1.48 0.385 1.64 3.01 ;
-        RECT 2.5 0.385 2.66 3.01 ;
-        RECT 3.01 0.385 3.17 2.94 ;
-        RECT 4.03 0.385 4.19 2.94 ;
-        RECT 15.52 0.385 15.68 3.96 ;
-        RECT 0.285 1.305 0.575 1.385 ;
+        RECT 0 -0.31 16.32 0.31 ;
+        RECT 0.21 0.31 16.11 0.385 ;
+        RECT 0.52 0.385 0.68 2.87 ;
+        RECT 1.54 0.385 1.7 2.87 ;
+        RECT 2.05 0.385 2.21 2.99 ;
+        RECT 3.07 0.385 3.23 2.99 ;
+        RECT 12.6 0.385 12.9 1.305 ;
+        RECT 13.28 0.385 13.58 1.305 ;
+        RECT 13.96 0.385 14.26 1.305 ;
+        RECT 12.605 1.305 12.895 1.385 ;
+        RECT 13.285 1.305 13.575 1.385 ;
+        RECT 13.965 1.305 14.255 1.385 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 20.85 0.91 21.01 3.86 ;
-      RECT 21.01 0.91 28.37 1.07 ;
-      RECT 5.565 1.21 15.005 1.37 ;
-      RECT 16.105 1.21 20.105 1.37 ;
-      RECT 26.12 1.27 26.28 1.695 ;
-      RECT 29.01 1.36 29.17 1.695 ;
-      RECT 29.52 1.36 29.68 2.165 ;
-      RECT 26.055 1.695 26.345 1.905 ;
-      RECT 28.945 1.695 29.235 1.905 ;
-      RECT 26.12 1.905 26.28 5.95 ;
-      RECT 29.01 1.905 29.17 2.64 ;
-      RECT 0.285 1.965 0.575 2.285 ;
-      RECT 1.99 2.07 2.15 3.28 ;
-      RECT 29.495 2.165 29.705 2.455 ;
-      RECT 3.52 2.34 3.68 3.215 ;
-      RECT 29.52 2.455 29.68 2.64 ;
-      RECT 6.72 2.91 6.88 3.045 ;
-      RECT 7.235 2.91 14.975 3.07 ;
-      RECT 16.075 2.91 19.055 3.07 ;
-      RECT 19.41 2.91 19.57 5.57 ;
-      RECT 29.215 2.95 29.475 3.505 ;
-      RECT 6.695 3.045 6.905 3.335 ;
-      RECT 1.415 3.2 1.705 3.52 ;
-      RECT 2.945 3.2 3.235 3.52 ;
-      RECT 3.495 3.215 3.705 3.505 ;
-      RECT 7.23 3.25 14.5 3.41 ;
-      RECT 14.5 3.25 14.66 4.21 ;
-      RECT 1.99 3.28 2.945 3.44 ;
-      RECT 6.72 3.335 6.88 5.57 ;
-      RECT 7.23 3.41 7.39 4.62 ;
-      RECT 13.99 3.41 14.15 4.62 ;
-      RECT 1.99 3.44 2.15 5.49 ;
-      RECT 3.52 3.505 3.68 5.02 ;
-      RECT 18.875 3.6 19.085 4.06 ;
-      RECT 15.01 3.61 15.17 3.765 ;
-      RECT 10.61 3.68 10.77 4.005 ;
-      RECT 14.985 3.765 15.195 4.055 ;
-      RECT 20.825 3.86 21.035 4.15 ;
-      RECT 10.585 4.005 10.795 4.295 ;
-      RECT 15.01 4.055 15.17 4.21 ;
-      RECT 20.85 4.15 21.01 4.305 ;
-      RECT 10.61 4.295 10.77 4.62 ;
-      RECT 14.705 4.41 14.965 5.015 ;
-      RECT 7.235 5.41 8.515 5.57 ;
-      RECT 9.615 5.41 16.675 5.57 ;
-      RECT 17.775 5.41 19.055 5.57 ;
+      RECT 4.625 1.21 10.665 1.37 ;
+      RECT 12.605 1.965 12.895 2.285 ;
+      RECT 13.285 1.965 13.575 2.285 ;
+      RECT 13.965 1.965 14.255 2.285 ;
+      RECT 2.56 2.39 2.72 3.215 ;
+      RECT 1.03 2.61 1.19 3.28 ;
+      RECT 5.76 2.91 5.92 3.045 ;
+      RECT 6.125 2.91 9.785 3.07 ;
+      RECT 9.99 2.91 10.15 5.57 ;
+      RECT 11.755 3.035 11.965 3.325 ;
+      RECT 12.895 3.035 13.105 3.325 ;
+      RECT 14.425 3.035 14.635 3.325 ;
+      RECT 5.735 3.045 5.945 3.335 ;
+      RECT 11.965 3.1 12.305 3.26 ;
+      RECT 13.105 3.1 13.895 3.26 ;
+      RECT 14.635 3.1 15.425 3.26 ;
+      RECT 0.455 3.2 0.745 3.52 ;
+      RECT 1.985 3.2 2.275 3.52 ;
+      RECT 2.535 3.215 2.745 3.505 ;
+      RECT 6.245 3.275 6.455 3.85 ;
+      RECT 7.485 3.275 7.695 3.85 ;
+      RECT 8.725 3.275 8.935 3.85 ;
+      RECT 1.03 3.28 1.985 3.44 ;
+      RECT 5.76 3.335 5.92 5.57 ;
+      RECT 1.03 3.44 1.19 4.75 ;
+      RECT 2.56 3.505 2.72 4.775 ;
+      RECT 6.975 3.59 7.185 4.11 ;
+      RECT 8.215 3.59 8.425 4.11 ;
+      RECT 9.455 3.59 9.665 4.865 ;
+      RECT 12.385 3.71 12.595 4.65 ;
+      RECT 13.405 3.79 13.615 5.07 ;
+      RECT 14.935 3.79 15.145 5.07 ;
+      RECT 6.635 4.06 6.795 4.47 ;
+      RECT 7.875 4.06 8.035 4.32 ;
+      RECT 9.115 4.06 9.275 4.32 ;
+      RECT 6.975 4.11 7.875 4.27 ;
+      RECT 8.215 4.11 9.115 4.27 ;
+      RECT 8.215 4.27 8.425 4.455 ;
+      RECT 6.61 4.47 6.82 4.76 ;
+      RECT 6.125 5.41 9.785 5.57 ;
     LAYER Metal2 ;
-      RECT 6.7 1.115 6.9 3.335 ;
-      RECT 0.33 1.545 0.53 2.27 ;
-      RECT 26.055 1.7 29.235 1.9 ;
-      RECT 10.59 1.745 10.79 4.295 ;
-      RECT 29.5 1.935 29.7 2.685 ;
-      RECT 1.46 2.165 1.66 3.505 ;
-      RECT 14.99 2.165 15.19 4.055 ;
-      RECT 29.245 3.215 29.445 6.235 ;
-      RECT 18.88 3.685 19.08 5.815 ;
-      RECT 20.83 3.86 21.03 5.815 ;
-      RECT 14.735 4.725 14.935 6.235 ;
+      RECT 5.74 1.115 5.94 3.335 ;
+      RECT 6.25 1.535 6.45 3.565 ;
+      RECT 12.65 1.535 12.85 2.27 ;
+      RECT 13.33 1.75 13.53 2.475 ;
+      RECT 7.49 1.955 7.69 3.565 ;
+      RECT 14.01 1.96 14.21 2.685 ;
+      RECT 8.73 2.375 8.93 3.565 ;
+      RECT 11.76 3.035 11.96 5.275 ;
+      RECT 12.9 3.035 13.1 4.045 ;
+      RECT 14.43 3.035 14.63 4.455 ;
+      RECT 0.5 3.215 0.7 4.865 ;
+      RECT 6.98 3.54 7.18 4.26 ;
+      RECT 12.39 3.54 12.59 4.26 ;
+      RECT 8.22 3.95 8.42 4.67 ;
+      RECT 13.41 3.95 13.61 4.67 ;
+      RECT 9.46 4.36 9.66 5.08 ;
+      RECT 14.94 4.36 15.14 5.08 ;
+      RECT 6.615 4.47 6.815 5.275 ;
     LAYER Metal3 ;
-      RECT 0.285 1.79 10.835 1.99 ;
-      RECT 1.415 2.21 29.745 2.41 ;
-      RECT 18.835 5.57 21.075 5.77 ;
-      RECT 0.575 5.99 29.49 6.19 ;
+      RECT 6.205 1.58 12.895 1.78 ;
+      RECT 7.445 2 13.575 2.2 ;
+      RECT 8.685 2.42 14.255 2.62 ;
+      RECT 6.935 3.8 13.145 4 ;
+      RECT 8.175 4.21 14.675 4.41 ;
+      RECT 0.455 4.62 15.185 4.82 ;
+      RECT 4.415 5.03 12.005 5.23 ;
   END
 END pd_dlys_1
 

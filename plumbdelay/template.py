@@ -27,6 +27,12 @@ SITE_SYMMETRY  = "Y"
 RAIL_WIDTH     = 0.62
 NWELL_EDGE     = 3.36
 
+# pSD over the substrate ties along VSS, run past both side edges. Every row
+# cell draws it, fill too, so that a fill meeting a tie diagonally across VSS
+# leaves no pSD sliver under pSD.a.
+TIE_PSD_OVERHANG = 0.075
+TIE_PSD_TOP      = 0.585
+
 # ------------------------------------------------------------------------------
 # Pins and bias strap
 # ------------------------------------------------------------------------------
@@ -93,6 +99,11 @@ def rails() -> tuple[Rail, Rail]:
     """The two Metal1 rails, centred on the bottom and top cell edges."""
     half = RAIL_WIDTH / 2
     return (Rail("VSS", -half, half), Rail("VDD", CELL_HEIGHT - half, CELL_HEIGHT + half))
+
+
+def tie_psd(width: float) -> tuple[float, float, float, float]:
+    """Box (left, bottom, right, top) of the pSD band over the VSS ties."""
+    return (-TIE_PSD_OVERHANG, -TIE_PSD_OVERHANG, width + TIE_PSD_OVERHANG, TIE_PSD_TOP)
 
 
 def pin_track_x(index: int) -> float:

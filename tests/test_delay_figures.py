@@ -8,6 +8,7 @@ from pathlib import Path
 import pytest
 
 from plumbdelay import bench
+from plumbdelay.delay import decks
 from tests.cases import dlys_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -51,7 +52,7 @@ def test_vdd_sensitivity_by_separate_runs(setup, sens):
 
 def test_trim_and_back_gate_by_separate_runs(setup, sens):
     reverse = pair(setup, "trim_reverse", {"vbn": "-0.4"})["delay_ps"]
-    forward = pair(setup, "trim_forward", {"vbn": "0.5"})["delay_ps"]
+    forward = pair(setup, "trim_forward", {"vbn": f"{decks.forward('pd_dlys_1'):g}"})["delay_ps"]
     middle = pair(setup, "trim_middle", {"vbn": "0"})["delay_ps"]
     assert reverse > middle > forward
     assert sens["trim_pct"] == pytest.approx((reverse - forward) / middle * 100, rel=0.02)
@@ -68,7 +69,7 @@ def test_trim_and_back_gate_by_separate_runs(setup, sens):
 def test_gm_r_by_operating_point(setup, sens, tmp_path):
     # The device's own gm times the resistor's voltage over current
     _, netlist, tt = setup
-    held = bench.run(CASES / "starve_op.sp", [netlist], tt, tmp_path / "op", expect=["gm_r", "ids_a"])
+    held = bench.run(CASES / "slow_op.sp", [netlist], tt, tmp_path / "op", expect=["gm_r", "ids_a"])
     assert held["gm_r"] > 0
     assert sens["gm_r"] == pytest.approx(held["gm_r"], rel=0.05)
     assert sens["starved_ua"] == pytest.approx(held["ids_a"] * 1e6, rel=0.01)
@@ -78,7 +79,7 @@ def test_gm_r_needs_inner_nets(setup, tmp_path):
     # A netlist whose inner nets lost their names must stop the run.
     _, netlist, tt = setup
     text = netlist.read_text()
-    for index, net in enumerate(("starved", "foot", "tail", "head", "bias", "out_1"), 1):
+    for index, net in enumerate(("slow_1", "slow_2", "starved", "tail_1", "tail_2", "tail_3", "out_1"), 1):
         text = re.sub(rf"\b{net}\b", f"net_{index}", text)
     unnamed = tmp_path / "unnamed.spice"
     unnamed.write_text(text)
@@ -94,16 +95,18 @@ def test_held_currents_by_operating_point(setup, tmp_path):
     # The body current is taken at ss, where it is large enough to compare.
     folder, netlist, tt = setup
     ss = bench.corners(ROOT / "signoff" / "plumb.limits.toml")["ss"]
+    forward = {"vbn_forward": f"{decks.forward('pd_dlys_1'):g}"}
     slow = bench.run(BENCHES / "sens_dlys.sp", [netlist], ss, folder / "sens_ss")
-    held = bench.run(CASES / "body_op.sp", [netlist], ss, tmp_path / "op_ss")
+    held = bench.run(CASES / "body_op.sp", [netlist], ss, tmp_path / "op_ss", forward)
     body = max(abs(held["body_lo_a"]), abs(held["body_hi_a"])) * 1e6
     assert body > 0.1
     assert slow["body_ua"] == pytest.approx(body, rel=0.05)
 
-    # The bias branch draws the same current in either input state.
-    held = bench.run(CASES / "body_op.sp", [netlist], tt, tmp_path / "op_tt")
+    # The static current is the mean of both input states.
+    held = bench.run(CASES / "body_op.sp", [netlist], tt, tmp_path / "op_tt", forward)
     energy = bench.run(BENCHES / "energy_dlys.sp", [netlist], tt, folder / "energy")
-    assert energy["static_ua"] == pytest.approx(abs(held["cell_a"]) * 1e6, rel=0.05)
+    mean = (abs(held["cell_a"]) + abs(held["cell_hi_a"])) / 2 * 1e6
+    assert energy["static_ua"] == pytest.approx(mean, rel=0.05)
 
 
 def test_energy_leaves_out_the_load(setup):

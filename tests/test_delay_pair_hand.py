@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_delay_pair_hand.py   pd_dlys_1 pair delay by hand
+# test_delay_pair_hand.py   mirror-starved pair delay by hand
 # ------------------------------------------------------------------------------
 
 from pathlib import Path
@@ -12,7 +12,6 @@ from tests.cases import dlys_netlist
 ROOT      = Path(__file__).resolve().parents[1]
 CASES     = Path(__file__).parent / "cases" / "delay"
 PAIR      = ROOT / "benches" / "pair_dlys.sp"
-EXTRACTED = ROOT / "build" / "extracted"
 LIMITS    = ROOT / "signoff" / "plumb.limits.toml"
 FF        = 1e-15
 CARRIERS  = {"starving": "i_", "sharing": "i_share_"}
@@ -81,10 +80,12 @@ def test_shift_by_charge():
 # Schematic
 # ------------------------------------------------------------------------------
 
+# The first pd_dlys_1 (E3.10) is the mirror-starved stage that these cases
+# probe, and pair_dlys runs on it as on the drawn cell.
 @pytest.fixture(scope="module")
 def schematic(tmp_path_factory):
     folder = tmp_path_factory.mktemp("pair_hand")
-    return runs([dlys_netlist(folder)], folder)
+    return runs([dlys_netlist(folder, ROOT / "study" / "memory" / "e3_10.toml")], folder)
 
 
 # The foot and head hold about three times the starved node's capacitance.
@@ -103,13 +104,3 @@ def test_pair_delay_by_hand(schematic):
 @pytest.mark.xfail(strict=True, reason="the switch shares the starved charge with the foot and head, so the starving currents do not carry the first half swing")
 def test_pair_delay_by_starving_currents(schematic):
     assert schematic["pair"] == pytest.approx(pair_by_hand(schematic, "starving"), rel=0.25)
-
-
-# ------------------------------------------------------------------------------
-# Extracted
-# ------------------------------------------------------------------------------
-
-@pytest.mark.built
-def test_extracted_pair_delay_by_hand(tmp_path):
-    found = runs([EXTRACTED / "pd_dlys_1.spice", EXTRACTED / "pd_inv_1.spice"], tmp_path)
-    assert found["pair"] == pytest.approx(pair_by_hand(found, "sharing"), rel=0.25)

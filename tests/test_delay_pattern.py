@@ -174,11 +174,15 @@ def test_no_log_named_fails(monkeypatch, capsys):
 # 267 ps, written by hand, and finds edge 2 by a time window, not by count.
 # Its shift must agree with the bench's.
 def test_spread_by_second_simulation(tmp_path):
-    netlist = dlys_netlist(tmp_path)
+    # The first pd_dlys_1 (E3.10) keeps charge between edges, so its shift is
+    # 3.5 ps at these spacings, well past the 0.1 ps of the comparison; the
+    # committed cell's is under 0.1 ps.
+    netlist = dlys_netlist(tmp_path, ROOT / "study" / "memory" / "e3_10.toml")
     tt = bench.corners(ROOT / "signoff" / "plumb.limits.toml")["tt"]
+    space = {"space": f"{1.5 * decks.pair_delay_tt('pd_dlys_1'):g}p"}
     values = bench.run(ROOT / "benches" / "pattern_dlys.sp", [netlist], tt, tmp_path / "bench")
-    single = bench.run(CASES / "pattern_single.sp", [netlist], tt, tmp_path / "single",
+    single = bench.run(CASES / "pattern_single.sp", [netlist], tt, tmp_path / "single", space,
                        expect=["shift_ps"])
     found = pattern.reduce(values)
     assert found.shifts["s15_up_e2"] == pytest.approx(single["shift_ps"], abs=0.1)
-    assert abs(single["shift_ps"]) > 5
+    assert abs(single["shift_ps"]) > 2

@@ -63,50 +63,68 @@ def sizes_text(**change):
     text = SIZES.read_text()
     for old, new in change.items():
         assert old in text
-        text = text.replace(old, new)
+        text = text.replace(old, new, 1)
     return text
+
+
+STAGE_2 = "[[starved.stage]]\nn = { w = 0.5, l = 0.35, fingers = 1 }\np = { w = 3.0, fingers = 2 }\n\n"
 
 
 @pytest.mark.parametrize("old, new, message", [
     ('path     = "klayout.db"', 'path     = "flexcell"', "not klayout.db"),
-    ('kind         = "mirror"', 'kind         = "plain"', "mirror-starved"),
-    ("bias_n       = { w = 0.64, l = 3.0 }\n", "", "bias_n is missing"),
-    ("starve_n     = { w = 2.56, l = 3.0 }", "starve_n     = { w = 2.56 }", "starve_n.l is missing"),
-    ("starve_n     = { w = 2.56, l = 3.0 }", "starve_n     = { w = 2.563, l = 3.0 }", "off the"),
-    ("starve_n     = { w = 2.56, l = 3.0 }", "starve_n     = { w = -2.56, l = 3.0 }", "positive"),
-    ("wn = 2.0", "wn = 2.003", "off the"),
+    ('kind         = "degenerated"', 'kind         = "mirror"', "only the degenerated stage"),
+    ("degeneration = { w = 0.5, l = 0.5 }\n", "", "degeneration is missing"),
+    ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = 0.5, l = 0.35 }", "slow_n_1.fingers is missing"),
+    ("p = { w = 3.0, fingers = 2 }", "p = { fingers = 2 }", "slow_p_2.w is missing"),
+    ("p = { w = 3.0, fingers = 2 }", "p = { w = 3.0, fingers = 0 }", "slow_p_2.fingers is not a whole"),
+    ("p = { w = 3.0, fingers = 2 }", 'p = { w = 3.0, fingers = "2" }', "slow_p_2.fingers is not a whole"),
+    ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = 0.503, l = 0.35, fingers = 1 }", "off the"),
+    ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = -0.5, l = 0.35, fingers = 1 }", "positive"),
+    ("wn      = 1.2", "wn      = 1.203", "out_1.wn = 1.203 um is off the"),
+    ("fingers = 2\n\n[[output]]", "\n[[output]]", "out_1.fingers is missing"),
+    (STAGE_2, "", "2 slow stages"),
 ])
 def test_bad_sizes_fail(tmp_path, old, new, message):
     with pytest.raises(delaycell.LayoutError, match=message):
         delaycell.read_sizes(write(tmp_path, sizes_text(**{old: new})))
 
 
-def test_switch_length_defaults_to_the_least(tmp_path):
+def test_pmos_length_defaults_to_the_least():
     spec = delaycell.read_sizes(SIZES)
-    assert spec["starved"]["switch_n"]["l"] == pytest.approx(0.13)
+    assert spec["starved"]["stage"][1]["p"]["l"] == pytest.approx(0.13)
+    assert spec["starved"]["stage"][0]["p"]["l"] == pytest.approx(0.25)
 
 
 # ------------------------------------------------------------------------------
 # Fingers
 # ------------------------------------------------------------------------------
 
-def test_finger_at_the_limit_stays_one():
-    assert delaycell.fingers(1.315, 1.315, "m") == (1, 1.315)
+def test_finger_at_the_limit_is_drawn():
+    assert delaycell.split(2.63, 2, 1.315, "m") == 1.315
 
 
-def test_finger_just_past_the_limit_splits():
-    assert delaycell.fingers(1.32, 1.315, "m") == (2, 0.66)
+def test_finger_just_past_the_limit_fails_by_name():
+    with pytest.raises(delaycell.LayoutError, match="m: 2 fingers of 1.320 um are over"):
+        delaycell.split(2.64, 2, 1.315, "m")
 
 
-def test_finger_split_stays_on_grid():
-    # 2.63 / 2 = 1.315 on the grid; 2.635 / 2 and / 3 are off it, 4 fingers fit
-    assert delaycell.fingers(2.63, 1.315, "m") == (2, 1.315)
-    assert delaycell.fingers(2.64, 1.315, "m") == (3, 0.88)
+def test_finger_split_off_the_grid_fails():
+    # 0.61 / 2 = 0.305 is on the 0.005 um grid, 0.61 / 4 is not
+    assert delaycell.split(0.61, 2, 1.0, "m") == 0.305
+    with pytest.raises(delaycell.LayoutError, match="off the"):
+        delaycell.split(0.61, 4, 1.0, "m")
 
 
-def test_finger_with_no_grid_split_fails():
-    with pytest.raises(delaycell.LayoutError, match="no finger count"):
-        delaycell.fingers(0.605, 0.3, "m")
+def test_finger_under_the_least_active_fails():
+    assert delaycell.split(0.30, 2, 1.0, "m") == 0.15
+    with pytest.raises(delaycell.LayoutError, match="under Act.a"):
+        delaycell.split(0.28, 2, 1.0, "m")
+
+
+@pytest.mark.parametrize("count", [0, 1.0, True, "1"])
+def test_finger_count_not_a_whole_number_fails(count):
+    with pytest.raises(delaycell.LayoutError, match="not a whole number"):
+        delaycell.split(1.0, count, 1.0, "m")
 
 
 # ------------------------------------------------------------------------------
@@ -149,40 +167,50 @@ def test_strip_just_short_of_two_pitches_gets_two_contacts(horizontal):
 # Output inverters
 # ------------------------------------------------------------------------------
 
-def test_output_pmos_under_the_tie_limit_stays_one_finger():
-    inverter = delaycell.inverter({"wn": 1.15, "wp": 2.3}, "x")
+def test_output_inverter_in_one_finger():
+    inverter = delaycell.inverter({"wn": 1.15, "wp": 2.3, "fingers": 1}, "x")
     assert inverter["count"] == 1
     assert (inverter["n"].w, inverter["p"].w) == (1.15, 2.3)
 
 
-def test_output_pmos_past_the_tie_limit_splits():
-    # The one-finger limit ends the PMOS pSD short of the VDD tie.
+def test_output_inverter_in_two_fingers():
     assert delaycell.C_FINGER_P_MAX == pytest.approx(2.315)
-    inverter = delaycell.inverter({"wn": 1.2, "wp": 2.4}, "x")
-    assert inverter["count"] == 2
+    inverter = delaycell.inverter({"wn": 1.2, "wp": 2.4, "fingers": 2}, "x")
     assert inverter["p"].fingers == inverter["n"].fingers == 2
     assert (inverter["n"].w, inverter["p"].w) == (0.6, 1.2)
 
 
+def test_output_pmos_past_the_tie_limit_fails():
+    # One finger over C_FINGER_P_MAX would take the pSD into the VDD tie.
+    delaycell.inverter({"wn": 1.2, "wp": 2.315, "fingers": 1}, "x")
+    with pytest.raises(delaycell.LayoutError, match="x PMOS: 1 fingers of 2.320"):
+        delaycell.inverter({"wn": 1.2, "wp": 2.32, "fingers": 1}, "x")
+
+
+def test_output_inverter_in_three_fingers_fails():
+    with pytest.raises(delaycell.LayoutError, match="out_2: 3 fingers"):
+        delaycell.inverter({"wn": 1.2, "wp": 2.4, "fingers": 3}, "out_2")
+
+
 def test_drawn_output_pmos_stays_under_the_vdd_tie(spec):
     moved = copy.deepcopy(spec)
-    moved["output"][1] |= {"wn": 1.2, "wp": 2.4}
+    moved["output"][1] |= {"wn": 1.15, "wp": 2.315, "fingers": 1}
     canvas = delaycell.draw(moved)
     gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
     upper = [box for box in (p.bbox().to_dtype(tpl.DBU) for p in gates.each())
              if box.bottom == pytest.approx(delaycell.P_BOTTOM)]
     assert max(box.top for box in upper) <= delaycell.VDD_TAP[0] - rules.PSD_NW_N_SPACE - rules.PSD_PGATE_ENC + 1e-6
-    assert [round(box.height(), 3) for box in upper].count(1.2) == 2
+    assert [round(box.height(), 3) for box in upper].count(2.315) == 1
 
 
 # ------------------------------------------------------------------------------
 # Template
 # ------------------------------------------------------------------------------
 
-def test_boundary_on_site_grid(drawn):
+def test_boundary_on_site_grid_within_forty_sites(drawn):
     box = dbox(region(drawn, "prBoundary"))
     assert (box.left, box.bottom, box.top) == (0, 0, pytest.approx(tpl.CELL_HEIGHT))
-    assert tpl.check_width(round(box.width(), 3)) == 64
+    assert tpl.check_width(round(box.width(), 3)) == 34
 
 
 def test_vbn_strap_on_metal3_short_of_the_sides(drawn):
@@ -206,6 +234,11 @@ def test_signal_pins_on_tracks(drawn):
         assert (x - tpl.PIN_TRACK_OFFSET) / tpl.PIN_TRACK_PITCH == pytest.approx(round((x - tpl.PIN_TRACK_OFFSET) / tpl.PIN_TRACK_PITCH))
 
 
+def test_signal_pins_meet_the_metal2_area(drawn):
+    for box in boxes(drawn, "Metal2.pin"):
+        assert box.width() * box.height() >= rules.M2_AREA - 1e-9
+
+
 def test_nwell_edge_at_both_sides(drawn):
     width = dbox(region(drawn, "prBoundary")).width()
     nwell = region(drawn, "NWell")
@@ -219,23 +252,60 @@ def test_isolation_margins_to_the_vss_edge(drawn):
     assert dbox(region(drawn, "NWell")).bottom == pytest.approx(rules.NW_SPACE_OTHER / 2)
 
 
+def isolated_gates(canvas):
+    gates = region(canvas, "GatPoly") & region(canvas, "Activ")
+    return gates & (region(canvas, "nBuLay") - region(canvas, "NWell"))
+
+
 def test_isolated_devices_inside_the_nbulay(drawn):
-    # Gate regions inside the drawn nBuLay but outside NWell are the isolated
-    # NMOS: the switch, two starving fingers and the bias device.
-    gates = region(drawn, "GatPoly") & region(drawn, "Activ")
-    isolated = gates & (region(drawn, "nBuLay") - region(drawn, "NWell"))
-    assert isolated.count() == 4
+    # Gate regions inside the drawn nBuLay but outside NWell are the slow NMOS.
+    isolated = isolated_gates(drawn)
+    assert isolated.count() == 3
     enclosed = region(drawn, "nBuLay").sized(-round(rules.NBL_ISO_ENC / tpl.DBU))
     assert (isolated - enclosed).is_empty()
 
 
+def test_pmos_keep_off_the_drawn_nbulay(drawn):
+    # Magic reads P+ diffusion over a narrow drawn nBuLay in NWell as a pnpMPA.
+    pdiff = region(drawn, "Activ") & region(drawn, "pSD") & region(drawn, "NWell")
+    assert (pdiff & region(drawn, "nBuLay")).is_empty()
+    assert pdiff.count() == 5
+
+
 def test_moved_sizes_move_the_devices(spec):
     moved = copy.deepcopy(spec)
-    moved["starved"]["starve_n"]["w"] = 2.4
+    moved["starved"]["stage"][1]["n"]["w"] = 0.8
+    moved["starved"]["stage"][2]["p"] |= {"w": 3.3, "fingers": 3}
     canvas = delaycell.draw(moved)
-    gates = region(canvas, "GatPoly") & region(canvas, "Activ") & (region(canvas, "nBuLay") - region(canvas, "NWell"))
-    heights = sorted(round(p.bbox().to_dtype(tpl.DBU).height(), 3) for p in gates.each())
-    assert heights == [0.64, 0.8, 1.2, 1.2]
+    heights = sorted(round(p.bbox().to_dtype(tpl.DBU).height(), 3) for p in isolated_gates(canvas).each())
+    assert heights == [0.5, 0.5, 0.8]
+    gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
+    slow = [p.bbox().to_dtype(tpl.DBU) for p in gates.each()]
+    assert sorted(round(box.height(), 3) for box in slow if box.bottom == pytest.approx(delaycell.P_BOTTOM)
+                  and box.left > dbox(region(canvas, "nBuLay")).right).count(1.1) == 3
+
+
+def test_isolated_nmos_in_two_fingers_fails_by_name(spec):
+    moved = copy.deepcopy(spec)
+    moved["starved"]["stage"][0]["n"]["fingers"] = 2
+    with pytest.raises(delaycell.LayoutError, match="slow_n_1: 2 fingers"):
+        delaycell.draw(moved)
+
+
+def test_isolated_nmos_just_past_its_height_fails_by_name(spec):
+    moved = copy.deepcopy(spec)
+    moved["starved"]["stage"][2]["n"]["w"] = 1.43
+    delaycell.draw(moved)
+    moved["starved"]["stage"][2]["n"]["w"] = 1.44
+    with pytest.raises(delaycell.LayoutError, match="slow_n_3: 1 fingers of 1.440 um are over"):
+        delaycell.draw(moved)
+
+
+def test_short_isolated_gate_fails_by_name(spec):
+    moved = copy.deepcopy(spec)
+    moved["starved"]["stage"][1]["n"]["l"] = 0.13
+    with pytest.raises(delaycell.LayoutError, match="slow_n_2: L = 0.13"):
+        delaycell.draw(moved)
 
 
 def test_empty_isolation_has_no_gates(spec):
@@ -245,15 +315,54 @@ def test_empty_isolation_has_no_gates(spec):
     assert canvas.cell.name == "pd_dlys_1_iso"
 
 
-def test_too_wide_isolated_switch_fails(spec):
-    moved = copy.deepcopy(spec)
-    moved["starved"]["switch_n"]["w"] = 1.4
-    with pytest.raises(delaycell.LayoutError, match="one finger"):
-        delaycell.draw(moved)
-
-
 def test_short_rsil_fails(spec):
     moved = copy.deepcopy(spec)
     moved["starved"]["degeneration"]["l"] = 0.45
     with pytest.raises(delaycell.LayoutError, match="under the kit's least"):
         delaycell.draw(moved)
+
+
+# ------------------------------------------------------------------------------
+# Metal2 spacing
+# ------------------------------------------------------------------------------
+
+def spaced(first, second):
+    canvas = delaycell.Canvas("m2")
+    canvas.metal2_box(first[0], *first[1])
+    canvas.metal2_box(second[0], *second[1])
+    canvas.check_metal2()
+
+
+def test_metal2_at_the_space_passes():
+    spaced(("a", (0, 0, 0.2, 1)), ("b", (0.41, 0, 0.61, 1)))
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_metal2_just_under_the_space_fails(order):
+    pair = [("a", (0, 0, 0.2, 1)), ("b", (0.405, 0, 0.605, 1))]
+    with pytest.raises(delaycell.LayoutError, match="under M2.b"):
+        spaced(*pair[order:] + pair[:order])
+
+
+def test_metal2_corners_measure_straight():
+    # 0.15 um across and 0.15 um up is 0.212 um corner to corner
+    spaced(("a", (0, 0, 0.2, 1)), ("b", (0.35, 1.15, 0.55, 2)))
+    with pytest.raises(delaycell.LayoutError, match="under M2.b"):
+        spaced(("a", (0, 0, 0.2, 1)), ("b", (0.34, 1.14, 0.54, 2)))
+
+
+def test_metal2_of_one_net_may_touch():
+    spaced(("a", (0, 0, 0.2, 1)), ("a", (0.1, 0.5, 0.3, 2)))
+
+
+def test_stacked_via_meets_the_metal2_area():
+    canvas = delaycell.Canvas("stack")
+    canvas.riser("a", 1.0, 2.0, 2.0)
+    box = dbox(region(canvas, "Metal2"))
+    assert box.height() == pytest.approx(delaycell.M2_LEAST)
+    assert box.width() * box.height() >= rules.M2_AREA - 1e-9
+
+
+def test_drawn_cell_keeps_metal2_spacing(drawn):
+    metal2 = region(drawn, "Metal2")
+    assert metal2.space_check(round(rules.M2_SPACE / tpl.DBU)).is_empty()

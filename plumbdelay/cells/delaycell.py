@@ -1,17 +1,16 @@
 # ------------------------------------------------------------------------------
 # delaycell.py   delay cell layout with klayout.db
 # ------------------------------------------------------------------------------
-"""Layout of a mirror-starved delay cell in its own isolated p-well.
+"""Layout of a degenerated delay cell in its own isolated p-well.
 
-The cell has three regions side by side. The output inverters and the rsil
-degeneration resistor sit at the left over the substrate. The isolated NMOS
-(switch, starving and bias devices) sit in the middle, inside a ptap ring on
-VBN, an NWell with an ntap ring on VDD and an nBuLay. The PMOS of the starved
-stage and its mirror stand at the right in an NWell that runs from 0.90 um to
-the top edge, because their gates are too long for the upper half alone.
+The cell has three regions side by side. The output inverters sit at the left
+over the substrate. The NMOS of the slow stages stand in one row in the middle,
+inside a ptap ring on VBN, an NWell with an ntap ring on VDD and an nBuLay. The
+slow stages' PMOS stand at the right in the upper NWell, with their rsil
+degeneration resistors under them over the substrate.
 
 Inside the cell Metal1 is local wiring, Metal2 runs vertical stubs and Metal3
-carries the four long nets on horizontal tracks beside the VBN strap.
+carries the stage nodes and the tails on horizontal tracks beside the VBN strap.
 """
 
 import argparse
@@ -43,33 +42,42 @@ SD_END         = r.CNT_ACT_ENC + r.CNT_SIZE + r.CNT_ACT_GAT    # 0.34
 SD_INNER       = 2 * r.CNT_ACT_GAT + r.CNT_SIZE                # 0.38
 PAD            = r.CNT_SIZE + 2 * r.CNT_GAT_ENC                # 0.30
 CNT_PITCH      = r.CNT_SIZE + r.CNT_SPACE                      # 0.34
-SWITCH_LENGTH  = 0.13
+LENGTH         = 0.13
+OUT_LEFT       = 0.31                              # first output active from the left edge
 
-# Horizontal Metal3 tracks (centre y) of the long nets
-TRACKS = {"tail": 1.89, "starved": 2.31, "bias": 5.67, "A": 6.09}
-
-# Isolated region, measured from the left edge of its NWell ring. The kit
-# derives nBuLay 1 um inside any NWell over 3 um wide, so the hole in the NWell
-# starts 1 um past the drawn nBuLay edge, and the derived nBuLay of the upper
-# half meets the drawn one with no NBL.b gap.
+# Isolated ring, measured from the left edge of its NWell. The kit derives
+# nBuLay 1 um inside any NWell over 3 um wide, so the hole in the NWell starts
+# 1 um past the drawn nBuLay edge, and the derived nBuLay of the upper half
+# meets the drawn one with no NBL.b gap. The right side mirrors the left.
 ISO_NTAP       = r.NW_TIE_ENC                                  # 0.24
 ISO_NBL        = 0.40
 ISO_HOLE       = ISO_NBL + 1.0                                 # 1.40
 ISO_PTAP       = ISO_HOLE + r.NW_ISO_SPACE                     # 1.79
 ISO_PTAP_BOTTOM = NBL_BOTTOM + r.NBL_ISO_ENC                   # 2.84
+PNP_CLEAR      = 0.10                                          # slow PMOS past the drawn nBuLay
 ISO_DEVICE_Y   = ISO_PTAP_BOTTOM + TAP_HEIGHT + r.PSD_PWELL_ENC + r.PSD_NGATE_SPACE  # 3.47
-FOOT_BAR       = (3.25, 3.41)
 
-# Upper and lower halves of the substrate inverters
+# Upper and lower halves of the substrate devices
 N_TOP          = tpl.NWELL_EDGE - r.NW_N_SPACE                 # 3.05
 P_BOTTOM       = tpl.NWELL_EDGE + r.NW_P_ENC                   # 3.67
 MID_PAD        = (3.28, 3.44)                                  # gate contact row
-P_TALL_BOTTOM  = NWELL_BOTTOM + r.NW_P_ENC                     # 1.21
-P_TALL_TOP     = 6.10
-N_FINGER_MAX   = 1.315
-SWITCH_P_MAX   = 2.4
 C_FINGER_N_MAX = N_TOP - 0.765
 C_FINGER_P_MAX = VDD_TAP[0] - r.PSD_NW_N_SPACE - r.PSD_PGATE_ENC - P_BOTTOM
+
+# The slow PMOS take their gate contacts 0.27 um further from the active than
+# Cnt.e asks, so that a Via1 on the gate bar clears the source columns above.
+P_PAD_DROP     = 0.27
+
+# Metal3 tracks. The tails run under the isolated row from the VBN strap up,
+# and the stage nodes and A over it, on the least Metal3 pitch. The first node
+# track clears the first contact of a slow PMOS drain column.
+M3_PITCH       = r.M3_WIDTH + r.M3_SPACE                       # 0.41
+TAIL_TRACK     = tpl.VBN_Y + 0.42                              # 1.68
+NODE_TRACK     = P_BOTTOM + 0.23                               # 3.90
+VIA_REACH      = r.V1_SIZE / 2 + r.M2_V1_END                   # Metal2 past a via centre
+M2_LEAST       = r.snap_up(r.M2_AREA / r.M2_WIDTH)             # 0.72
+M1_LEAST       = r.snap_up(r.M1_AREA / r.M1_WIDTH)             # 0.565
+VIA_M1         = r.V1_SIZE + 2 * r.V1_M1_SIDE                  # column under a Via1
 
 
 class LayoutError(ValueError):
@@ -89,6 +97,7 @@ class Canvas:
         self.layout = kdb.Layout()
         self.layout.dbu = tpl.DBU
         self.cell = self.layout.create_cell(name)
+        self.metal2: list[tuple[str, tuple[float, float, float, float]]] = []
 
     def layer(self, name: str) -> int:
         number, datatype = tpl.LAYERS[name]
@@ -140,10 +149,35 @@ class Canvas:
         self.box("Metal2", x - r.M2_WIDTH / 2, y - end, x + r.M2_WIDTH / 2, y + end)
         self.box("Metal3", x - end, y - r.M3_WIDTH / 2, x + end, y + r.M3_WIDTH / 2)
 
-    def stub(self, x: float, y0: float, y1: float) -> None:
-        """Vertical Metal2 from a Via1 at y0 to a Via2 at y1."""
-        low, high = sorted((y0, y1))
-        self.box("Metal2", x - r.M2_WIDTH / 2, low - 0.145, x + r.M2_WIDTH / 2, high + 0.145)
+    def riser(self, net: str, x: float, y0: float, y1: float) -> None:
+        """Via1 at y0, Via2 at y1 and the Metal2 between, at least Mn.d long."""
+        low, high = sorted((snap(y0), snap(y1)))
+        low, high = low - VIA_REACH, high + VIA_REACH
+        if high - low < M2_LEAST:
+            grow = snap((M2_LEAST - (high - low)) / 2 + r.GRID / 2)
+            low, high = low - grow, high + grow
+        self.via1(x, y0)
+        self.via2(x, y1)
+        self.metal2_box(net, x - r.M2_WIDTH / 2, low, x + r.M2_WIDTH / 2, high)
+
+    def metal2_box(self, net: str, left, bottom, right, top, pin: bool = False) -> None:
+        """Metal2 of a net, kept for the spacing check of the finished cell."""
+        self.box("Metal2", left, bottom, right, top)
+        if pin:
+            self.box("Metal2.pin", left, bottom, right, top)
+        self.metal2.append((net, (left, bottom, right, top)))
+
+    def check_metal2(self) -> None:
+        """Refuse Metal2 of two nets closer than M2.b, corners measured straight."""
+        for index, (net, (l0, b0, r0, t0)) in enumerate(self.metal2):
+            for other, (l1, b1, r1, t1) in self.metal2[index + 1:]:
+                if other == net:
+                    continue
+                dx = max(l1 - r0, l0 - r1, 0.0)
+                dy = max(b1 - t0, b0 - t1, 0.0)
+                if math.hypot(dx, dy) < r.M2_SPACE - 1e-6:
+                    raise LayoutError(f"Metal2 of {net} and {other} {math.hypot(dx, dy):.3f} um apart "
+                                      f"near x = {max(l0, l1):.3f} um, under M2.b")
 
     def track(self, y: float, x0: float, x1: float) -> None:
         low, high = sorted((x0, x1))
@@ -203,6 +237,7 @@ class Mos:
     y: float = 0.0
     margin_low: float = 0.07   # first contact from the active's bottom
     margin_high: float = 0.07  # last contact from the active's top
+    pad_drop: float = 0.0      # gate contact row past Cnt.e
     columns: list = field(default_factory=list)
 
     @property
@@ -229,9 +264,9 @@ class Mos:
     def pad_row(self) -> tuple[float, float]:
         """Bottom and top of the gate contact row."""
         if self.pad == "top":
-            low = self.top + r.CNT_GAT_ACT
+            low = self.top + r.CNT_GAT_ACT + self.pad_drop
         elif self.pad == "bottom":
-            low = self.y - r.CNT_GAT_ACT - r.CNT_SIZE
+            low = self.y - r.CNT_GAT_ACT - r.CNT_SIZE - self.pad_drop
         else:
             raise LayoutError(f"{self.name}: no gate contact row")
         return low, low + r.CNT_SIZE
@@ -246,16 +281,19 @@ class Mos:
         return [first + k * CNT_PITCH for k in range(count)]
 
 
-def fingers(width: float, largest: float, name: str) -> tuple[int, float]:
-    """Fewest fingers on the grid that keep each one under the largest width."""
-    for count in range(1, 9):
-        each = width / count
-        if each <= largest + 1e-9 and abs(snap(each) - each) < 1e-9:
-            if each < r.ACT_WIDTH * 2:
-                break
-            return count, snap(each)
-    raise LayoutError(f"{name}: W = {width} um has no finger count on the {r.GRID} um grid "
-                      f"under {largest} um a finger")
+def split(width: float, count, largest: float, name: str) -> float:
+    """Width of each of count fingers, on the grid and under the largest."""
+    if isinstance(count, bool) or not isinstance(count, int) or count < 1:
+        raise LayoutError(f"{name}: fingers = {count!r} is not a whole number of at least 1")
+    each = width / count
+    if abs(snap(each) - each) > 1e-9:
+        raise LayoutError(f"{name}: W = {width} um in {count} fingers is off the {r.GRID} um grid")
+    if each > largest + 1e-9:
+        raise LayoutError(f"{name}: {count} fingers of {each:.3f} um are over the {largest:.3f} um "
+                          f"that its place allows")
+    if each < r.ACT_WIDTH - 1e-9:
+        raise LayoutError(f"{name}: {count} fingers of {each:.3f} um are under Act.a")
+    return snap(each)
 
 
 def draw_mos(canvas: Canvas, mos: Mos) -> None:
@@ -329,38 +367,53 @@ def m1_line(canvas: Canvas, x: float, y0: float, y1: float, width: float = r.M1_
 # Sizes file
 # ------------------------------------------------------------------------------
 
+def check_device(path: Path, name: str, table, keys: tuple[str, ...]) -> None:
+    if not isinstance(table, dict):
+        raise LayoutError(f"{path}: {name} is not a table")
+    for key in keys:
+        if key not in table:
+            raise LayoutError(f"{path}: {name}.{key} is missing")
+        value = table[key]
+        if key == "fingers":
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise LayoutError(f"{path}: {name}.fingers is not a whole number of at least 1")
+            continue
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+            raise LayoutError(f"{path}: {name}.{key} is not a positive number")
+        if abs(snap(value) - value) > 1e-9:
+            raise LayoutError(f"{path}: {name}.{key} = {value} um is off the {r.GRID} um grid")
+
+
 def read_sizes(path: Path) -> dict:
     spec = sizes.load(path, LayoutError)
     if spec.get("path") != "klayout.db":
         raise LayoutError(f"{path}: drawn by '{spec.get('path')}', not klayout.db")
     starved = spec.get("starved", {})
-    if starved.get("kind") != "mirror":
-        raise LayoutError(f"{path}: only the mirror-starved stage has a layout generator")
-    for key in ("switch_n", "switch_p", "starve_n", "starve_p", "diode_p", "bias_n", "degeneration"):
-        if key not in starved:
-            raise LayoutError(f"{path}: starved.{key} is missing")
-    if len(spec.get("output", [])) != 2:
+    if starved.get("kind") != "degenerated":
+        raise LayoutError(f"{path}: only the degenerated stage has a layout generator")
+    if "degeneration" not in starved:
+        raise LayoutError(f"{path}: starved.degeneration is missing")
+    check_device(path, "degeneration", starved["degeneration"], ("w", "l"))
+
+    stages = starved.get("stage")
+    if not isinstance(stages, list) or not stages:
+        raise LayoutError(f"{path}: starved.stage is not a list of stages")
+    if len(stages) % 2 == 0:
+        raise LayoutError(f"{path}: {len(stages)} slow stages and two output inverters would not invert")
+    for index, stage in enumerate(stages, 1):
+        for side in ("n", "p"):
+            name = f"slow_{side}_{index}"
+            if not isinstance(stage, dict) or side not in stage:
+                raise LayoutError(f"{path}: {name} is missing")
+            if isinstance(stage[side], dict):
+                stage[side].setdefault("l", LENGTH)
+            check_device(path, name, stage[side], ("w", "l", "fingers"))
+
+    outputs = spec.get("output", [])
+    if not isinstance(outputs, list) or len(outputs) != 2:
         raise LayoutError(f"{path}: the layout needs exactly two output inverters")
-    for index, stage in enumerate(spec["output"]):
-        for key in ("wn", "wp"):
-            value = stage.get(key)
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise LayoutError(f"{path}: output {index + 1} {key} is not a positive number")
-            if abs(snap(value) - value) > 1e-9:
-                raise LayoutError(f"{path}: output {index + 1} {key} = {value} um is off the {r.GRID} um grid")
-    for key, device in starved.items():
-        if key == "kind":
-            continue
-        if key.startswith("switch"):
-            device.setdefault("l", SWITCH_LENGTH)
-        for dimension in ("w", "l"):
-            if dimension not in device:
-                raise LayoutError(f"{path}: starved.{key}.{dimension} is missing")
-            value = device[dimension]
-            if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
-                raise LayoutError(f"{path}: starved.{key}.{dimension} is not a positive number")
-            if abs(snap(value) - value) > 1e-9:
-                raise LayoutError(f"{path}: starved.{key}.{dimension} = {value} um is off the {r.GRID} um grid")
+    for index, stage in enumerate(outputs, 1):
+        check_device(path, f"out_{index}", stage, ("wn", "wp", "fingers"))
     return spec
 
 
@@ -368,125 +421,124 @@ def read_sizes(path: Path) -> dict:
 # Cell
 # ------------------------------------------------------------------------------
 
+def node(index: int, count: int) -> str:
+    """Output net of slow stage index; the last one drives the output inverters."""
+    return "starved" if index == count else f"slow_{index}"
+
+
 def draw(spec: dict, empty: bool = False) -> Canvas:
     name = spec["name"] + ("_iso" if empty else "")
     canvas = Canvas(name)
-    starved = spec["starved"]
-    outputs = spec["output"]
-    res = starved["degeneration"]
-
+    stages = spec["starved"]["stage"]
+    count = len(stages)
+    res = spec["starved"]["degeneration"]
     vss, vdd = tpl.rails()
 
-    # Output inverters and resistor over the substrate
-    rsil_left = 0.18
-    out_1 = inverter(outputs[0], "out_1")
-    out_2 = inverter(outputs[1], "out_2")
-    out_1_x = rsil_left + res["w"] + r.RSIL_EXT_ENC + 0.1
+    # Metal3 tracks
+    tracks = {f"tail_{k}": TAIL_TRACK + (k - 1) * 0.42 for k in range(1, count + 1)}
+    tracks |= {node(k, count): NODE_TRACK + (k - 1) * M3_PITCH for k in range(1, count + 1)}
+    tracks["A"] = NODE_TRACK + count * M3_PITCH
+
+    # Output inverters over the substrate, Y on a pin track
+    out_1 = inverter(spec["output"][0], "out_1")
+    out_2 = inverter(spec["output"][1], "out_2")
+    out_1_x = OUT_LEFT
     out_2_x = out_1_x + out_1["width"] + r.ACT_SPACE
     x_y = out_2_x + column_offset(out_2, 1)
-    track = tpl.nearest_track(x_y, 100 * tpl.SITE_WIDTH)
-    shift = track - x_y
+    shift = tpl.nearest_track(x_y, 100 * tpl.SITE_WIDTH) - x_y
     if shift < -1e-9:
         shift += tpl.PIN_TRACK_PITCH
     out_1_x += shift
     out_2_x += shift
-    c_right = out_2_x + out_2["width"]
-    iso_x = snap(c_right + r.NBL_N_SPACE - ISO_NBL)
+    iso_x = snap(out_2_x + out_2["width"] + r.NBL_N_SPACE - ISO_NBL)
 
-    # Isolated NMOS, left to right
-    n_starve, w_starve = fingers(starved["starve_n"]["w"], N_FINGER_MAX, "starve_n")
-    if n_starve != 2:
-        raise LayoutError(f"starve_n: {n_starve} fingers; the drawn plan has two (foot, tail, foot)")
-    _, w_switch = fingers(starved["switch_n"]["w"], N_FINGER_MAX, "switch_n")
-    _, w_bias = fingers(starved["bias_n"]["w"], N_FINGER_MAX, "bias_n")
-    if starved["switch_n"]["w"] > N_FINGER_MAX or starved["bias_n"]["w"] > N_FINGER_MAX:
-        raise LayoutError("switch_n and bias_n must each fit one finger in the isolated well")
-
-    iso_device_x = iso_x + ISO_PTAP + TAP_HEIGHT + r.PSD_PWELL_ENC + r.PSD_N_SPACE
-    low_margin = FOOT_BAR[1] + r.M1_SPACE + r.M1_CONT_END - ISO_DEVICE_Y
-    high_margin = r.M1_SPACE - r.CNT_GAT_ACT + r.M1_CONT_END
-    starve_n = Mos("starve_n", "n", w_starve, starved["starve_n"]["l"], ["foot", "tail", "foot"], "VDD",
-                   x=iso_device_x, y=ISO_DEVICE_Y, margin_low=low_margin, margin_high=high_margin)
-    switch_n = Mos("switch_n", "n", w_switch, starved["switch_n"]["l"], ["foot", "starved"], "A",
-                   x=starve_n.x + starve_n.width + r.ACT_SPACE, y=ISO_DEVICE_Y,
-                   margin_low=low_margin, margin_high=high_margin)
-    bias_n = Mos("bias_n", "n", w_bias, starved["bias_n"]["l"], ["VSS", "bias"], "VDD",
-                 x=switch_n.x + switch_n.width + r.ACT_SPACE, y=ISO_DEVICE_Y,
-                 margin_low=low_margin, margin_high=high_margin)
-    iso_devices = [starve_n, switch_n, bias_n]
-    device_top = max(m.top for m in iso_devices)
-    ptap_right = bias_n.x + bias_n.width + r.PSD_N_SPACE + r.PSD_PWELL_ENC + TAP_HEIGHT
-    # The hole ends 1 um under the NWell top, where the derived nBuLay above it
-    # starts in a row mirrored across VDD.
+    # Slow NMOS in a row in the isolated well, gate contacts on top. The hole
+    # ends 1 um under the NWell top, where the derived nBuLay above it starts
+    # in a row mirrored across VDD.
     ptap_top = vdd.top - 1.0 - r.NW_ISO_SPACE
-    pad_high = device_top + r.CNT_GAT_ACT + r.CNT_SIZE + r.CNT_GAT_ENC
-    if ptap_top - TAP_HEIGHT < pad_high + r.GAT_ACT_SPACE - 1e-9:
-        raise LayoutError(f"isolated devices reach {device_top:.3f} um, too high for the ptap ring")
+    n_largest = (ptap_top - TAP_HEIGHT - r.GAT_ACT_SPACE - r.CNT_GAT_ENC - r.CNT_SIZE - r.CNT_GAT_ACT
+                 - ISO_DEVICE_Y)
+    x = iso_x + ISO_PTAP + TAP_HEIGHT + r.PSD_PWELL_ENC + r.PSD_N_SPACE
+    slow_n = []
+    for index, stage in enumerate(stages, 1):
+        device, name = stage["n"], f"slow_n_{index}"
+        if device["fingers"] != 1:
+            raise LayoutError(f"{name}: {device['fingers']} fingers; the isolated row draws one finger a device")
+        gate = "A" if index == 1 else node(index - 1, count)
+        mos = Mos(name, "n", split(device["w"], 1, n_largest, name), device["l"],
+                  [f"tail_{index}", node(index, count)], gate, x=x, y=ISO_DEVICE_Y)
+        gap = mos.column_x(1) - VIA_M1 / 2 - sum(mos.gate_span(0)) / 2 - r.CNT_SIZE / 2
+        if gap < r.M1_SPACE - 1e-9:
+            raise LayoutError(f"{name}: L = {device['l']} um puts its gate contact's Metal1 under M1.b "
+                              f"from its drain column")
+        slow_n.append(mos)
+        x = mos.x + mos.width + r.ACT_SPACE
+
+    # Isolation rings
+    ptap_right = slow_n[-1].x + slow_n[-1].width + r.PSD_N_SPACE + r.PSD_PWELL_ENC + TAP_HEIGHT
     ptap = (iso_x + ISO_PTAP, ISO_PTAP_BOTTOM, ptap_right, ptap_top)
     hole = (ptap[0] - r.NW_ISO_SPACE, ptap[1] - r.NW_ISO_SPACE,
             ptap[2] + r.NW_ISO_SPACE, ptap[3] + r.NW_ISO_SPACE)
+    nbl_right = hole[2] + ISO_HOLE - ISO_NBL
+    iso_right = hole[2] + ISO_HOLE
     ntap_left = iso_x + ISO_NTAP
     ntap_right = hole[2] + r.NW_TIE_ENC
     ntap_bottom = NWELL_BOTTOM + r.NW_TIE_ENC
-    if hole[0] - (ntap_left + TAP_HEIGHT) < r.NW_TIE_ENC - 1e-9:
-        raise LayoutError("the ntap ring is too close to the isolated well")
 
-    # Tall PMOS region
-    n_starve_p, w_starve_p = fingers(starved["starve_p"]["w"], P_TALL_TOP - P_TALL_BOTTOM, "starve_p")
-    if n_starve_p != 2:
-        raise LayoutError(f"starve_p: {n_starve_p} fingers; the drawn plan has two (VDD, head, VDD)")
-    n_diode, w_diode = fingers(starved["diode_p"]["w"], P_TALL_TOP - P_TALL_BOTTOM, "diode_p")
-    if n_diode != 1:
-        raise LayoutError(f"diode_p: {n_diode} fingers; the drawn plan has one")
-    p_x = ntap_right + TAP_HEIGHT + r.PSD_NW_N_SPACE + r.PSD_NWELL_ENC
-    diode_p = Mos("diode_p", "p", w_diode, starved["diode_p"]["l"], ["bias", "VDD"], "bias", pad="bottom",
-                  x=p_x, y=P_TALL_BOTTOM, margin_low=0.09)
-    starve_p = Mos("starve_p", "p", w_starve_p, starved["starve_p"]["l"], ["VDD", "head", "VDD"], "bias",
-                   pad="bottom", x=diode_p.x + diode_p.width + r.ACT_SPACE, y=P_TALL_BOTTOM, margin_low=0.09)
-    _, w_switch_p = fingers(starved["switch_p"]["w"], SWITCH_P_MAX, "switch_p")
-    switch_p = Mos("switch_p", "p", w_switch_p, starved["switch_p"]["l"], ["head", "starved"], "A",
-                   x=starve_p.x + starve_p.width + r.ACT_SPACE, y=P_TALL_BOTTOM, margin_high=high_margin)
-    if starved["switch_p"]["w"] > SWITCH_P_MAX:
-        raise LayoutError("switch_p must fit one finger")
-    p_right = switch_p.x + switch_p.width
-    nwell_right = p_right + r.NW_P_ENC
-    width = snap(math.ceil((nwell_right + r.NW_N_SPACE) / tpl.SITE_WIDTH - 1e-9) * tpl.SITE_WIDTH)
-    nwell_right = width - r.NW_N_SPACE
+    # Slow PMOS in the upper NWell, sources outside and gate contacts below.
+    # Magic reads P+ diffusion over a narrow nBuLay as a pnpMPA emitter, so
+    # the PMOS keep off the drawn nBuLay.
+    x = max(ntap_right + TAP_HEIGHT + r.PSD_NW_N_SPACE + r.PSD_NWELL_ENC, nbl_right + PNP_CLEAR)
+    slow_p = []
+    for index, stage in enumerate(stages, 1):
+        device, name = stage["p"], f"slow_p_{index}"
+        each = split(device["w"], device["fingers"], C_FINGER_P_MAX, name)
+        nets = ["VDD" if k % 2 == 0 else node(index, count) for k in range(device["fingers"] + 1)]
+        gate = "A" if index == 1 else node(index - 1, count)
+        mos = Mos(name, "p", each, device["l"], nets, gate, pad="bottom", x=x, y=P_BOTTOM, margin_low=0.09,
+                  pad_drop=P_PAD_DROP)
+        slow_p.append(mos)
+        x = mos.x + mos.width + r.ACT_SPACE
+
+    # rsil degeneration under them, one a stage
+    if res["w"] < r.RSIL_WIDTH - 1e-9 or res["l"] < r.RSIL_LENGTH - 1e-9:
+        raise LayoutError(f"degeneration: rsil {res['w']} x {res['l']} um is under the kit's least")
+    rsil_left = iso_right + r.NW_N_SPACE + r.RSIL_EXT_ENC
+    rsil_x = [rsil_left + k * (res["w"] + r.GAT_SPACE) for k in range(count)]
+    rsil_right = rsil_x[-1] + res["w"] + r.RSIL_EXT_ENC
+
+    p_right = slow_p[-1].x + slow_p[-1].width
+    width = snap(math.ceil(max(p_right + r.NW_P_ENC, rsil_right + r.NW_N_SPACE) / tpl.SITE_WIDTH - 1e-9)
+                 * tpl.SITE_WIDTH)
 
     # Rails and row ties
     canvas.box("Metal1", 0, vss.bottom, width, vss.top)
     canvas.box("Metal1", 0, vdd.bottom, width, vdd.top)
     canvas.box("Activ", VSS_TAP[0], VSS_TAP[0], width - VSS_TAP[0], VSS_TAP[1])
-    canvas.box("pSD", -0.075, -0.075, width + 0.075, 0.585)
-    spans = canvas.tap_strip(VSS_TAP[0], VSS_TAP[0], width - VSS_TAP[0], VSS_TAP[1], metal=False)
-    for low, high in spans:
+    canvas.box("pSD", *tpl.tie_psd(width))
+    for low, high in canvas.tap_strip(VSS_TAP[0], VSS_TAP[0], width - VSS_TAP[0], VSS_TAP[1], metal=False):
         canvas.box("Metal1", low - r.CNT_SIZE / 2 - r.M1_CONT_END, vss.top - 0.01,
                    high + r.CNT_SIZE / 2 + r.M1_CONT_END, RAIL_TAP_M1)
-    rail_tap_right = ntap_right + TAP_HEIGHT
-    canvas.box("Activ", VSS_TAP[0], VDD_TAP[0], rail_tap_right, VDD_TAP[1])
-    spans = canvas.tap_strip(VSS_TAP[0], VDD_TAP[0], rail_tap_right, VDD_TAP[1], metal=False)
-    for low, high in spans:
+    canvas.box("Activ", VSS_TAP[0], VDD_TAP[0], width - VSS_TAP[0], VDD_TAP[1])
+    for low, high in canvas.tap_strip(VSS_TAP[0], VDD_TAP[0], width - VSS_TAP[0], VDD_TAP[1], metal=False):
         canvas.box("Metal1", low - r.CNT_SIZE / 2 - r.M1_CONT_END, tpl.CELL_HEIGHT - RAIL_TAP_M1,
                    high + r.CNT_SIZE / 2 + r.M1_CONT_END, vdd.bottom + 0.01)
 
     # Wells
     nwell = canvas.region((-0.31, tpl.NWELL_EDGE, width + 0.31, vdd.top),
-                          (iso_x, NWELL_BOTTOM, nwell_right, tpl.NWELL_EDGE + 0.01))
+                          (iso_x, NWELL_BOTTOM, iso_right, tpl.NWELL_EDGE + 0.01))
     nwell -= canvas.region(hole)
     canvas.polygon("NWell", nwell.merged())
-    canvas.box("nBuLay", iso_x + ISO_NBL, NBL_BOTTOM, nwell_right - 1.0, vdd.top)
+    canvas.box("nBuLay", iso_x + ISO_NBL, NBL_BOTTOM, nbl_right, vdd.top)
 
     # ntap ring on VDD
-    vss_cross = bias_n.column_x(0)
-    ring_skip = [(vss_cross - 0.35, vss_cross + 0.35)]
     canvas.box("Activ", ntap_left, ntap_bottom, ntap_left + TAP_HEIGHT, VDD_TAP[1])
     canvas.box("Activ", ntap_right, ntap_bottom, ntap_right + TAP_HEIGHT, VDD_TAP[1])
     canvas.box("Activ", ntap_left, ntap_bottom, ntap_right + TAP_HEIGHT, ntap_bottom + TAP_HEIGHT)
     for left in (ntap_left, ntap_right):
         canvas.tap_strip(left, ntap_bottom, left + TAP_HEIGHT, VDD_TAP[0] - 0.1)
         m1_line(canvas, left + TAP_HEIGHT / 2, ntap_bottom + r.CNT_ACT_ENC, vdd.bottom + 0.01)
-    canvas.tap_strip(ntap_left + TAP_HEIGHT + 0.1, ntap_bottom, ntap_right - 0.1, ntap_bottom + TAP_HEIGHT,
-                     skip=ring_skip)
+    canvas.tap_strip(ntap_left + TAP_HEIGHT + 0.1, ntap_bottom, ntap_right - 0.1, ntap_bottom + TAP_HEIGHT)
 
     # ptap ring on VBN
     left, bottom, right, top = ptap
@@ -498,24 +550,19 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     psd -= canvas.region((left + TAP_HEIGHT + r.PSD_PWELL_ENC, bottom + TAP_HEIGHT + r.PSD_PWELL_ENC,
                           right - TAP_HEIGHT - r.PSD_PWELL_ENC, top - TAP_HEIGHT - r.PSD_PWELL_ENC))
     canvas.polygon("pSD", psd)
-    gate_up = [starve_n.gate_span(0), bias_n.gate_span(0)]
-    top_skip = [((a + b) / 2 - 0.4, (a + b) / 2 + 0.4) for a, b in gate_up]
     canvas.tap_strip(left, bottom + 0.1, left + TAP_HEIGHT, top - 0.1)
     canvas.tap_strip(right - TAP_HEIGHT, bottom + 0.1, right, top - 0.1)
-    canvas.tap_strip(left + TAP_HEIGHT + 0.1, bottom, right - TAP_HEIGHT - 0.1, bottom + TAP_HEIGHT,
-                     skip=ring_skip)
-    canvas.tap_strip(left + TAP_HEIGHT + 0.1, top - TAP_HEIGHT, right - TAP_HEIGHT - 0.1, top, skip=top_skip)
+    canvas.tap_strip(left + TAP_HEIGHT + 0.1, bottom, right - TAP_HEIGHT - 0.1, bottom + TAP_HEIGHT)
+    canvas.tap_strip(left + TAP_HEIGHT + 0.1, top - TAP_HEIGHT, right - TAP_HEIGHT - 0.1, top)
     m1_line(canvas, left + TAP_HEIGHT / 2, bottom + r.CNT_ACT_ENC, top - r.CNT_ACT_ENC)
     m1_line(canvas, right - TAP_HEIGHT / 2, bottom + r.CNT_ACT_ENC, top - r.CNT_ACT_ENC)
+    ring_m1_top = top - TAP_HEIGHT / 2 - r.CNT_SIZE / 2
 
     # VBN strap and its drop
     strap = tpl.vbn_strap(width)
     canvas.box("Metal3", *strap)
     vbn_x = left + TAP_HEIGHT / 2
-    vbn_y = bottom + TAP_HEIGHT / 2 + 0.2
-    canvas.via1(vbn_x, vbn_y)
-    canvas.stub(vbn_x, vbn_y, tpl.VBN_Y)
-    canvas.via2(vbn_x, tpl.VBN_Y)
+    canvas.riser("VBN", vbn_x, bottom + TAP_HEIGHT / 2 + 0.2, tpl.VBN_Y)
     canvas.box("Metal3.pin", *strap)
     canvas.label("Metal3.text", "VBN", vbn_x, tpl.VBN_Y)
 
@@ -529,121 +576,108 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
         return canvas
 
     # Devices
-    for mos in iso_devices + [diode_p, starve_p, switch_p]:
+    for mos in slow_n + slow_p:
         draw_mos(canvas, mos)
     draw_inverter(canvas, out_1, out_1_x)
     draw_inverter(canvas, out_2, out_2_x)
-    rsil = draw_rsil(canvas, rsil_left, res)
+    rsil = [draw_rsil(canvas, x, res) for x in rsil_x]
+    points: dict[str, list[float]] = {net: [] for net in tracks}
 
-    # foot
-    foot = [column(starve_n, 0), column(starve_n, 2), column(switch_n, 0)]
-    canvas.box("Metal1", foot[0][0] - r.CNT_SIZE / 2, FOOT_BAR[0], foot[2][0] + r.CNT_SIZE / 2, FOOT_BAR[1])
-    for x, low, _ in foot:
-        m1_line(canvas, x, FOOT_BAR[0], low + 0.01)
+    # Slow NMOS tails, down to their tracks
+    tail_via = ISO_DEVICE_Y - 0.05
+    for index, mos in enumerate(slow_n, 1):
+        x, low, high = column(mos, 0)
+        m1_line(canvas, x, tail_via - VIA_REACH, max(high, tail_via - VIA_REACH + M1_LEAST), width=VIA_M1)
+        canvas.riser(f"tail_{index}", x, tail_via, tracks[f"tail_{index}"])
+        points[f"tail_{index}"].append(x)
 
-    # VDD to the isolated gates
-    for mos in (starve_n, bias_n):
-        bar = gate_bar(canvas, mos)
-        a, b = mos.gate_span(0)
-        m1_line(canvas, (a + b) / 2, bar[1], vdd.bottom + 0.01, width=0.3)
+    # Slow NMOS drains to the next gate, and up to their tracks
+    for index, mos in enumerate(slow_n, 1):
+        net = node(index, count)
+        x, low, high = column(mos, 1)
+        row_low, row_high = mos.pad_row()
+        y = tracks[net]
+        m1_line(canvas, x, low, max(row_high, y + VIA_REACH), width=VIA_M1)
+        canvas.riser(net, x, y, y)
+        points[net].append(x)
+        gate_x = sum(mos.gate_span(0)) / 2
+        canvas.box("Metal1", gate_x - r.CNT_SIZE / 2, row_low - r.M1_CONT_END,
+                   gate_x + r.CNT_SIZE / 2, row_high + r.M1_CONT_END)
+        if index < count:
+            following = slow_n[index]
+            next_x = sum(following.gate_span(0)) / 2
+            canvas.box("Metal1", x - VIA_M1 / 2, row_low, next_x + r.CNT_SIZE / 2, row_high)
 
-    # VSS to the bias NMOS source
-    x, low, _ = column(bias_n, 0)
-    m1_line(canvas, x, RAIL_TAP_M1 - 0.01, low + 0.01)
+    # A to the first slow NMOS, clear of the first drain's Metal2
+    first = slow_n[0]
+    row_low, row_high = first.pad_row()
+    gate_x = sum(first.gate_span(0)) / 2
+    y = snap(max(row_high + r.M1_SPACE, tracks[node(1, count)] + M2_LEAST / 2 + r.M2_SPACE) + VIA_REACH)
+    if y + VIA_REACH > ring_m1_top - r.M1_SPACE + 1e-9:
+        raise LayoutError("slow_n_1: no room for the A via under the ptap ring")
+    canvas.box("Metal1", gate_x - r.CNT_SIZE / 2, row_low - r.M1_CONT_END, gate_x + r.CNT_SIZE / 2, y)
+    canvas.riser("A", gate_x, y, tracks["A"])
+    points["A"].append(gate_x)
 
-    # tail
-    x, low, high = column(starve_n, 1)
-    y = (low + high) / 2
-    canvas.via1(x, y)
-    canvas.stub(x, y, TRACKS["tail"])
-    canvas.via2(x, TRACKS["tail"])
-    canvas.via1(rsil["top"][0], rsil["top"][1])
-    canvas.stub(rsil["top"][0], rsil["top"][1], TRACKS["tail"] - 0.2)
-    canvas.via2(rsil["top"][0], TRACKS["tail"])
-    canvas.track(TRACKS["tail"], rsil["top"][0], x)
-    m1_line(canvas, rsil["bottom"][0], RAIL_TAP_M1 - 0.01, rsil["bottom"][1] + r.CNT_SIZE / 2, width=0.3)
+    # Slow PMOS: sources to VDD, drains onto their tracks, gates up from below
+    for index, mos in enumerate(slow_p, 1):
+        net = node(index, count)
+        y = tracks[net]
+        for position, column_net in enumerate(mos.nets):
+            x, low, high = column(mos, position)
+            if column_net == "VDD":
+                m1_line(canvas, x, high - 0.01, vdd.bottom + 0.01)
+                continue
+            if y + VIA_REACH > high + 1e-9 and high + r.M1_SPACE > VDD_TAP[0]:
+                raise LayoutError(f"{mos.name}: drain track at {y:.2f} um is above its column")
+            m1_line(canvas, x, low, max(high, y + VIA_REACH), width=VIA_M1)
+            canvas.riser(net, x, y, y)
+            points[net].append(x)
+        x = column(mos, 0)[0]
+        bar = gate_bar(canvas, mos, extend_to=x)
+        canvas.riser(mos.gate, x, (bar[1] + bar[3]) / 2, tracks[mos.gate])
+        points[mos.gate].append(x)
 
-    # starved
-    x, low, high = column(switch_n, 1)
-    y = (low + high) / 2
-    canvas.via1(x, y)
-    canvas.stub(x, y, TRACKS["starved"])
-    canvas.via2(x, TRACKS["starved"])
-    xs = [x]
-    x, low, high = column(switch_p, 1)
-    canvas.via1(x, TRACKS["starved"])
-    canvas.via2(x, TRACKS["starved"])
-    canvas.stub(x, TRACKS["starved"] - 0.23, TRACKS["starved"] + 0.23)
-    xs.append(x)
-    x, y = out_1["gate_contact"]
-    canvas.via1(x, y)
-    canvas.stub(x, y, TRACKS["starved"])
-    canvas.via2(x, TRACKS["starved"])
-    xs.append(x)
-    canvas.track(TRACKS["starved"], min(xs), max(xs))
+    # rsil tops to the tails, bottoms to VSS
+    for index, ends in enumerate(rsil, 1):
+        x, y = ends["top"]
+        canvas.riser(f"tail_{index}", x, y, tracks[f"tail_{index}"])
+        points[f"tail_{index}"].append(x)
+        x, y = ends["bottom"]
+        m1_line(canvas, x, RAIL_TAP_M1 - 0.01, y + r.CNT_SIZE / 2, width=0.3)
 
-    # A
-    xs = []
-    for mos in (switch_n, switch_p):
-        a, b = mos.gate_span(0)
-        x = (a + b) / 2
-        row = mos.pad_row()
-        y = row[1] + 0.3 if mos is switch_n else row[1] + 0.25
-        m1_line(canvas, x, row[0], y + 0.145, width=r.CNT_SIZE + 2 * r.M1_CONT_END)
-        canvas.via1(x, y)
-        canvas.stub(x, y, TRACKS["A"])
-        canvas.via2(x, TRACKS["A"])
-        xs.append(x)
-    pin_x = tpl.pin_track_x(1)
-    canvas.via2(pin_x, TRACKS["A"])
-    canvas.box("Metal2", pin_x - r.M2_WIDTH / 2, TRACKS["A"] - 0.6, pin_x + r.M2_WIDTH / 2, TRACKS["A"] + 0.145)
-    canvas.box("Metal2.pin", pin_x - r.M2_WIDTH / 2, TRACKS["A"] - 0.6, pin_x + r.M2_WIDTH / 2, TRACKS["A"] + 0.145)
-    canvas.label("Metal2.text", "A", pin_x, TRACKS["A"] - 0.3)
-    canvas.track(TRACKS["A"], pin_x, max(xs))
-
-    # bias
-    bar = gate_bar(canvas, starve_p)
-    diode_bar = gate_bar(canvas, diode_p, extend_to=column(diode_p, 0)[0])
-    canvas.box("Metal1", diode_bar[0], bar[1], bar[2], bar[3])
-    x, low, high = column(diode_p, 0)
-    m1_line(canvas, x, bar[1], low + 0.01)
-    y = high - 0.3
-    canvas.via1(x, y)
-    canvas.stub(x, y, TRACKS["bias"])
-    canvas.via2(x, TRACKS["bias"])
-    xs = [x]
-    x, low, high = column(bias_n, 1)
-    y = (low + high) / 2
-    canvas.box("Metal1", x - 0.105, y - 0.23, x + 0.105, y + 0.23)
-    canvas.via1(x, y)
-    canvas.stub(x, y, TRACKS["bias"])
-    canvas.via2(x, TRACKS["bias"])
-    xs.append(x)
-    canvas.track(TRACKS["bias"], min(xs), max(xs))
-
-    # VDD to the tall PMOS sources
-    for mos, index in ((diode_p, 1), (starve_p, 0), (starve_p, 2)):
-        x, _, high = column(mos, index)
-        m1_line(canvas, x, high - 0.01, vdd.bottom + 0.01)
-
-    # head
-    y = 1.8
-    xs = [column(starve_p, 1)[0], column(switch_p, 0)[0]]
-    for x in xs:
-        canvas.via1(x, y, vertical=False)
-    canvas.box("Metal2", xs[0], y - r.M2_WIDTH / 2, xs[1], y + r.M2_WIDTH / 2)
-
-    # Output stage wiring and Y
+    # Output inverters, starved to the first gate
     wire_inverter(canvas, out_1, vss, vdd)
     wire_inverter(canvas, out_2, vss, vdd)
+    x, y = out_1["gate_contact"]
+    canvas.riser("starved", x, y, tracks["starved"])
+    points["starved"].append(x)
     x_d1 = out_1["drain_x"]
     x_g2 = out_2["gate_contact"][0]
     canvas.box("Metal1", x_d1 - r.CNT_SIZE / 2, MID_PAD[0], x_g2, MID_PAD[1])
+
+    # Y pin
     x_y = out_2["drain_x"]
     canvas.via1(x_y, tpl.NWELL_EDGE)
-    canvas.box("Metal2", x_y - r.M2_WIDTH / 2, tpl.NWELL_EDGE - 0.36, x_y + r.M2_WIDTH / 2, tpl.NWELL_EDGE + 0.36)
-    canvas.box("Metal2.pin", x_y - r.M2_WIDTH / 2, tpl.NWELL_EDGE - 0.36, x_y + r.M2_WIDTH / 2, tpl.NWELL_EDGE + 0.36)
+    canvas.metal2_box("Y", x_y - r.M2_WIDTH / 2, tpl.NWELL_EDGE - M2_LEAST / 2,
+                      x_y + r.M2_WIDTH / 2, tpl.NWELL_EDGE + M2_LEAST / 2, pin=True)
     canvas.label("Metal2.text", "Y", x_y, tpl.NWELL_EDGE)
+
+    # A pin over the left side of the ring, its via at the bottom end
+    pin_x = tpl.nearest_track(iso_x + ISO_HOLE / 2, width)
+    y = tracks["A"]
+    canvas.via2(pin_x, y)
+    canvas.metal2_box("A", pin_x - r.M2_WIDTH / 2, y - VIA_REACH, pin_x + r.M2_WIDTH / 2,
+                      y - VIA_REACH + M2_LEAST, pin=True)
+    canvas.label("Metal2.text", "A", pin_x, y - VIA_REACH + M2_LEAST / 2)
+    points["A"].append(pin_x)
+
+    # Tracks
+    for net, xs in points.items():
+        if len(xs) < 2:
+            raise LayoutError(f"net {net} has {len(xs)} track end")
+        canvas.track(tracks[net], min(xs), max(xs))
+    canvas.check_metal2()
 
     # pSD over the output PMOS
     canvas.box("pSD", -0.075, tpl.NWELL_EDGE, ntap_left - r.PSD_NW_N_SPACE, VDD_TAP[0] - r.PSD_NW_N_SPACE)
@@ -655,17 +689,15 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
 # ------------------------------------------------------------------------------
 
 def inverter(sizes: dict, name: str) -> dict:
-    count_n, wn = fingers(sizes["wn"], C_FINGER_N_MAX, f"{name} NMOS")
-    count_p, wp = fingers(sizes["wp"], C_FINGER_P_MAX, f"{name} PMOS")
-    count = max(count_n, count_p)
-    if count > 2 or count_n != count_p:
-        count = 2
-        wn, wp = snap(sizes["wn"] / 2), snap(sizes["wp"] / 2)
-        if abs(wn * 2 - sizes["wn"]) > 1e-9 or abs(wp * 2 - sizes["wp"]) > 1e-9:
-            raise LayoutError(f"{name}: widths do not split into two fingers on the grid")
+    """One output inverter; one finger, or two about a shared drain."""
+    count = sizes["fingers"]
+    if count not in (1, 2):
+        raise LayoutError(f"{name}: {count} fingers; an output inverter draws one or two")
+    wn = split(sizes["wn"], count, C_FINGER_N_MAX, f"{name} NMOS")
+    wp = split(sizes["wp"], count, C_FINGER_P_MAX, f"{name} PMOS")
     nets = ["S", "D", "S"] if count == 2 else ["S", "D"]
-    n = Mos(f"{name}_n", "n", wn, SWITCH_LENGTH, nets, name, pad="none")
-    p = Mos(f"{name}_p", "p", wp, SWITCH_LENGTH, nets, name, pad="none")
+    n = Mos(f"{name}_n", "n", wn, LENGTH, nets, name, pad="none")
+    p = Mos(f"{name}_p", "p", wp, LENGTH, nets, name, pad="none")
     return {"name": name, "n": n, "p": p, "width": n.width, "count": count}
 
 

@@ -277,6 +277,12 @@ def build(spec: dict) -> kdb.Layout:
         shapes = kdb.Region(source.begin_shapes_rec(index)).merged()
         cell.shapes(out.layer(info.layer, info.datatype)).insert(shapes)
 
+    # pSD band over the VSS ties, which the fill lacks
+    psd = layer(out, "pSD")
+    band = kdb.Region(cell.shapes(psd)) + kdb.Region(kdb.DBox(*tpl.tie_psd(width)).to_itype(tpl.DBU))
+    cell.shapes(psd).clear()
+    cell.shapes(psd).insert(band.merged())
+
     # pin columns cut back to their contacts
     columns = pin_columns(spec, flex_layout, source)
     contacts = region("Cont")

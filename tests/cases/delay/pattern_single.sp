@@ -4,14 +4,14 @@ pd_dlys_1 edge 2 of a train against a lone edge, by hand
 * ------------------------------------------------------------------------------
 
 * One chain takes a lone falling edge at the pair's input from rest high. The
-* other takes a rising edge and, 400.5 ps later (1.5 times 267 ps), a falling
-* one, which is edge 2 of pattern_dlys's s15 up train; later edges cannot
-* change it. Each delay is the last falling crossing at the pair's output
-* less the last at its input.
+* other takes a rising edge and, space later (1.5 times the tt pair delay
+* that the runner gives), a falling one, which is edge 2 of pattern_dlys's
+* s15 up train; later edges cannot change it. Each delay is the last falling
+* crossing at the pair's output less the last at its input.
 
 .param slew  = 20p
 .param t_up  = 200p
-.param space = 400.5p
+.param space = 0
 
 vsupply vdd 0 {vdd}
 vground vss 0 0
