@@ -20,5 +20,5 @@ Xdegeneration_3 tail_3 VSS VSS rsil w=0.50u l=0.50u
 Mn_out_1  out_1   starved VSS VSS sg13_lv_nmos w=1.20u l=0.13u ng=1
 Mp_out_1  out_1   starved VDD VDD sg13_lv_pmos w=2.40u l=0.13u ng=1
 Mn_out_2  Y       out_1   VSS VSS sg13_lv_nmos w=1.40u l=0.13u ng=1
-Mp_out_2  Y       out_1   VDD VDD sg13_lv_pmos w=2.50u l=0.13u ng=1
+Mp_out_2  Y       out_1   VDD VDD sg13_lv_pmos w=2.30u l=0.13u ng=1
 .ends pd_dlys_1

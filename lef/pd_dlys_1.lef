@@ -42,14 +42,14 @@ MACRO pd_dlys_1
         RECT 4.21 1.17 4.37 6.335 ;
         RECT 10.92 1.17 11.08 6.335 ;
         RECT 11.78 3.71 11.94 6.335 ;
+        RECT 2.05 3.785 2.21 6.335 ;
+        RECT 3.07 3.785 3.23 6.335 ;
         RECT 12.92 3.79 13.08 6.335 ;
         RECT 13.94 3.79 14.1 6.335 ;
         RECT 14.45 3.79 14.61 6.335 ;
         RECT 15.47 3.79 15.63 6.335 ;
         RECT 0.52 3.81 0.68 6.335 ;
         RECT 1.54 3.81 1.7 6.335 ;
-        RECT 2.05 3.835 2.21 6.335 ;
-        RECT 3.07 3.835 3.23 6.335 ;
         RECT 0.21 6.335 16.11 6.41 ;
         RECT 0 6.41 16.32 7.03 ;
     END
@@ -101,7 +101,7 @@ MACRO pd_dlys_1
       RECT 1.03 3.28 1.985 3.44 ;
       RECT 5.76 3.335 5.92 5.57 ;
       RECT 1.03 3.44 1.19 4.75 ;
-      RECT 2.56 3.505 2.72 4.775 ;
+      RECT 2.56 3.505 2.72 4.725 ;
       RECT 6.975 3.59 7.185 4.11 ;
       RECT 8.215 3.59 8.425 4.11 ;
       RECT 9.455 3.59 9.665 4.865 ;
