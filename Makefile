@@ -36,7 +36,7 @@ MEMORY := study/memory/e3_10.toml study/memory/e3.toml study/memory/kit_sd1.toml
           study/memory/swapped.toml study/memory/decoupled_sweep.toml study/memory/bias.toml \
           study/memory/chosen.toml study/memory/chosen_sweep.toml
 
-.PHONY: all venv cells views extract lib block bias picture decks study memory isolation signoff test unit built clean
+.PHONY: all venv cells views extract lib block bias stacked picture decks study memory isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -169,6 +169,18 @@ isolation: cells views
 	signoff run study/isolation/isolation.toml --only drc,abutment -v
 
 # ------------------------------------------------------------------------------
+# Delay cells in mirrored rows
+# ------------------------------------------------------------------------------
+
+# Each delay cell over and under a copy of itself across VDD and VSS, at every
+# site offset and flip, through the kit's DRC. signoff's abutment check sets a
+# cell over itself at the same x only.
+stacked: cells | $(VENV)/installed
+	@test -n "$(PDK_ROOT)" || { echo "make: PDK_ROOT is not set" >&2; exit 1; }
+	$(PYTHON) -m plumbdelay.cells.stacked $(DELAY_CELLS:%=--cell $(BUILD)/gds/%.gds) \
+	    --fill $(BUILD)/gds/pd_fill_1.gds --out $(BUILD)/stacked --pdk-root $(PDK_ROOT)
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -178,7 +190,7 @@ unit: venv
 built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests
 
-test: unit views built bias
+test: unit views built bias stacked
 
 signoff: views lib block
 	signoff run signoff/plumb.toml

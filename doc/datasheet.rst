@@ -38,7 +38,7 @@ fits inside a delay cell.
 The cells drawn so far are listed below with the kit cell that each is
 compared with. Areas are those of signoff's lvs check in the CI run on commit
 c4ed27b (``signoff run signoff/plumb.toml``), and for pd_dlys_1 in the run on
-commit 58693ad. The kit area is the cell's size in the kit's LEF.
+commit e6612c3. The kit area is the cell's size in the kit's LEF.
 
 .. list-table::
    :header-rows: 1
@@ -58,10 +58,10 @@ commit 58693ad. The kit area is the cell's size in the kit's LEF.
      - 7.26
    * - pd_dlys_1
      - Y = !A, short delay
-     - 12 devices, section 4.1
-     - 206.44
-     - sg13g2_inv_2
-     - 7.26
+     - 10 devices and 3 rsil, section 4.1
+     - 109.67
+     - sg13g2_dlygate4sd1_1
+     - 14.52
    * - pd_tap_1
      - well and substrate tap
      - none
@@ -79,9 +79,10 @@ The area of pd_inv_1 is 1.33 times that of sg13g2_inv_2 (the figure
 ``inv_1_area_to_inv_2`` of the same run), because the row is 6.72 um tall
 against the kit's 3.78 um. The flexcell cells carry their own well and
 substrate taps under the rails, so ``pd_tap_1`` serves rows of cells that have
-none. pd_dlys_1 also carries both taps under its rails. It is 28.4 times the
-area of sg13g2_inv_2 (``dlys_1_area_to_inv_2``), and section 4.5 gives the
-reason.
+none. pd_dlys_1 also carries both taps under its rails. It is 34 sites
+(16.32 um) wide, and 7.56 times the area of sg13g2_dlygate4sd1_1
+(``dlys_1_area_to_dlygate4sd1_1``); a delay element is a pair of pd_dlys_1,
+219.34 um2 against 29.03 um2 for two kit gates. Section 4.5 gives the reason.
 
 3 Unit inverter
 ===============
@@ -204,16 +205,18 @@ each half swing. On the netlists of commit c4ed27b at tt the fall adds
 4.1 Circuit
 -----------
 
-``pd_dlys_1`` is an inverting cell built around one mirror-starved stage
-followed by two inverters (topology E3 of the topology study). The starved
-stage pulls down through a switch NMOS and a starving NMOS in series, and pulls
-up through a switch PMOS and a starving PMOS in series. The starving NMOS has
-its gate on VDD, its source on VSS through an rsil resistor, and its body on
-``VBN``. The starving PMOS is the output of a mirror whose diode-connected
-PMOS is fed by a bias NMOS (gate on VDD, body on ``VBN``), so both edges track
-the back-gate and the process. The first inverter is fed from the starved
-node, and the pin inverter from the first inverter's sharp edge. A delay
-element is a pair of equal cells in series. The cell's ports are listed below.
+``pd_dlys_1`` is an inverting cell of three degenerated stages followed by two
+inverters (candidate D3n of the memory study, section 4.4). A degenerated
+stage is an inverter whose NMOS sits in the isolated p-well, with its body on
+``VBN``, and returns to VSS through its own rsil resistor. No device is in
+series with a switch, so every node is driven at all times and the cell keeps
+no memory of past edges. The three NMOS are narrow and long (0.50/0.35 um), so
+the stages' falling edges carry most of the delay and follow the back-gate.
+The first stage's PMOS has a long gate (1.00/0.25 um), which slows its rise
+so that the pair's rise and fall keep matched when it is driven from a slow
+edge. The first inverter is fed from the last stage's node (``starved``) and
+the pin inverter from the first inverter's sharp edge. A delay element is a
+pair of equal cells in series. The cell's ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -230,59 +233,57 @@ element is a pair of equal cells in series. The cell's ports are listed below.
      - data out, ``Y = !A``
    * - ``VBN``
      - bias
-     - back-gate of the isolated NMOS (starving, switch and bias NMOS)
+     - back-gate of the three isolated NMOS
    * - ``VDD``, ``VSS``
      - supply
      - rails; the isolated well's ring is on VDD
 
-The devices are those of ``cells/pd_dlys_1.toml`` (variant E3.10 of the
-study) and of the hand-written schematic ``cells/pd_dlys_1.spice``. They are
-listed below.
+The devices are those of ``cells/pd_dlys_1.toml`` and of the hand-written
+schematic ``cells/pd_dlys_1.spice``. They are the sizes of
+``study/memory/chosen.toml`` except the pin inverter's PMOS, which is 2.30 um
+in place of 2.50 um (section 4.6). They are listed below; each slow NMOS and
+each rsil is drawn once for each stage k of 1 to 3.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 14 46
+   :widths: 22 18 20 40
 
    * - Device
      - Kit device
-     - W/L (um)
+     - W/L (um), fingers
      - Nodes and role
-   * - switch NMOS
+   * - slow NMOS ``slow_n_k``
      - sg13_lv_nmos
-     - 0.80/0.13
-     - gate ``A``, isolated, body ``VBN``
-   * - starving NMOS
-     - sg13_lv_nmos
-     - 2.56/3.00
-     - gate VDD, isolated, body ``VBN``
-   * - degeneration
+     - 0.50/0.35, 1
+     - gate on the stage's input, source on ``tail_k``, isolated, body ``VBN``
+   * - degeneration ``degeneration_k``
      - rsil
      - 0.50/0.50
-     - starving NMOS source to VSS
-   * - switch PMOS
+     - ``tail_k`` to VSS
+   * - slow PMOS of stage 1
      - sg13_lv_pmos
-     - 1.60/0.13
-     - gate ``A``
-   * - starving PMOS
+     - 1.00/0.25, 1
+     - gate ``A``, drain ``slow_1``
+   * - slow PMOS of stages 2 and 3
      - sg13_lv_pmos
-     - 9.56/2.00
-     - gate on the mirror node
-   * - diode PMOS
-     - sg13_lv_pmos
-     - 3.19/2.00
-     - mirror input, gate on drain
-   * - bias NMOS
-     - sg13_lv_nmos
-     - 0.64/3.00
-     - gate VDD, isolated, body ``VBN``, a quarter of the starving NMOS
+     - 3.00/0.13, 2
+     - drains ``slow_2`` and ``starved``
    * - first inverter
      - sg13_lv_nmos, sg13_lv_pmos
-     - 2.00, 4.00/0.13
-     - input on the starved node
+     - 1.20, 2.40/0.13, 2
+     - input on ``starved``, output ``out_1``
    * - pin inverter
      - sg13_lv_nmos, sg13_lv_pmos
-     - 1.60, 2.80/0.13
+     - 1.40, 2.30/0.13, 2
      - drives ``Y``
+
+The stage's kind, every device's size and finger count, and the rsil's size
+are read from the sizes file, so that the sizing loop can move them. A sizes
+file that the generator cannot draw stops it with an error that names the
+device: a slow NMOS of more than one finger, or too wide for the isolated
+row, or with a gate so short that its contact's Metal1 comes under M1.b from
+its drain column; a finger wider than its place allows or off the grid; an
+even number of slow stages; any count of output inverters but two.
 
 4.2 Required figures
 --------------------
@@ -290,12 +291,12 @@ listed below.
 The figures below are required of both delay cells at tt and ss, measured on
 extracted netlists by the decks in ``benches/`` (written by
 ``python -m plumbdelay.delay.decks``). The trim span runs from -0.4 V to the
-forward end, which is set in the cell's sizes file (``vbn_forward``, 0.5 V for
-pd_dlys_1) as the greatest 50 mV step at which the body current of one cell
-stays under 1 uA at ss. On the extracted pd_dlys_1 the body current at 0.5 V
-is 0.318 uA at ss and 0.0001 uA at tt (row ``body_current_dlys``, at most
-1 uA, run on commit 58693ad). In the schematic study one cell reached 1 uA near
-0.534 V at ss.
+forward end, which is set in the cell's sizes file (``vbn_forward``, 0.55 V
+for pd_dlys_1) as the greatest 50 mV step at which the body current of one
+cell stays under 1 uA at ss. On the extracted pd_dlys_1 the body current at
+0.55 V is 0.800 uA at ss and 0.0003 uA at tt (row ``body_current_dlys``, at
+most 1 uA, ``signoff run signoff/plumb.toml`` on commit e6612c3). In the
+memory study D3n reached 1 uA near 0.558 V at ss in schematic.
 
 .. list-table::
    :header-rows: 1
@@ -321,7 +322,7 @@ is 0.318 uA at ss and 0.0001 uA at tt (row ``body_current_dlys``, at most
      - ``pattern_CELL``, trains from rest with edges 1.5, 2, 3 and 6 tt pair delays apart (the same spacings in ps at both corners), the largest change of a pair's rise or fall delay on edges 2 to 4 against a lone edge; a swallowed edge fails
 
 ``pattern_CELL`` takes its spacings from ``pair_delay_tt_ps`` in the cell's
-sizes file (267 ps for pd_dlys_1, its extracted tt pair delay), reads edges 2
+sizes file (550 ps for pd_dlys_1, its extracted tt pair delay), reads edges 2
 to 4 of trains that start low and of trains that start high, and prints each
 edge's shift against the lone edge of its direction;
 ``python -m plumbdelay.delay.pattern`` reduces them to ``spread_ps`` and fails
@@ -330,17 +331,20 @@ fall delay, and
 ``python -m plumbdelay.delay.pairs`` reduces them to ``loaded_mismatch_ps``,
 the driver term (pair rise less fall at 0 fF, less the same in a chain) and
 the load term (at 10 fF less at 0 fF). Crossings are interpolated at a 1 ps
-maximum step. On pd_dlys_1 at tt no pair delay of the bench moved by more than
-0.023 ps when the step was cut to 0.1 ps.
+maximum step. On the first pd_dlys_1 at tt no pair delay of the bench moved
+by more than 0.023 ps when the step was cut to 0.1 ps; this was not repeated
+on the degenerated cell.
 
 4.3 Choice of topology
 ----------------------
 
-Candidates were compared in schematic, each sized to a pair delay of about
-250 ps at tt with its starved rise and fall matched at tt, and ranked by the
-worst loaded mismatch first, then trim range, VDD sensitivity, energy and
-area. The figures below are those of the delay-cell topology study
-(sections 1 to 3 of its report), run on commit 24294df, schematic only.
+This section records how the first pd_dlys_1 was chosen; section 4.4 tells
+why it was replaced. Candidates were compared in schematic, each sized to a
+pair delay of about 250 ps at tt with its starved rise and fall matched at
+tt, and ranked by the worst loaded mismatch first, then trim range, VDD
+sensitivity, energy and area. The figures below are those of the delay-cell
+topology study (sections 1 to 3 of its report), run on commit 24294df,
+schematic only.
 
 .. list-table::
    :header-rows: 1
@@ -625,18 +629,18 @@ input edge (27.3 ps, 20% to 80%), and the kick of its gate-drain capacitance
 and the first output inverter's Miller charge add about half as much again.
 The test of the 15% agreement stands as an expected failure.
 
-``pd_dlys_1`` itself, its schematic and its layout stay the first pd_dlys_1
-until issue 19 draws D3n, so that its LVS holds. ``pd_dlyl_1`` is to take
-the chosen stage with slower devices.
+pd_dlys_1 is now drawn to D3n (sections 4.1 and 4.5), and ``pd_dlyl_1`` is
+to take the same stage with slower devices.
 
 4.5 Layout
 ----------
 
 pd_dlys_1 is drawn with klayout.db by ``python -m plumbdelay.cells.delaycell
 cells/pd_dlys_1.toml``, from the same sizes file as its schematic. The kit
-rule values that the generator draws to are held in ``plumbdelay/rules.py``.
-The cell is 64 sites (30.72 um) wide and has three regions side by side, which
-are listed below.
+rule values that the generator draws to are held in ``plumbdelay/rules.py``,
+and the row's values in ``plumbdelay/template.py``. The cell is 34 sites
+(16.32 um) wide and 109.67 um2, against 64 sites and 206.44 um2 for the
+first pd_dlys_1, and has three regions side by side, which are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -646,155 +650,262 @@ are listed below.
      - x (um)
      - Contents
    * - Substrate
-     - 0 to 4.86
-     - rsil bar 0.50/0.50 um, first inverter (two fingers of 1.00 and 2.00 um), pin inverter (two fingers of 0.80 and 1.40 um), pins ``A`` and ``Y``
+     - 0 to 3.9
+     - first inverter (two fingers of 0.60 and 1.20 um), pin inverter (two fingers of 0.70 and 1.15 um), pin ``Y``
    * - Isolated
-     - 4.86 to 20.80
-     - NWell ring and ntap ring on VDD, nBuLay, ptap ring on ``VBN``, and inside it the starving NMOS (two fingers of 1.28/3.00 um), the switch NMOS and the bias NMOS
-   * - Tall PMOS
-     - 20.80 to 30.72
-     - diode PMOS 3.19/2.00 um, starving PMOS (two fingers of 4.78/2.00 um) and switch PMOS, in an NWell from 0.90 um to the top edge
+     - 3.9 to 11.6
+     - NWell ring and ntap ring on VDD, nBuLay from x = 4.30 to 11.61 um, ptap ring on ``VBN``, and inside it the three slow NMOS in one row with their gate contacts above them; pin ``A``
+   * - Slow PMOS
+     - 11.6 to 16.32
+     - the three slow PMOS in the upper NWell, gate contacts below them, and under them over the substrate the three rsil bars (0.50/0.50 um)
 
-The isolated p-well is 13.77 um by 3.58 um. Its nBuLay starts 1.60 um above
+The ptap ring is 4.53 um by 2.80 um outside. Its nBuLay starts 1.60 um above
 the VSS edge, so that two cells mirrored across VSS keep NBL.c (3.2 um between
 different nets), and its NWell starts 0.90 um above it for NW.b1. The nBuLay
 rises to the NWell top, and the NWell hole stops 1.0 um inside the drawn
-nBuLay's left edge and under its top, because the kit's deck derives nBuLay
-1 um inside any NWell over 3 um wide and a gap between the two fails NBL.b.
-The long-gate PMOS need their own tall NWell, because the upper half leaves
-at most 2.3 um a finger, and the isolated NMOS take the whole height of their
-region. That makes the cell wider than the 21 to 25 sites foreseen in the
-architecture: the study's sizes hold 36.8 um2 of gate area.
+nBuLay's left and right edges and under its top, because the kit's deck
+derives nBuLay 1 um inside any NWell over 3 um wide and a gap between the two
+fails NBL.b. The slow PMOS keep 0.10 um clear of the drawn nBuLay, because
+Magic reads P+ diffusion over a narrow nBuLay as the emitter of a pnpMPA.
+Only the slow NMOS need the isolation, so the output inverters stand beside
+the ring over the substrate and the slow PMOS in the upper half beside it.
+That meets the aim of 40 sites or fewer; the architecture foresaw 21 to 25
+sites, and the ring with its margins alone takes about 8 um.
 
 ``VBN`` reaches the ptap ring only through a via stack from the Metal3 strap.
-The four long nets (``A``, the starved node, the tail and the mirror node) run
-on Metal3 tracks at y = 1.89, 2.31, 5.67 and 6.09 um, with Metal2 stubs down
-to the devices. The degeneration resistor is a straight rsil bar, which
-signoff's extraction reads as ``rsil w=0.5u l=0.5u``, until the comb study
-gives a comb that extracts with known W and L.
+The stage nodes and ``A`` run on Metal3 tracks over the isolated row
+(``slow_1``, ``slow_2`` and ``starved`` at y = 3.90, 4.31 and 4.72 um, ``A``
+at 5.13 um), and the tails under it (y = 1.68, 2.10 and 2.52 um, above the
+strap at 1.26 um), with Metal2 risers to the devices. Each slow NMOS drain
+meets the next stage's gate by a Metal1 jog in the gate-contact row. The
+degeneration resistors are straight rsil bars, which signoff's extraction
+reads as ``rsil w=0.5u l=0.5u``, until the comb study gives a comb that
+extracts with known W and L. Every cell's VSS tie carries a pSD band from the
+template, so that a fill or tap cell beside a delay cell leaves no pSD.a
+sliver across the VSS rail.
 
-The empty isolation (the cell with every device left out) passed the kit's
-DRC alone and beside pd_inv_1, pd_tap_1, pd_fill_1 and itself in every flip
-before the devices were drawn (``make isolation``, reported in
-``runs/isolation_drc.md``). pd_dlys_1 itself passes signoff's drc, lvs, pex,
-lef, abutment and original checks. Two planted layout faults are caught by
-lvs: ``body_to_vss`` ties the isolated well to VSS instead of the strap, and
-``nbulay_dropped`` leaves the nBuLay out. The kit's DRC passes the cell
-without its nBuLay, and LVS catches it only because the VSS ties under the
-bottom rail reach the ptap ring through the substrate.
+pd_dlys_1 passes signoff's drc, lvs, pex, lef, abutment (every row cell in
+every flip) and original checks, and the block routes with it (check
+``routed``), in ``signoff run signoff/plumb.toml`` on commit e6612c3. The
+planted layout faults are caught there by lvs: ``body_to_vss`` moves the ptap
+ring's ``VBN`` riser onto the VSS rail, and ``nbulay_dropped`` leaves the
+nBuLay out. The kit's DRC passes the cell without its nBuLay, and LVS catches
+it only because the VSS ties under the output inverters reach the ptap ring
+through the substrate. ``strap_full_width`` runs the strap to both cell edges
+and is caught by the block's routed LVS, where a clock and a data delay cell
+abut.
 
 4.6 Extracted figures
 ---------------------
 
 The figures below compare pd_dlys_1's extracted netlist (``signoff run
-signoff/plumb.toml`` on commit 58693ad) with its schematic in the topology
-study (commit 24294df), except the pattern spread, whose runs are named
-below the table. The in-chain mismatch and the two terms are those of
-``pair_load_dlys``, whose chains run at both ramps and all three trim points.
+signoff/plumb.toml`` on commit e6612c3, decks and logs in
+``build/signoff/plumb/spec``) with its schematic (``signoff sim
+signoff/plumb.toml pair_dlys sens_dlys pair_load_dlys energy_dlys pattern_dlys
+--schematic --corner tt,ss`` on the same commit), and with the first
+pd_dlys_1 extracted (run on commit 58693ad, its pattern spread from
+``signoff sim`` on commit c49d377). The in-chain mismatch and the two terms
+are those of ``pair_load_dlys``, whose chains run at both ramps and all three
+trim points.
 
 .. list-table::
    :header-rows: 1
-   :widths: 36 16 16 16 16
+   :widths: 30 12 12 12 12 22
 
    * - Figure
      - Extracted tt
      - Schematic tt
      - Extracted ss
      - Schematic ss
+     - First pd_dlys_1, extracted tt / ss
    * - pair delay (ps)
-     - 266.8
-     - 252.3
-     - 451.7
-     - 415.0
+     - 550.3
+     - 475.5
+     - 917.1
+     - 776.1
+     - 266.8 / 451.7
    * - pair mismatch in ``pair_dlys`` (ps, at most 2)
-     - 0.11
-     - 
-     - 1.01
-     - 
-   * - loaded mismatch (ps, at most 2)
-     - 1.88
-     - 1.28
-     - 0.99
-     - 0.73
-   * - in-chain mismatch, worst chain (ps)
-     - 0.13
-     - 0.21
-     - 1.37
-     - 1.17
-   * - driver term (ps)
-     - +1.33
-     - -0.36
-     - -0.69
-     - -1.50
-   * - load term, 10 fF less 0 fF (ps)
-     - +0.83
-     - +1.15
-     - +0.54
-     - +1.19
-   * - trim range (%, at least 10)
-     - 11.9
-     - 11.1
-     - 14.4
-     - 13.3
-   * - VDD sensitivity (%/%)
-     - -2.50
-     - -2.41
-     - -2.79
-     - -2.67
-   * - VDD sensitivity (ps per 10 mV)
-     - -5.56
-     - -5.07
-     - -11.66
-     - -10.27
-   * - body current at +0.5 V (uA, at most 1)
-     - 0.0001
+     - 0.002
      - 0.000
-     - 0.318
-     - 0.385
+     - 0.000
+     - 0.001
+     - 0.11 / 1.01
+   * - loaded mismatch (ps, at most 2)
+     - 1.87
+     - 1.90
+     - 1.84
+     - 2.49
+     - 1.88 / 0.99
+   * - in-chain mismatch, worst chain (ps)
+     - 0.002
+     - 0.001
+     - 0.001
+     - 0.001
+     - 0.13 / 1.37
+   * - driver term (ps)
+     - +0.93
+     - +0.61
+     - +1.42
+     - +0.91
+     - +1.33 / -0.69
+   * - load term, 10 fF less 0 fF (ps)
+     - +1.10
+     - +1.48
+     - +0.55
+     - +1.58
+     - +0.83 / +0.54
+   * - trim range (%, at least 10)
+     - 13.7
+     - 12.4
+     - 16.3
+     - 14.8
+     - 11.9 / 14.4
+   * - VDD sensitivity (%/%, at most 2.0 either way)
+     - -1.75
+     - -1.70
+     - -1.96
+     - -1.89
+     - -2.50 / -2.79
+   * - VDD sensitivity (ps per 10 mV)
+     - -8.03
+     - -6.72
+     - -16.63
+     - -13.61
+     - -5.56 / -11.66
+   * - ``VBN`` sensitivity at 0 V (ps per 10 mV)
+     - -0.79
+     - -0.62
+     - -1.55
+     - -1.19
+     - 
+   * - body current at the forward end (uA, at most 1)
+     - 0.0003
+     - 0.0003
+     - 0.800
+     - 0.800
+     - 0.0001 / 0.318 at 0.5 V
    * - energy per edge into 10 fF (fJ)
-     - 23.4
-     - 25.2
-     - 18.5
-     - 19.9
+     - 38.1
+     - 36.2
+     - 30.3
+     - 28.5
+     - 23.4 / 18.5
    * - static current (uA)
-     - 19.4
-     - 19.4
-     - 9.8
-     - 9.7
+     - 0.0006
+     - 0.0006
+     - 0.0039
+     - 0.0039
+     - 19.4 / 9.8
    * - pattern spread (ps, at most 2)
-     - 20.85
-     - 17.87
-     - 92.08
-     - 71.56
+     - 0.0004
+     - 0.0016
+     - 0.071
+     - 0.0023
+     - 20.85 / 92.08
+   * - gm R of the first slow NMOS and its rsil
+     - 0.0051
+     - 0.0051
+     - 0.0044
+     - 0.0044
+     - 0.0018 / 0.0015
 
-The mismatch, trim and body-current rows for pd_dlys_1 are met on the
-extracted netlist. The VDD sensitivity misses its row (at most 2.0 %/%
-either way) at both corners, and so does the pattern spread (at most 2 ps,
-section 4.4). The extracted pattern spread is from ``signoff sim`` on commit
-c49d377 with edges spaced by 267 ps, the extracted tt pair delay, and the
-schematic one from the memory study with 252 ps. The loaded mismatch at tt
-rose from 1.28 to 1.88 ps, 0.12 ps under the limit,
-because the driver term turned from -0.36 to +1.33 ps with the wiring's
-capacitance on the starved and mirror nodes. Wiring slows the pair by 5.7% at
-tt and 8.8% at ss. gm times R of the starving NMOS and its rsil bar is 0.0018
-at tt and 0.0015 at ss (the bar is about 25 ohm at a starved current of 76 uA),
-so the degeneration changes the delay and its VDD sensitivity by less than
-0.2%. The pattern spread grows with extraction, to 92.1 ps at ss.
+Every row of section 4.2 is met on the extracted pd_dlys_1 at tt and ss. The
+closest are the VDD sensitivity at ss (-1.96 %/% against at most 2.0 %/%)
+and the loaded mismatch (1.87 ps at tt against at most 2 ps). The pin
+inverter's PMOS was chosen on the extracted netlist: with the study's 2.50 um
+the loaded mismatch read 1.67 ps at tt and 2.59 ps at ss, the driver term
++2.59 ps at ss (``signoff sim signoff/plumb.toml pair_load_dlys`` on commit
+6b35743), and 2.30 um cut the driver term at ss to +1.42 ps. The same sizes
+miss the row in schematic at ss (2.49 ps), where the load term is larger; the
+row is judged on the extracted netlist.
 
-The pair delay is checked by hand in ``test_delay_pair_hand.py``. The starved
-node's first half swing is carried by the switch, which shares its charge
-with the foot (fall) or head (rise) node, so C dV / I at the switch current
-gives the starved stage's delay. With the output inverters' delays from a
-separate one-cell run added, the estimate is 231.9 ps against the bench's
-266.8 ps on the extracted netlist at tt (13% low, within the test's 25%). It
-leaves out the input ramp and the input's kick through the switches. The
-estimate from held starving currents reads 53% high and stands as an expected
-failure, because the starving devices do not carry the first half swing.
+Wiring slows the pair by 15.7% at tt and 18.2% at ss, against 5.7% and 8.8%
+for the first pd_dlys_1. The extracted netlist holds 5.25 fF on ``starved``,
+4.21 fF on ``slow_2`` and 2.89 fF on ``slow_1``, and 3.50, 3.02 and 1.89 fF
+on the three tails (the sum of its capacitors on each net, read from
+``build/extracted/pd_dlys_1.spice`` of the run on commit e6612c3), mostly
+from the Metal3 tracks across the isolated row. The body current does not
+change with extraction, as the junctions of the isolated well are the same.
+gm times R of the first slow NMOS and its rsil bar is 0.005, so the bar
+changes the delay by well under 1%; the comb study and the sizing loop are to
+size it.
 
-Crossings are interpolated at a 1 ps maximum step. On the extracted netlist
-at tt, ``pair_load_dlys`` at a 0.1 ps step moved no delay by more than
-0.015 ps against the 1 ps step (the chain rise at 20 ps and -0.4 V). The
-0.1 ps run took 882 s on one core, against 102 s at 1 ps.
+The pattern spread stays under 0.1 ps at both corners with the edges spaced
+by 550 ps, the extracted tt pair delay, against 20.9 ps and 92.1 ps for the
+first pd_dlys_1. The static current is the leakage of its devices; the first
+pd_dlys_1 drew 19.4 uA at tt in its bias branch.
+
+The test ``test_delay_pair_hand.py`` checks the mirror-starved pair delay by
+hand and runs on the first pd_dlys_1's schematic (``study/memory/e3_10.toml``);
+it does not apply to the degenerated stage. D3n's last slow stage is compared
+with its held current in ``test_delay_memory.py`` (section 4.4), which stands
+as an expected failure. On the first pd_dlys_1's extracted netlist at tt,
+``pair_load_dlys`` at a 0.1 ps step moved no delay by more than 0.015 ps
+against the 1 ps step; that was not repeated on the degenerated cell.
+
+4.7 Comparison with the kit
+---------------------------
+
+The bench ``kit_compare`` holds two pd_dlys_1 in series, one non-inverting
+delay with ``VBN`` at 0 V, beside the kit's sg13g2_dlygate4sd1_1, each from
+its ``signoff extract`` netlist and driven by the same 50 ps ramp (section 3).
+The figures below are those of ``signoff run signoff/plumb.toml`` on commit
+e6612c3. Delays are the mean of rise and fall, and energy is per output
+transition into 10 fF less leakage and the load's CV\ :sup:`2`.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 12 10 12 12 10
+
+   * - Figure
+     - pair tt
+     - sd1_1 tt
+     - ratio tt
+     - pair ss
+     - sd1_1 ss
+     - ratio ss
+   * - Delay into 10 fF (ps)
+     - 563.1
+     - 163.3
+     - 3.45
+     - 927.8
+     - 253.9
+     - 3.65
+   * - Delay into four inverters (ps)
+     - 571.4
+     - 182.4
+     - 3.13
+     - 939.6
+     - 281.0
+     - 3.34
+   * - Energy into 10 fF (fJ)
+     - 82.3
+     - 12.7
+     - 6.46
+     - 65.6
+     - 10.4
+     - 6.33
+   * - Leakage (nW)
+     - 1.46
+     - 0.16
+     - 
+     - 8.42
+     - 0.90
+     - 
+   * - Area (um2)
+     - 219.34
+     - 14.52
+     - 
+     - 
+     - 
+     - 
+
+The pair is 3.45 times as slow as one kit gate at tt and takes 6.5 times its
+energy and 15.1 times its area (7.56 times that of two kit gates, goal
+``dlys_1_area_to_dlygate4sd1_1``). The FO4 load is four pd_inv_1 on the pair
+and four sg13g2_inv_2 on the kit gate. The kit gate has no back-gate: its
+delay cannot be trimmed, and two of them in series keep a rise/fall difference
+of 35 ps at tt in the memory study (section 4.4).
 
 5 Timing views
 ==============
@@ -805,7 +916,7 @@ the project's ngspice driver, by the method of the plumb-delay
 characterisation, section 2.
 pd_dlys_1 is characterised with ``VBN`` at 0 V. The figures below are the
 tables' entries at the reference point, 0.05 ns input transition into 5 fF,
-from ``make lib`` on commit 52c224e. Energy is the sum of the rise and fall
+from ``make lib`` on commit e6612c3. Energy is the sum of the rise and fall
 internal energy.
 
 .. list-table::
@@ -819,42 +930,46 @@ internal energy.
      - pd_dlys_1 ss
    * - Rise / fall delay (ps)
      - 34.7 / 34.8
-     - 143.0 / 140.7
+     - 298.4 / 263.1
      - 45.4 / 45.3
-     - 225.3 / 229.9
+     - 476.2 / 439.2
    * - Rise / fall transition (ps)
      - 22.7 / 19.3
-     - 21.1 / 18.8
+     - 18.2 / 18.2
      - 28.1 / 24.6
-     - 34.1 / 32.0
+     - 28.2 / 29.8
    * - Internal energy (fJ)
      - 5.50
-     - 46.59
+     - 75.21
      - 4.73
-     - 36.94
+     - 60.12
    * - Input capacitance (fF)
      - 5.82
-     - 6.95
+     - 9.23
      - 5.60
-     - 6.81
+     - 8.98
    * - Leakage, mean of states
      - 111 pW
-     - 23.05 uW
+     - 732 pW
      - 612 pW
-     - 10.40 uW
+     - 4.21 nW
+
+One pd_dlys_1's rise and fall differ by 35 ps at tt, because its rising and
+falling outputs take different edges through the slow stages; a pair in
+series takes one of each, and the pair's rise and fall agree within 2 ps
+(section 4.6).
 
 6 Sign-off status
 =================
 
-``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the CI run of a
-fresh clone of commit 7e43db6 its drc, lvs, pex, lef, abutment,
-original, logic, liberty, arcs, rebuilt and lock checks pass for pd_inv_1,
-pd_dlys_1, pd_tap_1 and pd_fill_1 at tt and ss. The routed check passes on
-the delay-path block, which places all four cells with the clock and data
-delay cells side by side (the plumb-delay delay-path block). The faults
-``body_to_vss``, ``nbulay_dropped``, ``edge_tables_swapped``,
-``bias_buffered`` and ``strap_full_width`` are caught, and the kit
-comparison rows and the met pd_dlys_1 rows of the spec check pass.
-pd_dlyl_1, the comb study, the sizing loop and their faults are open, each
-with a row and its reason in ``signoff/pending``, and so are the
-pattern-spread and VDD-sensitivity rows of pd_dlys_1.
+``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the run on
+commit e6612c3 its drc, lvs, pex, lef, abutment, original, logic, liberty,
+arcs, rebuilt and lock checks pass for pd_inv_1, pd_dlys_1, pd_tap_1 and
+pd_fill_1 at tt and ss. The routed check passes on the delay-path block,
+which places all four cells with the clock and data delay cells side by side
+(the plumb-delay delay-path block). The faults ``body_to_vss``,
+``nbulay_dropped``, ``edge_tables_swapped``, ``bias_buffered`` and
+``strap_full_width`` are caught, and every pd_dlys_1 row and the kit
+comparison rows of the spec check pass. pd_dlyl_1, the comb study, the sizing
+loop and their faults are open, each with a row and its reason in
+``signoff/pending``.

@@ -168,23 +168,23 @@ def test_strip_just_short_of_two_pitches_gets_two_contacts(horizontal):
 # ------------------------------------------------------------------------------
 
 def test_output_inverter_in_one_finger():
-    inverter = delaycell.inverter({"wn": 1.15, "wp": 2.3, "fingers": 1}, "x")
+    inverter = delaycell.inverter({"wn": 1.15, "wp": 2.25, "fingers": 1}, "x")
     assert inverter["count"] == 1
-    assert (inverter["n"].w, inverter["p"].w) == (1.15, 2.3)
+    assert (inverter["n"].w, inverter["p"].w) == (1.15, 2.25)
 
 
 def test_output_inverter_in_two_fingers():
-    assert delaycell.C_FINGER_P_MAX == pytest.approx(2.315)
+    assert delaycell.C_FINGER_P_MAX == pytest.approx(2.26)
     inverter = delaycell.inverter({"wn": 1.2, "wp": 2.4, "fingers": 2}, "x")
     assert inverter["p"].fingers == inverter["n"].fingers == 2
     assert (inverter["n"].w, inverter["p"].w) == (0.6, 1.2)
 
 
-def test_output_pmos_past_the_tie_limit_fails():
-    # One finger over C_FINGER_P_MAX would take the pSD into the VDD tie.
-    delaycell.inverter({"wn": 1.2, "wp": 2.315, "fingers": 1}, "x")
-    with pytest.raises(delaycell.LayoutError, match="x PMOS: 1 fingers of 2.320"):
-        delaycell.inverter({"wn": 1.2, "wp": 2.32, "fingers": 1}, "x")
+def test_output_pmos_past_the_band_limit_fails():
+    # One finger over C_FINGER_P_MAX would come within PNP_CLEAR of the nBuLay band.
+    delaycell.inverter({"wn": 1.2, "wp": 2.26, "fingers": 1}, "x")
+    with pytest.raises(delaycell.LayoutError, match="x PMOS: 1 fingers of 2.265"):
+        delaycell.inverter({"wn": 1.2, "wp": 2.265, "fingers": 1}, "x")
 
 
 def test_output_inverter_in_three_fingers_fails():
@@ -192,15 +192,16 @@ def test_output_inverter_in_three_fingers_fails():
         delaycell.inverter({"wn": 1.2, "wp": 2.4, "fingers": 3}, "out_2")
 
 
-def test_drawn_output_pmos_stays_under_the_vdd_tie(spec):
+def test_drawn_output_pmos_stays_under_the_band(spec):
     moved = copy.deepcopy(spec)
-    moved["output"][1] |= {"wn": 1.15, "wp": 2.315, "fingers": 1}
+    moved["output"][1] |= {"wn": 1.15, "wp": 2.26, "fingers": 1}
     canvas = delaycell.draw(moved)
     gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
     upper = [box for box in (p.bbox().to_dtype(tpl.DBU) for p in gates.each())
              if box.bottom == pytest.approx(delaycell.P_BOTTOM)]
+    assert max(box.top for box in upper) <= delaycell.NBL_BAND - delaycell.PNP_CLEAR + 1e-6
     assert max(box.top for box in upper) <= delaycell.VDD_TAP[0] - rules.PSD_NW_N_SPACE - rules.PSD_PGATE_ENC + 1e-6
-    assert [round(box.height(), 3) for box in upper].count(2.315) == 1
+    assert [round(box.height(), 3) for box in upper].count(2.26) == 1
 
 
 # ------------------------------------------------------------------------------
@@ -252,6 +253,22 @@ def test_isolation_margins_to_the_vss_edge(drawn):
     assert dbox(region(drawn, "NWell")).bottom == pytest.approx(rules.NW_SPACE_OTHER / 2)
 
 
+def isolated_nbulay(canvas):
+    """The nBuLay under the isolated well, without its band under VDD."""
+    below = kdb.Region(kdb.DBox(-1, -1, 100, delaycell.NBL_BAND - 0.01).to_itype(tpl.DBU))
+    return dbox(region(canvas, "nBuLay") & below)
+
+
+def test_nbulay_band_spans_the_cell_under_vdd(drawn):
+    width = dbox(region(drawn, "prBoundary")).width()
+    band = region(drawn, "nBuLay") & kdb.Region(kdb.DBox(-1, delaycell.NBL_BAND, 100, 8).to_itype(tpl.DBU))
+    assert band.count() == 1
+    box = dbox(band)
+    assert (box.left, box.right) == (0, pytest.approx(width))
+    assert (box.bottom, box.top) == (pytest.approx(delaycell.NBL_BAND), pytest.approx(tpl.rails()[1].top))
+    assert region(drawn, "nBuLay").count() == 1
+
+
 def isolated_gates(canvas):
     gates = region(canvas, "GatPoly") & region(canvas, "Activ")
     return gates & (region(canvas, "nBuLay") - region(canvas, "NWell"))
@@ -268,7 +285,8 @@ def test_isolated_devices_inside_the_nbulay(drawn):
 def test_pmos_keep_off_the_drawn_nbulay(drawn):
     # Magic reads P+ diffusion over a narrow drawn nBuLay in NWell as a pnpMPA.
     pdiff = region(drawn, "Activ") & region(drawn, "pSD") & region(drawn, "NWell")
-    assert (pdiff & region(drawn, "nBuLay")).is_empty()
+    clear = round(delaycell.PNP_CLEAR / tpl.DBU) - 1
+    assert (pdiff.sized(clear) & region(drawn, "nBuLay")).is_empty()
     assert pdiff.count() == 5
 
 
@@ -282,7 +300,7 @@ def test_moved_sizes_move_the_devices(spec):
     gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
     slow = [p.bbox().to_dtype(tpl.DBU) for p in gates.each()]
     assert sorted(round(box.height(), 3) for box in slow if box.bottom == pytest.approx(delaycell.P_BOTTOM)
-                  and box.left > dbox(region(canvas, "nBuLay")).right).count(1.1) == 3
+                  and box.left > isolated_nbulay(canvas).right).count(1.1) == 3
 
 
 def test_isolated_nmos_in_two_fingers_fails_by_name(spec):

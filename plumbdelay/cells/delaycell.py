@@ -62,7 +62,13 @@ N_TOP          = tpl.NWELL_EDGE - r.NW_N_SPACE                 # 3.05
 P_BOTTOM       = tpl.NWELL_EDGE + r.NW_P_ENC                   # 3.67
 MID_PAD        = (3.28, 3.44)                                  # gate contact row
 C_FINGER_N_MAX = N_TOP - 0.765
-C_FINGER_P_MAX = VDD_TAP[0] - r.PSD_NW_N_SPACE - r.PSD_PGATE_ENC - P_BOTTOM
+# A band of nBuLay runs the full width of the cell under the VDD rail, from
+# 1 um under the NWell top, where the nBuLay that the kit derives in the upper
+# half of a row ends. It meets the band of a delay cell mirrored across VDD at
+# any offset, where the ends of two isolated wells would leave an NBL.b notch.
+# Every PMOS keeps PNP_CLEAR below it.
+NBL_BAND       = tpl.rails()[1].top - 1.0                      # 6.03
+C_FINGER_P_MAX = min(VDD_TAP[0] - r.PSD_NW_N_SPACE - r.PSD_PGATE_ENC, NBL_BAND - PNP_CLEAR) - P_BOTTOM
 
 # The slow PMOS take their gate contacts 0.27 um further from the active than
 # Cnt.e asks, so that a Via1 on the gate bar clears the source columns above.
@@ -455,7 +461,7 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     # Slow NMOS in a row in the isolated well, gate contacts on top. The hole
     # ends 1 um under the NWell top, where the derived nBuLay above it starts
     # in a row mirrored across VDD.
-    ptap_top = vdd.top - 1.0 - r.NW_ISO_SPACE
+    ptap_top = NBL_BAND - r.NW_ISO_SPACE
     n_largest = (ptap_top - TAP_HEIGHT - r.GAT_ACT_SPACE - r.CNT_GAT_ENC - r.CNT_SIZE - r.CNT_GAT_ACT
                  - ISO_DEVICE_Y)
     x = iso_x + ISO_PTAP + TAP_HEIGHT + r.PSD_PWELL_ENC + r.PSD_N_SPACE
@@ -529,7 +535,8 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
                           (iso_x, NWELL_BOTTOM, iso_right, tpl.NWELL_EDGE + 0.01))
     nwell -= canvas.region(hole)
     canvas.polygon("NWell", nwell.merged())
-    canvas.box("nBuLay", iso_x + ISO_NBL, NBL_BOTTOM, nbl_right, vdd.top)
+    canvas.polygon("nBuLay", canvas.region((iso_x + ISO_NBL, NBL_BOTTOM, nbl_right, vdd.top),
+                                           (0, NBL_BAND, width, vdd.top)).merged())
 
     # ntap ring on VDD
     canvas.box("Activ", ntap_left, ntap_bottom, ntap_left + TAP_HEIGHT, VDD_TAP[1])
