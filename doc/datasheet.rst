@@ -38,7 +38,7 @@ fits inside a delay cell.
 The cells drawn so far are listed below with the kit cell that each is
 compared with. Areas are those of signoff's lvs check in the CI run on commit
 c4ed27b (``signoff run signoff/plumb.toml``), and for pd_dlys_1 in the run on
-commit e6612c3. The kit area is the cell's size in the kit's LEF.
+commit 64c20ea. The kit area is the cell's size in the kit's LEF.
 
 .. list-table::
    :header-rows: 1
@@ -295,7 +295,7 @@ forward end, which is set in the cell's sizes file (``vbn_forward``, 0.55 V
 for pd_dlys_1) as the greatest 50 mV step at which the body current of one
 cell stays under 1 uA at ss. On the extracted pd_dlys_1 the body current at
 0.55 V is 0.800 uA at ss and 0.0003 uA at tt (row ``body_current_dlys``, at
-most 1 uA, ``signoff run signoff/plumb.toml`` on commit e6612c3). In the
+most 1 uA, ``signoff run signoff/plumb.toml`` on commit 64c20ea). In the
 memory study D3n reached 1 uA near 0.558 V at ss in schematic.
 
 .. list-table::
@@ -665,8 +665,17 @@ different nets), and its NWell starts 0.90 um above it for NW.b1. The nBuLay
 rises to the NWell top, and the NWell hole stops 1.0 um inside the drawn
 nBuLay's left and right edges and under its top, because the kit's deck
 derives nBuLay 1 um inside any NWell over 3 um wide and a gap between the two
-fails NBL.b. The slow PMOS keep 0.10 um clear of the drawn nBuLay, because
-Magic reads P+ diffusion over a narrow nBuLay as the emitter of a pnpMPA.
+fails NBL.b. A band of nBuLay runs the whole width of the cell from 6.03 um
+to the NWell top, where the nBuLay that the deck derives in the upper half of
+a row ends. Without it, a delay cell under a copy mirrored across VDD and
+shifted by 15 to 18 sites leaves NBL.b notches between the ends of the two
+isolated wells (y = 6.41 to 7.03 um). signoff's abutment check sets a cell
+over itself at the same x only, so ``make stacked`` places pd_dlys_1 over and
+under a copy of itself across VDD and across VSS, at every site offset and in
+every flip (536 pairs in fill), and runs the kit's DRC on them. Every PMOS
+keeps 0.10 um clear of the drawn nBuLay, because Magic reads P+ diffusion
+over a narrow nBuLay as the emitter of a pnpMPA, so a PMOS finger of the
+upper half is at most 2.26 um.
 Only the slow NMOS need the isolation, so the output inverters stand beside
 the ring over the substrate and the slow PMOS in the upper half beside it.
 That meets the aim of 40 sites or fewer; the architecture foresaw 21 to 25
@@ -686,23 +695,26 @@ sliver across the VSS rail.
 
 pd_dlys_1 passes signoff's drc, lvs, pex, lef, abutment (every row cell in
 every flip) and original checks, and the block routes with it (check
-``routed``), in ``signoff run signoff/plumb.toml`` on commit e6612c3. The
+``routed``), in ``signoff run signoff/plumb.toml`` on commit 64c20ea, and
+``make stacked`` passes it on the same commit. The
 planted layout faults are caught there by lvs: ``body_to_vss`` moves the ptap
 ring's ``VBN`` riser onto the VSS rail, and ``nbulay_dropped`` leaves the
 nBuLay out. The kit's DRC passes the cell without its nBuLay, and LVS catches
 it only because the VSS ties under the output inverters reach the ptap ring
 through the substrate. ``strap_full_width`` runs the strap to both cell edges
 and is caught by the block's routed LVS, where a clock and a data delay cell
-abut.
+abut. ``nbulay_band_dropped`` leaves the band out and is caught by
+``make stacked`` alone.
 
 4.6 Extracted figures
 ---------------------
 
 The figures below compare pd_dlys_1's extracted netlist (``signoff run
-signoff/plumb.toml`` on commit e6612c3, decks and logs in
-``build/signoff/plumb/spec``) with its schematic (``signoff sim
+signoff/plumb.toml`` on commit 64c20ea, decks and logs in
+``build/signoff/plumb/spec``, the same figures as the run on commit e6612c3
+before the nBuLay band) with its schematic (``signoff sim
 signoff/plumb.toml pair_dlys sens_dlys pair_load_dlys energy_dlys pattern_dlys
---schematic --corner tt,ss`` on the same commit), and with the first
+--schematic --corner tt,ss`` on commit e6612c3), and with the first
 pd_dlys_1 extracted (run on commit 58693ad, its pattern spread from
 ``signoff sim`` on commit c49d377). The in-chain mismatch and the two terms
 are those of ``pair_load_dlys``, whose chains run at both ramps and all three
@@ -850,7 +862,7 @@ The bench ``kit_compare`` holds two pd_dlys_1 in series, one non-inverting
 delay with ``VBN`` at 0 V, beside the kit's sg13g2_dlygate4sd1_1, each from
 its ``signoff extract`` netlist and driven by the same 50 ps ramp (section 3).
 The figures below are those of ``signoff run signoff/plumb.toml`` on commit
-e6612c3. Delays are the mean of rise and fall, and energy is per output
+64c20ea. Delays are the mean of rise and fall, and energy is per output
 transition into 10 fF less leakage and the load's CV\ :sup:`2`.
 
 .. list-table::
@@ -916,7 +928,7 @@ the project's ngspice driver, by the method of the plumb-delay
 characterisation, section 2.
 pd_dlys_1 is characterised with ``VBN`` at 0 V. The figures below are the
 tables' entries at the reference point, 0.05 ns input transition into 5 fF,
-from ``make lib`` on commit e6612c3. Energy is the sum of the rise and fall
+from ``make lib`` on commit 64c20ea. Energy is the sum of the rise and fall
 internal energy.
 
 .. list-table::
@@ -963,13 +975,15 @@ series takes one of each, and the pair's rise and fall agree within 2 ps
 =================
 
 ``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the run on
-commit e6612c3 its drc, lvs, pex, lef, abutment, original, logic, liberty,
+commit 64c20ea its drc, lvs, pex, lef, abutment, original, logic, liberty,
 arcs, rebuilt and lock checks pass for pd_inv_1, pd_dlys_1, pd_tap_1 and
 pd_fill_1 at tt and ss. The routed check passes on the delay-path block,
 which places all four cells with the clock and data delay cells side by side
 (the plumb-delay delay-path block). The faults ``body_to_vss``,
-``nbulay_dropped``, ``edge_tables_swapped``, ``bias_buffered`` and
-``strap_full_width`` are caught, and every pd_dlys_1 row and the kit
+``nbulay_dropped``, ``nbulay_band_dropped``, ``edge_tables_swapped``,
+``bias_buffered`` and ``strap_full_width`` are caught, and every pd_dlys_1 row and the kit
 comparison rows of the spec check pass. pd_dlyl_1, the comb study, the sizing
 loop and their faults are open, each with a row and its reason in
-``signoff/pending``.
+``signoff/pending``. The row ``abutment:stacked_rows`` stays open there,
+because signoff's abutment check cannot place a cell over a shifted copy of
+itself, and ``make stacked`` stands in for it in CI.

@@ -47,13 +47,13 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Sections 2 and 3. The NWell edge stays at 3.36 um at both cell sides, the isolated well crosses the mid-line inside delay cells with its ring on VDD, and delay cells are at least 5 um wide.
      - DRC of the empty isolation ring, alone and abutted to a flipped copy, then signoff drc and abutment on pd_dlys_1
-     - Built in issue 13. The empty isolation of pd_dlys_1 passed the kit's DRC alone and abutment beside pd_inv_1, pd_tap_1, pd_fill_1 and itself in every flip (``make isolation``, ``runs/isolation_drc.md``, commit 1b81dac). pd_dlys_1 passes signoff's drc and abutment in the run on commit 58693ad. Its isolated well crosses the mid-line, and the cell is 30.72 um wide.
+     - Built in issue 13. The empty isolation of pd_dlys_1 passed the kit's DRC alone and abutment beside pd_inv_1, pd_tap_1, pd_fill_1 and itself in every flip (``make isolation``, ``runs/isolation_drc.md``, commit 1b81dac). The redrawn pd_dlys_1 (D3n) passes signoff's drc and abutment in the run on commit 64c20ea. Its isolated well crosses the mid-line, and the cell is 16.32 um wide. A copy mirrored across VDD 15 to 18 sites over left NBL.b notches that signoff's abutment array does not place, so an nBuLay band now runs under VDD across the cell, and ``make stacked`` checks every offset and flip with the kit's DRC (fault ``nbulay_band_dropped``).
    * - 2
      - A full-width ``VBN`` strap joins the back-gates of neighbouring delay cells of different paths.
      - high
      - Sections 2 and 5. The strap is 0.20 um wide and ends 0.16 um short of each cell side. The block has two bias ports, with cells of both paths side by side.
      - Routed LVS of the block (signoff routed) with ``VBN_CLK`` and ``VBN_DATA``
-     - The strap is set in the template of issue 2, and pd_dlys_1 draws it 0.16 um short of each side (test ``test_vbn_strap_on_metal3_short_of_the_sides``; signoff's lef check passes on commit 58693ad). The block of ``block/`` abuts a clock and a data delay cell in four rows, and signoff's routed check passes it in the CI run of commit 7e43db6. The fault ``strap_full_width`` runs the strap to both edges, and the routed LVS then finds ``VBN_CLK`` and ``VBN_DATA`` shorted.
+     - The strap is set in the template of issue 2, and pd_dlys_1 draws it 0.16 um short of each side (test ``test_vbn_strap_on_metal3_short_of_the_sides``; signoff's lef check passes on commit 64c20ea). The block of ``block/`` abuts a clock and a data delay cell in four rows, and signoff's routed check passes it in the CI run of commit 7e43db6. The fault ``strap_full_width`` runs the strap to both edges, and the routed LVS then finds ``VBN_CLK`` and ``VBN_DATA`` shorted.
    * - 3
      - A candidate with moved sizes fails LVS against a fixed hand-written schematic, and parallel extractions can write one output.
      - high
@@ -71,13 +71,13 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 7.2. The pair is measured inside a chain of four equal cells driven by pd_inv_1, at 0.1 ps resolution, and the 2 ps figure comes only from the bench.
      - Benches ``pair_dlys`` and ``pair_dlyl`` at tt and ss, and a hand calculation of the pair delay in the tests
-     - Built in issues 12 and 13 for pd_dlys_1. ``pair_dlys`` runs in every signoff run since pd_dlys_1 was drawn, and its pair mismatch is 0.11 ps at tt and 1.01 ps at ss on the extracted netlist (row ``pair_match_dlys``, run on commit 58693ad). The hand calculation in ``test_delay_pair_hand.py`` gives 231.9 ps against the bench's 266.8 ps at tt (13% low, within its 25% bound). ``pair_dlyl`` comes with pd_dlyl_1 and stands in ``signoff/pending``. Case 9.1 adds the loaded bench ``pair_load_dlys``.
+     - Built in issues 12 and 13 for pd_dlys_1. ``pair_dlys`` runs in every signoff run since pd_dlys_1 was drawn, and its pair mismatch is 0.002 ps at tt and 0.000 ps at ss on the extracted D3n (row ``pair_match_dlys``, run on commit 64c20ea), against 0.11 and 1.01 ps for the first pd_dlys_1 (commit 58693ad). The hand calculation in ``test_delay_pair_hand.py`` is of the mirror-starved stage and runs on the first pd_dlys_1's schematic, where it gave 231.9 ps against the bench's 266.8 ps extracted at tt (13% low, within its 25% bound); it does not apply to D3n. ``pair_dlyl`` comes with pd_dlyl_1 and stands in ``signoff/pending``. Case 9.1 adds the loaded bench ``pair_load_dlys``.
    * - 6
      - An rsil comb is at most about 1.4 squares (11 ohm) against 1/gm of about 2.5 kohm, so gm x R is at most about 0.006 and the comb barely degenerates.
      - high
      - Section 8.1. The delay cells report gm x R, and the datasheet states how much the comb changes delay and VDD sensitivity. The comb requirement stands.
      - ``sens_CELL`` prints gm x R, and the full loop run reports the effect of the comb
-     - ``sens_dlys`` prints ``gm_r`` since issue 13: 0.0018 at tt and 0.0015 at ss on the extracted pd_dlys_1 (run on commit 58693ad), checked against gm from the operating point times the resistor's V/I in ``test_delay_figures.py``. The full loop run is issue 7 and is not built yet.
+     - ``sens_dlys`` prints ``gm_r`` since issue 13: 0.0051 at tt and 0.0044 at ss on the extracted D3n (run on commit 64c20ea), 0.0018 and 0.0015 on the first pd_dlys_1 (commit 58693ad), checked against gm from the operating point times the resistor's V/I in ``test_delay_figures.py``. The full loop run is issue 7 and is not built yet.
    * - 7
      - The 5% comparison leaves out the rsil end resistance (0.64 to 2.6 times the body), contacts and Metal1. A 1% acceptance on a 6.56-square L-bend bounds the corner value only to about 12%.
      - high
@@ -95,7 +95,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 7.2. The forward end of the trim span keeps the body current under 1 uA per cell at ss.
      - ``sens_CELL`` prints the body current at the forward end
-     - Built in issue 13. The forward end is 0.5 V, and ``sens_dlys`` reads 0.318 uA of body current at ss on the extracted pd_dlys_1 (row ``body_current_dlys``, at most 1 uA, run on commit 58693ad).
+     - Built in issue 13. The forward end of D3n is 0.55 V, and ``sens_dlys`` reads 0.800 uA of body current at ss on the extracted pd_dlys_1 (row ``body_current_dlys``, at most 1 uA, run on commit 64c20ea); the first pd_dlys_1 read 0.318 uA at 0.5 V (commit 58693ad).
    * - 10
      - The straight-bar fallback cannot reach comb values. A bar needs 0.5 um of RES length, so R x w is at least 12.5 ohm um, and only 17 of 294 sweep points can be matched within 5 um.
      - high
@@ -138,7 +138,7 @@ The entry for the case is given below.
    * - Fix in the design
      - The chain row stays. The configuration adds the rows ``loaded_match_dlys`` and ``loaded_match_dlyl`` (figure ``loaded_mismatch_ps`` of the benches ``pair_load_dlys`` and ``pair_load_dlyl``, at most 2 ps). Each bench drives a pair with pd_inv_1 and loads its output from 1 to 10 fF, over the input slews and the trim span, at tt and ss. The rule is written into the delay cells' section of the datasheet, and the sizing loop is to use the loaded figure.
    * - Status
-     - Built for pd_dlys_1 in issues 12 and 13. ``loaded_match_dlys`` reads 1.88 ps at tt and 0.99 ps at ss on the extracted netlist (run on commit 58693ad). ``loaded_match_dlyl`` stands on the pending list until pd_dlyl_1 is drawn.
+     - Built for pd_dlys_1 in issues 12 and 13. ``loaded_match_dlys`` reads 1.87 ps at tt and 1.84 ps at ss on the extracted D3n (run on commit 64c20ea), and read 1.88 and 0.99 ps on the first pd_dlys_1 (commit 58693ad). ``loaded_match_dlyl`` stands on the pending list until pd_dlyl_1 is drawn.
 
 4 Review of the delay-cell topology
 ===================================
@@ -169,13 +169,13 @@ corner rows. The schematic figures quoted are those of the topology study
      - high
      - Sections 2 and 3. Margins set by the different-net rules, the cell re-based to about 21 to 25 sites, the empty isolation run through DRC and abutment before sizing.
      - DRC and abutment of the empty isolation beside every row cell in every flip, then signoff drc and abutment on pd_dlys_1
-     - Built in issue 13. The empty isolation with nBuLay 1.60 um and NWell 0.90 um above the VSS edge passed DRC and abutment beside every row cell in every flip (``runs/isolation_drc.md``, commit 1b81dac), and pd_dlys_1 passes signoff's drc and abutment on commit 58693ad. The cell is 64 sites wide, not 21 to 25, because the study's sizes have long gates and need a tall PMOS well beside the isolated one.
+     - Built in issue 13. The empty isolation with nBuLay 1.60 um and NWell 0.90 um above the VSS edge passed DRC and abutment beside every row cell in every flip (``runs/isolation_drc.md``, commit 1b81dac). The first pd_dlys_1 passed signoff's drc and abutment on commit 58693ad at 64 sites, because its long-gate sizes needed a tall PMOS well beside the isolated one. The redrawn D3n passes on commit 64c20ea at 34 sites, with only its three slow NMOS in the isolated well.
    * - 14
      - An X1 pin driver drifts apart in rise and fall between tt and ss and misses 2 ps at 10 fF, and a pin driver fed from the starved node loses its sharp input edge.
      - high
      - Section 7.1. The pin driver is fed from the first output inverter, never from the starved node, and is sized for a small rise-minus-fall slope at both corners.
      - The load term (10 fF less 0 fF) of ``pair_load_dlys`` at tt and ss
-     - Study built. pd_dlys_1's pin inverter is 1.6/2.8 um, and its load term is +1.15 ps at tt and +1.19 ps at ss in schematic (0.12 ps/fF), and +0.83 ps at tt and +0.54 ps at ss on the extracted netlist (run on commit 58693ad).
+     - Study built. The first pd_dlys_1's pin inverter was 1.6/2.8 um, and its load term +1.15 ps at tt and +1.19 ps at ss in schematic (0.12 ps/fF), and +0.83 ps at tt and +0.54 ps at ss on the extracted netlist (run on commit 58693ad). D3n's pin inverter is 1.4/2.3 um, and its load term is +1.10 ps at tt and +0.55 ps at ss extracted (run on commit 64c20ea).
    * - 15
      - The loop's weighted sum can keep a candidate above 2 ps over one below it.
      - medium
@@ -209,12 +209,13 @@ mismatch and trim rows by charge sharing, remembers edges for about 1.5 ns and
 follows VDD more than the kit's plain delay gates. The lock gained the rows
 ``pattern_spread_CELL`` (at most 2 ps) and ``supply_sens_CELL`` (at most
 2.0 %/% either way) for both delay cells, and the findings on the changed
-plan are entered below. On the extracted pd_dlys_1 the VDD sensitivity is
--2.50 %/% at tt and -2.79 %/% at ss (run on commit 58693ad), so that row and
-the pattern row stand in ``signoff/pending`` until the redrawn cell. The
-memory study (issue 18, ``runs/study_memory.md``) chose the degenerated stage
-D3n, which meets every row of section 7.2 in schematic at tt and ss, and
-issue 19 draws it.
+plan are entered below. On the extracted first pd_dlys_1 the VDD
+sensitivity was -2.50 %/% at tt and -2.79 %/% at ss (run on commit 58693ad).
+The memory study (issue 18, ``runs/study_memory.md``) chose the degenerated
+stage D3n, and pd_dlys_1 is now drawn to it. On its extracted netlist the VDD
+sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
+0.0004 ps and 0.071 ps, and every row of section 7.2 is met at both corners
+(run on commit 64c20ea).
 
 .. list-table::
    :header-rows: 1
@@ -243,7 +244,7 @@ issue 19 draws it.
      - medium
      - Section 7.2 and the lock. Spacings are set in ps from the cell's tt pair delay and used at every corner, and a swallowed or missing edge fails the row.
      - ``pattern_dlys`` at tt and ss with the same spacings
-     - Built in issue 18. The spacings are 1.5, 2, 3 and 6 times ``pair_delay_tt_ps`` of the cell's sizes file (267 ps for the first pd_dlys_1), the same ps at every corner (``test_deck_spacings_in_ps_at_every_corner``). Edges are measured by their count, so a swallowed edge leaves a measure without a crossing and voids the run, and the reduction fails on a missing or non-positive delay (``test_missing_edge_fails``, ``test_log_without_edge_fails``).
+     - Built in issue 18. The spacings are 1.5, 2, 3 and 6 times ``pair_delay_tt_ps`` of the cell's sizes file (267 ps for the first pd_dlys_1, 550 ps for D3n), the same ps at every corner (``test_deck_spacings_in_ps_at_every_corner``). Edges are measured by their count, so a swallowed edge leaves a measure without a crossing and voids the run, and the reduction fails on a missing or non-positive delay (``test_missing_edge_fails``, ``test_log_without_edge_fails``).
    * - 22
      - The pattern bench's run time is not in the CI budget. Five chains over up to 19.6 ns at ss are estimated at 70 to 140 s a corner for pd_dlys_1, and six loop evaluations could add 6 to 15 minutes on 2 cores.
      - medium

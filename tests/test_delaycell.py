@@ -303,10 +303,14 @@ def test_moved_sizes_move_the_devices(spec):
                   and box.left > isolated_nbulay(canvas).right).count(1.1) == 3
 
 
-def test_isolated_nmos_in_two_fingers_fails_by_name(spec):
+@pytest.mark.parametrize("stage, key, value, match", [
+    (0, "fingers", 2, "slow_n_1: 2 fingers"),
+    (1, "l", 0.13, "slow_n_2: L = 0.13"),
+])
+def test_undrawable_isolated_nmos_fails_by_name(spec, stage, key, value, match):
     moved = copy.deepcopy(spec)
-    moved["starved"]["stage"][0]["n"]["fingers"] = 2
-    with pytest.raises(delaycell.LayoutError, match="slow_n_1: 2 fingers"):
+    moved["starved"]["stage"][stage]["n"][key] = value
+    with pytest.raises(delaycell.LayoutError, match=match):
         delaycell.draw(moved)
 
 
@@ -316,13 +320,6 @@ def test_isolated_nmos_just_past_its_height_fails_by_name(spec):
     delaycell.draw(moved)
     moved["starved"]["stage"][2]["n"]["w"] = 1.44
     with pytest.raises(delaycell.LayoutError, match="slow_n_3: 1 fingers of 1.440 um are over"):
-        delaycell.draw(moved)
-
-
-def test_short_isolated_gate_fails_by_name(spec):
-    moved = copy.deepcopy(spec)
-    moved["starved"]["stage"][1]["n"]["l"] = 0.13
-    with pytest.raises(delaycell.LayoutError, match="slow_n_2: L = 0.13"):
         delaycell.draw(moved)
 
 

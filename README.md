@@ -33,10 +33,10 @@ folder or the path, and `make PYTHON311=/path/to/python3.11` names another.
 `make test` runs the unit tests, builds the cells and their LEF, extracts the
 cells, `sg13g2_inv_2` and `sg13g2_dlygate4sd1_1` with `signoff extract`,
 characterises the cells into Liberty and timed Verilog (`make lib`), places
-and routes the delay-path
-block (`make block`), runs the tests that simulate the extracted netlists, and
-checks the block's bias nets (`make bias`). Only a `signoff run` whose last line reads
-`SIGNOFF PASS` is signed off.
+and routes the delay-path block (`make block`), runs the tests that simulate
+the extracted netlists, checks the block's bias nets (`make bias`) and runs
+the kit's DRC on delay cells in mirrored rows (`make stacked`). Only a
+`signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
 
@@ -68,19 +68,24 @@ drew each cell and why.
 | cell      | function               | ports           | width    |
 |-----------|------------------------|-----------------|----------|
 | pd_inv_1  | Y = !A                 | A Y VDD VSS     | 3 sites  |
-| pd_dlys_1 | Y = !A, short delay    | A Y VBN VDD VSS | 64 sites |
+| pd_dlys_1 | Y = !A, short delay    | A Y VBN VDD VSS | 34 sites |
 | pd_tap_1  | well and substrate tap | VDD VSS         | 2 sites  |
 | pd_fill_1 | filler                 | VDD VSS         | 1 site   |
 
 pd_dlys_1 is drawn by `plumbdelay/cells/delaycell.py` from
 `cells/pd_dlys_1.toml`, the same sizes file that its schematic follows. Its
 isolated NMOS sit in an nBuLay with an NWell and ntap ring on VDD and a ptap
-ring on `VBN`, which reaches the cell only on the Metal3 strap. The command
-below draws the isolation alone, with no device, and runs signoff's drc and
-abutment on it beside the other row cells (`runs/isolation_drc.md`).
+ring on `VBN`, which reaches the cell only on the Metal3 strap. The first
+command below draws the isolation alone, with no device, and runs signoff's
+drc and abutment on it beside the other row cells (`runs/isolation_drc.md`).
+The second, part of `make test`, sets each delay cell over and under a copy
+of itself across VDD and VSS at every site offset and flip, and runs the
+kit's DRC on the pairs, because signoff's abutment check sets a cell over
+itself at the same x only.
 
 ```
 make isolation
+make stacked
 ```
 
 ## 4 Delay-cell studies
