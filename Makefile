@@ -184,8 +184,12 @@ stacked: cells | $(VENV)/installed
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
+# One worker a core. Each test file goes whole to one worker, so that a
+# module's simulated fixture runs once.
+JOBS ?= $(shell nproc)
+
 unit: venv
-	$(PYTHON) -m pytest -q -m "not built" tests
+	$(PYTHON) -m pytest -q -n $(JOBS) --dist loadfile -m "not built" tests
 
 built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests

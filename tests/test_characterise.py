@@ -360,6 +360,7 @@ GARBLED = [
     ("no_value.lib", "attribute area has no value"),
     ("area_twice.lib", "cell (tc_inv) gives area twice"),
     ("garbled_table.lib", "garbled number list '0.03, O.04'"),
+    ("no_index.lib", "cell_rise (delay_2x2) has no index_1"),
 ]
 
 
@@ -497,6 +498,18 @@ def test_verilog_exit_status(tmp_path):
     assert found.returncode == 1
     assert "stray_attribute.lib: a Liberty file holds exactly one library group" in found.stderr
     assert "Traceback" not in found.stderr
+
+
+def test_verilog_timing_without_related_pin(tmp_path, capsys):
+    # read whole, then refused where the arcs ask for the attribute
+    assert "related_pin" not in liberty.read(CASES / "no_related_pin.lib").one("cell", "tc_inv").one(
+        "pin", "Y").one("timing").attributes
+    out = tmp_path / "tc_inv.v"
+    arguments = ["--cell", "tc_inv", "--model", str(CASES / "tc_inv.v"), "--liberty",
+                 str(CASES / "no_related_pin.lib"), "--library", str(BASE), "--out", str(out)]
+    assert verilog.main(arguments) == 1
+    assert f"verilog: {CASES / 'no_related_pin.lib'}: timing () has no related_pin" in capsys.readouterr().err
+    assert not out.exists()
 
 
 def test_verilog_cell_not_in_liberty(written, tmp_path):

@@ -58,6 +58,53 @@ def test_wider_corner_value_raises_the_resistance():
 
 
 # ------------------------------------------------------------------------------
+# Outline
+# ------------------------------------------------------------------------------
+
+# N 3, S 1, L 2, Wm 0.4, Wend 0.5, pitch 1.4. Each bend's outer corner with
+# the directions into the film: B's left outer finger (-1) and B's finger 1
+# bend along the bottom at y = -1, A's fingers 0 and 2 along the top at y = 3.
+# The outer fingers bend on their inner side only.
+CORNERS_N3 = [
+    (1.0, -1.0, -1, 1),                         # finger -1, right end
+    (0.0, 3.0, 1, -1), (2.4, 3.0, -1, -1),      # finger 0, both ends
+    (1.4, -1.0, 1, 1), (3.8, -1.0, -1, 1),      # finger 1, both ends
+    (2.8, 3.0, 1, -1),                          # finger 2, left end
+]
+
+
+def test_corner_positions_by_hand():
+    comb = Comb(3, 1.0, 2.0, wm=0.4, wend=0.5, corner="square")
+    found = geo.outer_corners(comb)
+    assert len(found) == comb.corners
+    for (x, y, dx, dy), (ex, ey, edx, edy) in zip(found, CORNERS_N3):
+        assert (x, y) == pytest.approx((ex, ey))
+        assert (dx, dy) == (edx, edy)
+
+
+def polygon_area(points):
+    return abs(sum(x0 * y1 - x1 * y0 for (x0, y0), (x1, y1) in zip(points, points[1:] + points[:1]))) / 2
+
+
+def test_film_area_by_hand():
+    # Three 1 x 2 segments and strips 1.5, 2.4, 2.4 and 1.5 long, 1 high
+    square = Comb(3, 1.0, 2.0, wm=0.4, wend=0.5, corner="square")
+    assert polygon_area(geo.film(square)) == pytest.approx(6.0 + 7.8)
+    # less six triangles with legs of 0.6
+    chamfered = Comb(3, 1.0, 2.0, wm=0.4, wend=0.5, corner="chamfered")
+    assert polygon_area(geo.film(chamfered)) == pytest.approx(13.8 - 6 * 0.18)
+
+
+def test_chamfer_cuts_each_listed_corner():
+    comb = Comb(3, 1.0, 2.0, wm=0.4, wend=0.5, corner="chamfered")
+    vertices = {(round(x, 3), round(y, 3)) for x, y in geo.film(comb)}
+    for x, y, dx, dy in CORNERS_N3:
+        assert (round(x, 3), round(y, 3)) not in vertices
+        assert (round(x + dx * 0.6, 3), round(y, 3)) in vertices
+        assert (round(x, 3), round(y + dy * 0.6, 3)) in vertices
+
+
+# ------------------------------------------------------------------------------
 # Process bias
 # ------------------------------------------------------------------------------
 

@@ -191,6 +191,27 @@ def test_garbled_outline_raises(outline):
         solver.squares(outline, lambda x, y: "A" if x < 0 else "B", 1)
 
 
+@pytest.mark.parametrize("outline", [
+    [(0, 0), (5, 0), (5, 0), (5, 1), (0, 1)],
+    [(0, 0), (5, 0), (5, 1), (0, 1), (0, 1)],
+    [(0, 0), (5, 0), (5, 1), (0, 1), (0, 0)],
+], ids=["inside", "at_the_end", "closing"])
+def test_repeated_vertex_is_dropped(outline):
+    _, electrode_of = rectangle(5, 1)
+    assert solver.squares(outline, electrode_of, 0.1) == pytest.approx(5.0, rel=0.005)
+
+
+@pytest.mark.parametrize("outline", [
+    [("a", 0), (1, 0), (1, 1)],
+    [(0, 0), (1, 0, 2), (1, 1)],
+    [(0, 0), (None, 0), (1, 1)],
+    [(0, 0), "ab", (1, 1)],
+], ids=["letter", "three_numbers", "none", "string"])
+def test_vertices_that_are_no_numbers_raise(outline):
+    with pytest.raises(solver.SolverError, match="not a list of"):
+        solver.squares(outline, lambda x, y: "A" if x < 0 else "B", 0.1)
+
+
 def test_slanted_edge_raises():
     with pytest.raises(ValueError, match="45 degrees"):
         solver.squares([(0, 0), (2, 0), (0, 1)], lambda x, y: "A", 1)

@@ -269,3 +269,47 @@ def test_swallowed_edge_is_lost(message):
 def test_other_pattern_failures_stop_the_study(message):
     with pytest.raises(study.bench.BenchError):
         FailingRunner(message).pattern(None, "ss")
+
+
+# ------------------------------------------------------------------------------
+# Step check
+# ------------------------------------------------------------------------------
+
+class StepRunner(study.Runner):
+    """Hands back given loaded-pair figures: the 1 ps run, then the 0.1 ps run."""
+
+    def __init__(self, coarse, fine):
+        self.found = {"pair_load": coarse, "pair_load_fine": fine}
+        self.steps = {}
+
+    def deck(self, result, kind):
+        return Path("benches") / f"{kind}_dlys.sp"
+
+    def run(self, result, deck, corner, tag, params=None):
+        self.steps[tag] = (params or {}).get("tmax")
+        return dict(self.found[tag])
+
+
+STEP_RESULT = study.Result(candidate=None, source=Path("x.toml"), forward=0.55)
+
+
+# 21 fs on one delay and 5 fs on the other, each way round
+@pytest.mark.parametrize("rise, fall", [(100.021e-12, 200.005e-12), (100.005e-12, 200.021e-12)],
+                         ids=["worst_on_rise", "worst_on_fall"])
+def test_step_check_in_ps(rise, fall):
+    coarse = {"rise_r20_c0_v0": 100e-12, "fall_r20_c0_v0": 200e-12, "loaded_mismatch_ps": 1.9}
+    fine = {"rise_r20_c0_v0": rise, "fall_r20_c0_v0": fall, "loaded_mismatch_ps": 0.4}
+    runner = StepRunner(coarse, fine)
+    assert runner.fine(STEP_RESULT) == pytest.approx(0.021, abs=1e-6)
+    assert runner.steps == {"pair_load": None, "pair_load_fine": study.FINE_STEP}
+
+
+def test_step_check_fine_run_lacks_a_delay():
+    coarse = {"rise_r20_c0_v0": 100e-12, "fall_r20_c0_v0": 200e-12}
+    with pytest.raises(StudyError, match="lacks delays"):
+        StepRunner(coarse, {"rise_r20_c0_v0": 100e-12}).fine(STEP_RESULT)
+
+
+def test_step_check_without_delays():
+    with pytest.raises(StudyError, match="lacks delays"):
+        StepRunner({"loaded_mismatch_ps": 1.0}, {"loaded_mismatch_ps": 1.0}).fine(STEP_RESULT)

@@ -3,6 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import copy
+import subprocess
+import sys
 import tomllib
 from pathlib import Path
 
@@ -87,6 +89,19 @@ STAGE_2 = "[[starved.stage]]\nn = { w = 0.5, l = 0.35, fingers = 1 }\np = { w = 
 def test_bad_sizes_fail(tmp_path, old, new, message):
     with pytest.raises(delaycell.LayoutError, match=message):
         delaycell.read_sizes(write(tmp_path, sizes_text(**{old: new})))
+
+
+def test_sizes_without_path_exits_one(tmp_path):
+    # the module as make runs it
+    text = SIZES.read_text()
+    assert text.count('"klayout.db"') == 1
+    sizes = write(tmp_path, "\n".join(line for line in text.splitlines() if not line.startswith("path ")))
+    found = subprocess.run([sys.executable, "-m", "plumbdelay.cells.delaycell", str(sizes),
+                            "--out", str(tmp_path / "cell.gds")],
+                           cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert found.returncode == 1
+    assert found.stderr.splitlines() == [f"delaycell: {sizes}: drawn by 'None', not klayout.db"]
+    assert not (tmp_path / "cell.gds").exists()
 
 
 def test_pmos_length_defaults_to_the_least():

@@ -90,6 +90,28 @@ def test_place_keeps_both_copies_in_their_column(tmp_path):
         assert upper.bottom == lower.top
 
 
+def test_fill_holds_every_other_site_of_each_row(tmp_path):
+    # Both rows of a column tile it edge to edge: fill on every site but the
+    # delay cell's, so that both sides of each copy abut.
+    delay = cell_gds(tmp_path / "d.gds", "d", 3)
+    fill = cell_gds(tmp_path / "f.gds", "f", 1)
+    layout, placed = stacked.place(delay, fill)
+    top = layout.cell(stacked.TOP)
+    fill_index = layout.cell_by_name("f")
+    row = 2 * stacked.MARGIN + 3 * 3
+    for pair, column in placed:
+        boxes = [(inst.bbox(), inst.cell_index == fill_index) for inst in top.each_inst()
+                 if column.contains(inst.bbox().center())]
+        bottoms = sorted({box.bottom for box, _ in boxes})
+        assert len(bottoms) == 2, pair
+        for bottom in bottoms:
+            line = sorted((box for box in boxes if box[0].bottom == bottom), key=lambda item: item[0].left)
+            assert sum(is_fill for _, is_fill in line) == row - 3, pair
+            assert line[0][0].left == column.left and line[-1][0].right == column.right, pair
+            for (left, _), (right, _) in zip(line, line[1:]):
+                assert left.right == right.left, pair
+
+
 def test_place_without_a_gds_fails(tmp_path):
     fill = cell_gds(tmp_path / "f.gds", "f", 1)
     with pytest.raises(stacked.StackError, match="missing"):

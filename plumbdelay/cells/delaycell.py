@@ -784,13 +784,13 @@ def main(argv=None) -> int:
     parser.add_argument("--out", type=Path, required=True)
     parser.add_argument("--empty", action="store_true", help="draw the isolation without devices")
     args = parser.parse_args(argv)
-    write(read_sizes(args.sizes), args.out, args.empty)
+    try:
+        write(read_sizes(args.sizes), args.out, args.empty)
+    except LayoutError as error:
+        print(f"delaycell: {error}", file=sys.stderr)
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except LayoutError as error:
-        print(f"delaycell: {error}", file=sys.stderr)
-        sys.exit(1)
+    sys.exit(main())

@@ -320,8 +320,11 @@ def main(argv: list[str] | None = None) -> int:
     parser.add_argument("--out", type=Path, required=True, help="GDS file to write")
     args = parser.parse_args(argv)
 
-    spec = read_spec(args.sizes)
-    layout = build(spec)
+    try:
+        layout = build(read_spec(args.sizes))
+    except CellSpecError as error:
+        print(f"flexcell: {error}", file=sys.stderr)
+        return 1
     args.out.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(args.out))
     return 0

@@ -88,7 +88,11 @@ def model(source: Path, cell: str, lib: Path, found: list, transition: float, lo
 def write(source: Path, cell: str, lib: Path, library_file: Path, out: Path) -> None:
     library = read_library(library_file)
     transition, load = library.reference
-    found = arcs(liberty.read(lib), cell, transition, load)
+    try:
+        found = arcs(liberty.read(lib), cell, transition, load)
+    except LibertyError as error:
+        message = str(error)
+        raise LibertyError(message if message.startswith(f"{lib}: ") else f"{lib}: {message}") from None
     text = model(source, cell, lib, found, transition, load)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)

@@ -30,7 +30,9 @@ Both create `.venv` with the packages pinned in `requirements.lock` when it
 is missing or older than the lock. Python 3.11 is taken from pyenv's versions
 folder or the path, and `make PYTHON311=/path/to/python3.11` names another.
 
-`make test` runs the unit tests, builds the cells and their LEF, extracts the
+`make test` runs the unit tests, spread over the machine's cores by
+pytest-xdist (one worker a core, each test file on one worker, `make unit
+JOBS=1` for a serial run), builds the cells and their LEF, extracts the
 cells, `sg13g2_inv_2` and `sg13g2_dlygate4sd1_1` with `signoff extract`,
 characterises the cells into Liberty and timed Verilog (`make lib`), places
 and routes the delay-path block (`make block`), runs the tests that simulate
