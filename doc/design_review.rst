@@ -19,7 +19,10 @@ the architecture, and no requirement was eased. A later second review of the
 plan added case 9.1, which is entered in section 3, and the review of the
 delay-cell topology added findings 12 to 18, which are entered in section 4.
 The third review, of the delay cell's edge memory and supply sensitivity,
-added findings 19 to 23, which are entered in section 5.
+added findings 19 to 23, which are entered in section 5. The fourth, of the
+matched paths in the block, added findings 24 to 28 (section 6), and the
+fifth, of the next three work items, added findings 29 to 33 and a mutation
+draw over the unit tests (section 7).
 
 The status of a finding names the issue that builds the part holding its test
 or run. Issue 2 builds the template module, the first row cells (pd_inv_1,
@@ -257,3 +260,106 @@ sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
      - Section 9. The back-gate sensitivity is back in the weighted sum, and the trim range stays a first-tier row.
      - Loop test with the two candidates in both orders
      - Issue 7, not built yet.
+
+6 Review of matched paths in the block
+======================================
+
+At the fourth review the routed block held its clock path 11.7 ps (tt) and
+18.2 ps (ss) slower than its data path with equal bias, in OpenSTA with
+OpenRCX parasitics. The lock gained the rows ``block_skew`` and
+``block_crosstalk`` (each at most 2 ps), and the findings on the changed plan
+are entered below. Both rows stand in ``signoff/pending`` until the bench
+``block_skew`` is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 24
+     - A 2% agreement on path delay cannot catch an error as large as the 2 ps row. A bench that halves a 14 ps skew moves one path by 1.1%.
+     - high
+     - Section 7.3. The signed clock-minus-data difference of each edge must also agree with OpenSTA within 1 ps or 25%, compared on the faulted block of ``path_unmirrored``.
+     - The second-calculation test on the faulted block
+     - Issue 31, not built yet.
+   * - 25
+     - Catching ``path_unmirrored`` depends on the sign of the clean skew. A move worth 0.8 fF against a clean block 1.5 ps slower on the clock side reads 0.3 to 0.7 ps and passes.
+     - medium
+     - Section 7.3. The move's own shift exceeds 4 ps at tt (at least 1.8 fF), and the bench prints signed differences beside ``skew_ps``.
+     - signoff faults, ``path_unmirrored`` failing ``spec:block_skew``
+     - Issue 31, not built yet. ``fault:path_unmirrored`` stands in ``signoff/pending``.
+   * - 26
+     - The row cannot see coupling between the paths. A data edge opposite to the clock edge slowed the clock path by 19.7 ps at tt and 30.5 ps at ss.
+     - medium
+     - Section 7.3. Coupling is kept in the wires file, the bench also drives the inputs in opposite directions, and the row ``block_crosstalk`` holds the change to 2 ps.
+     - Bench ``block_skew``, figure ``crosstalk_ps``
+     - Issue 31, not built yet.
+   * - 27
+     - The mirror is not a symmetry of the supply grid or the ports. With the axis at 36.48 um the Metal4 straps fall 3.84 um from their mirror images, and the IO placer put the two bias ports on different edges.
+     - medium
+     - Section 7.3. The axis lies on a strap centre, the columns are shifted to put it there, ``delay_line.tcl`` stops when no such place exists, and the ports are placed as mirror images.
+     - The placement script's own test; ``block_skew`` on the routed block
+     - Issue 31, not built yet.
+   * - 28
+     - The fault's build can leave the clean wires file in place, and the flow's final report skips the SPEF silently when no RCX rules are set.
+     - low
+     - Section 7.3. The SPEF and the wires file are outputs of the block rule, removed with its work folder, and a missing SPEF stops the rule.
+     - signoff faults, ``path_unmirrored`` built by ``make block``
+     - Issue 31, not built yet.
+
+7 Review of the next three work items
+=====================================
+
+The fifth review read the drafts of the matched-paths, pd_dlyl_1 and logic
+cell items, and its findings are entered below. The same review drew 30
+single edits (seed 20261223) over the delay study, the comb geometry, solver
+and model, the stacked-abutment check and the Liberty reader on commit
+11f10da. The unit tests killed 22. One survivor is equivalent (an electrode
+probe at a quarter instead of half a grid step, where electrode ends lie on
+grid points), and the other seven each got a test in issue 30.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 29
+     - Re-sizing pd_inv_1 for its own FO4 balance breaks pd_dlys_1's loaded match, because pd_inv_1 drives every pair bench. The smallest split that meets a 5% balance (1.34 / 2.22 um) gives 2.53 / 3.29 ps at tt / ss.
+     - high
+     - pd_inv_1 is re-sized only together with a re-tune of pd_dlys_1 that keeps its rows, and the loaded pair is also reported with pd_inv_4 and sg13g2_inv_2 as drivers.
+     - ``pair_load_dlys`` in the whole signoff run; the stretch rows of the other drivers
+     - Issues 33 and 34, not built yet. pd_inv_1 keeps 1.26 / 2.30 um.
+   * - 30
+     - The driven-input FO4 balance depends on the driver's load. With 1, 2 or 4 cells on an sg13g2_inv_2 driver, pd_inv_1 reads 0.974, 0.909 and 0.849.
+     - medium
+     - Architecture section 3. The balance row is defined on the customary FO4 chain, with the kit cell on the same chain beside it.
+     - The kit comparison bench's chain, named in its title line
+     - Issue 33, not built yet.
+   * - 31
+     - The deck generator fixes the half period at 2 ns, so no pd_dlyl_1 that meets the twice-delay row can be measured at ss.
+     - medium
+     - The pd_dlyl_1 item derives every deck's half period and stop time from the cell's ``pair_delay_tt_ps``, and its candidates reach twice D3n's delay.
+     - A deck-generator test; the study's table for pd_dlyl_1
+     - Issue 32, not built yet.
+   * - 32
+     - An axis on a multiple of the Metal4 half pitch can map VDD straps onto VSS straps.
+     - medium
+     - Architecture section 7.3. The axis lies on a strap centre, and the placement test checks that every supply via has its mirror image.
+     - The placement script's own test; ``block_skew`` on the routed block
+     - Issue 31, not built yet.
+   * - 33
+     - CI would pass 60 minutes on 2 cores once pd_dlyl_1, eight row cells, the block fault and a six-evaluation loop are in.
+     - medium
+     - Each item records its stage times and keeps the 2-core sum under 50 minutes. The unit tests run over the cores, long benches split their points over two processes a corner, and the loop's CI evaluation count is set from the minutes left.
+     - ``runs/ci_time.csv`` after each item
+     - Unit tests over the cores built in issue 30 (pytest-xdist, one worker a core, each test file on one worker; stage times in ``runs/ci_time.csv``). The split benches and the loop's count come with issues 32 and 7.

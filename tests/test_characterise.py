@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import re
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
@@ -16,6 +14,7 @@ from plumbdelay.characterise import CharacteriseError, MeasureError
 from plumbdelay.views import liberty, verilog
 from plumbdelay.views.liberty import LibertyError
 from plumbdelay.views.verilog import VerilogError
+from tests.cases import run_module
 
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).resolve().parent / "cases" / "characterise"
@@ -490,11 +489,8 @@ def test_verilog_refuses_garbled_liberty(name, tmp_path, capsys):
 
 
 def test_verilog_exit_status(tmp_path):
-    # the module as make runs it
-    found = subprocess.run(
-        [sys.executable, "-m", "plumbdelay.views.verilog", "--cell", "tc_inv", "--model", str(CASES / "tc_inv.v"),
-         "--liberty", str(CASES / "stray_attribute.lib"), "--library", str(BASE), "--out", str(tmp_path / "x.v")],
-        cwd=ROOT, capture_output=True, text=True, timeout=120)
+    found = run_module("plumbdelay.views.verilog", "--cell", "tc_inv", "--model", CASES / "tc_inv.v",
+                       "--liberty", CASES / "stray_attribute.lib", "--library", BASE, "--out", tmp_path / "x.v")
     assert found.returncode == 1
     assert "stray_attribute.lib: a Liberty file holds exactly one library group" in found.stderr
     assert "Traceback" not in found.stderr

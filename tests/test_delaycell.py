@@ -3,8 +3,6 @@
 # ------------------------------------------------------------------------------
 
 import copy
-import subprocess
-import sys
 import tomllib
 from pathlib import Path
 
@@ -14,6 +12,7 @@ import pytest
 from plumbdelay import rules
 from plumbdelay import template as tpl
 from plumbdelay.cells import delaycell
+from tests.cases import run_module
 
 ROOT  = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "cells" / "pd_dlys_1.toml"
@@ -92,13 +91,10 @@ def test_bad_sizes_fail(tmp_path, old, new, message):
 
 
 def test_sizes_without_path_exits_one(tmp_path):
-    # the module as make runs it
     text = SIZES.read_text()
     assert text.count('"klayout.db"') == 1
     sizes = write(tmp_path, "\n".join(line for line in text.splitlines() if not line.startswith("path ")))
-    found = subprocess.run([sys.executable, "-m", "plumbdelay.cells.delaycell", str(sizes),
-                            "--out", str(tmp_path / "cell.gds")],
-                           cwd=ROOT, capture_output=True, text=True, timeout=120)
+    found = run_module("plumbdelay.cells.delaycell", sizes, "--out", tmp_path / "cell.gds")
     assert found.returncode == 1
     assert found.stderr.splitlines() == [f"delaycell: {sizes}: drawn by 'None', not klayout.db"]
     assert not (tmp_path / "cell.gds").exists()

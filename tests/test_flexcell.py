@@ -2,8 +2,6 @@
 # test_flexcell.py   flexcell cells moved onto the template
 # ------------------------------------------------------------------------------
 
-import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as kdb
@@ -11,6 +9,7 @@ import pytest
 
 from plumbdelay import template as tpl
 from plumbdelay.cells import flexcell
+from tests.cases import run_module
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -70,12 +69,9 @@ def test_bad_sizes_fail(tmp_path, body, message):
 
 
 def test_sizes_without_path_exits_one(tmp_path):
-    # the module as make runs it
     sizes = tmp_path / "pd_x.toml"
     sizes.write_text('name = "pd_x"\nfunction = "inv"\nplacement_rail = 1.12\n')
-    found = subprocess.run([sys.executable, "-m", "plumbdelay.cells.flexcell", str(sizes),
-                            "--out", str(tmp_path / "pd_x.gds")],
-                           cwd=ROOT, capture_output=True, text=True, timeout=120)
+    found = run_module("plumbdelay.cells.flexcell", sizes, "--out", tmp_path / "pd_x.gds")
     assert found.returncode == 1
     assert found.stderr.splitlines() == [f"flexcell: {sizes}: 'path' is missing"]
     assert not (tmp_path / "pd_x.gds").exists()

@@ -2,6 +2,8 @@
 # __init__.py   inputs written by the project
 # ------------------------------------------------------------------------------
 
+import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -15,3 +17,9 @@ def dlys_netlist(folder: Path, sizes: Path = ROOT / "cells" / "pd_dlys_1.toml") 
     netlist.write_text(candidate.netlist(candidate.read(sizes))
                        + candidate.driver(ROOT / "cells" / "pd_inv_1.toml"))
     return netlist
+
+
+def run_module(module: str, *arguments) -> subprocess.CompletedProcess:
+    """A project command as make runs it, from the checkout."""
+    return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
+                          cwd=ROOT, capture_output=True, text=True, timeout=120)
