@@ -88,11 +88,11 @@ def model(source: Path, cell: str, lib: Path, found: list, transition: float, lo
 def write(source: Path, cell: str, lib: Path, library_file: Path, out: Path) -> None:
     library = read_library(library_file)
     transition, load = library.reference
+    tables = liberty.read(lib)
     try:
-        found = arcs(liberty.read(lib), cell, transition, load)
+        found = arcs(tables, cell, transition, load)
     except LibertyError as error:
-        message = str(error)
-        raise LibertyError(message if message.startswith(f"{lib}: ") else f"{lib}: {message}") from None
+        raise LibertyError(f"{lib}: {error}") from None
     text = model(source, cell, lib, found, transition, load)
     Path(out).parent.mkdir(parents=True, exist_ok=True)
     Path(out).write_text(text)
