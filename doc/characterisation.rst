@@ -163,16 +163,16 @@ check holds to the files just built. Signoff's liberty, logic and arcs checks
 read the built Liberty and the committed Verilog.
 
 The Verilog generator and the tests read Liberty back through liberty-parser
-(0.0.29, pinned in ``requirements.lock``) in place of the tokenizer and
-parser that the project had written. ``plumbdelay.views.liberty`` parses the
-file inside an outer group and refuses, with the file's name, a file that
-holds anything but one ``library`` group, braces that do not balance, a
-statement cut short, an attribute given twice or without a value, and a
-table whose entries are not finite numbers or do not fill its indices. An
-attribute that a reader asks for and a group lacks (a table without
-``index_1``, a timing group without ``related_pin``) is refused with the
-file's name too. The table lookup at a grid point is the project's own. On the commit that brought
-in liberty-parser, the Liberty and Verilog that ``make lib`` wrote were
+(0.0.29, pinned in ``requirements.lock``) in place of the tokenizer and parser
+that the project had written. ``plumbdelay.views.liberty`` parses the file
+inside an outer group and refuses, with the file's name, a file that holds
+anything but one ``library`` group, braces that do not balance, a statement
+cut short, an attribute given twice or without a value, and a table whose
+entries are not finite numbers or do not fill its indices. An attribute that a
+reader asks for and a group lacks (a table without ``index_1``, a timing group
+without ``related_pin``) is refused with the file's name too. The table lookup
+at a grid point is the project's own. On the commit that brought in
+liberty-parser, the Liberty and Verilog that ``make lib`` wrote were
 byte-identical to the committed copies (compared with ``cmp``).
 
 liberty-parser takes the semicolon after a simple attribute as optional, so a

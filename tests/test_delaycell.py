@@ -96,7 +96,7 @@ def test_sizes_without_path_exits_one(tmp_path):
     sizes = write(tmp_path, "\n".join(line for line in text.splitlines() if not line.startswith("path ")))
     found = run_module("plumbdelay.cells.delaycell", sizes, "--out", tmp_path / "cell.gds")
     assert found.returncode == 1
-    assert found.stderr.splitlines() == [f"delaycell: {sizes}: drawn by 'None', not klayout.db"]
+    assert found.stderr.splitlines() == [f"delaycell: {sizes}: 'path' is missing"]
     assert not (tmp_path / "cell.gds").exists()
 
 

@@ -392,8 +392,10 @@ def check_device(path: Path, name: str, table, keys: tuple[str, ...]) -> None:
 
 def read_sizes(path: Path) -> dict:
     spec = sizes.load(path, LayoutError)
-    if spec.get("path") != "klayout.db":
-        raise LayoutError(f"{path}: drawn by '{spec.get('path')}', not klayout.db")
+    if "path" not in spec:
+        raise LayoutError(f"{path}: 'path' is missing")
+    if spec["path"] != "klayout.db":
+        raise LayoutError(f"{path}: drawn by '{spec['path']}', not klayout.db")
     starved = spec.get("starved", {})
     if starved.get("kind") != "degenerated":
         raise LayoutError(f"{path}: only the degenerated stage has a layout generator")
