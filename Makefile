@@ -36,7 +36,7 @@ MEMORY := study/memory/e3_10.toml study/memory/e3.toml study/memory/kit_sd1.toml
           study/memory/swapped.toml study/memory/decoupled_sweep.toml study/memory/bias.toml \
           study/memory/chosen.toml study/memory/chosen_sweep.toml
 
-.PHONY: all venv cells views extract lib block bias stacked picture decks study memory isolation signoff test unit built clean
+.PHONY: all venv cells views extract lib block bias stacked comb comb-extract picture decks study memory isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -181,6 +181,20 @@ stacked: cells | $(VENV)/installed
 	    --fill $(BUILD)/gds/pd_fill_1.gds --out $(BUILD)/stacked --pdk-root $(PDK_ROOT)
 
 # ------------------------------------------------------------------------------
+# Comb resistor
+# ------------------------------------------------------------------------------
+
+# The solver's corner values against their specification rows. signoff takes
+# no figure from the bench comb_corner, so this stands in for it.
+comb: venv
+	$(PYTHON) -m plumbdelay.comb.corner --limits signoff/plumb.limits.toml
+
+# Test combs through signoff extract and the kit's two DRC decks, for the
+# comb study. Not part of CI.
+comb-extract: venv
+	$(PYTHON) -m plumbdelay.comb.lvs --out $(BUILD)/comb
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -194,7 +208,7 @@ unit: venv
 built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests
 
-test: unit views built bias stacked
+test: unit views built bias stacked comb
 
 signoff: views lib block
 	signoff run signoff/plumb.toml

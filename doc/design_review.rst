@@ -86,7 +86,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 8. The model carries the head term (2 x 4.5 ohm um over the contacted edge length), and the solver applies it on contact edges or meshes the finger poly. The solver is accepted on the corner value itself within 1%.
      - Solver acceptance tests, one comparison with the rsil bar of ngspice, and fault ``corner_term_dropped``
-     - Issue 6, not built yet.
+     - Built in issue 6. ``model.resistance`` adds the head term over each electrode's contacted film edge, the contacts and the Metal1 fingers in series with the film. The solver holds the film's electrode edges at fixed potentials and compares film squares only, so the head term and width bias are held by a comparison with the kit's rsil in ngspice at tt instead (two bars, within 1%). The solver's square corner is 1.7898 squares against the exact 1.7898, and the bench ``comb_sweep`` reads a largest model error of 2.502% (row ``comb_model_error``). The fault ``corner_term_dropped`` is caught by that row at 148.9%. The plumb-delay comb study, sections 2 to 6.
    * - 8
      - Twelve row cells give 576 abutment junctions, above the 500 of signoff, and characterisation is about 2,000 transients against the 60 minute CI limit.
      - medium
@@ -104,7 +104,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 8.4. The degeneration target is sized first from gm at the starved current, and the comb and its bar equivalent are both checked against it. Where neither fits, the cell is listed and no equivalent is claimed.
      - Table of reachable targets in the comb study, and ``cells/paths.csv``
-     - Issue 6, not built yet.
+     - Built in issue 6. With contacts, heads and Metal1 the 128 combs of the sweep are 0.76 to 5.80 ohm, and 37 of them could be matched by a bar of at most 5 um. Magic reads no comb with usable sizes, so pd_dlys_1 keeps three 0.5 x 0.5 um bars and no equivalent is claimed. ``cells/paths.csv`` says so. The plumb-delay comb study, sections 7 and 8.
    * - 11
      - The loop cost fails at its limits. A start mismatch near 0 rejects a far better candidate, a start of 0 or a failed measure makes every cost inf or NaN, and a trim bound at tt alone lets a winner fail ``trim_range`` at ss.
      - medium
@@ -202,7 +202,7 @@ corner rows. The schematic figures quoted are those of the topology study
      - high
      - Section 8.3 and the lock. The square row is held to 1% of the exact value (1.772 to 1.808), the chamfered row to the paper's EM band for its chamfered combs (1.89 to 2.00), and the study reports both readings.
      - Bench ``comb_corner``, the solver's acceptance tests
-     - Issue 6, not built yet. Rows ``comb_corner_square`` and ``comb_corner_chamfered`` stand in ``signoff/pending``.
+     - Built in issue 6. The solver gives 1.7898 squares for the square corner and 1.9277 for the chamfered one with an open 0.6 S cut. signoff takes no figure from the bench ``comb_corner``, whose command reads no netlist, so both rows stand in ``signoff/pending`` and ``make comb`` holds the values to them in CI. The plumb-delay comb study, section 3.
 
 5 Review of delay-cell memory and supply sensitivity
 ====================================================

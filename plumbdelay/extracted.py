@@ -11,6 +11,7 @@ from plumbdelay.bench import statements
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+SIZE = re.compile(rf"^({NUMBER})([fpnum]?)$")
 CAPACITOR = re.compile(rf"^[cC]\S*\s+(\S+)\s+(\S+)\s+({NUMBER})([fpnum]?)[fF]?\s*$")
 
 
@@ -38,6 +39,28 @@ def subcircuit(netlist: Path, cell: str) -> tuple[list[str], list[str]]:
     if ports is None:
         raise NetlistError(f"{netlist}: no subcircuit {cell}")
     raise NetlistError(f"{netlist}: subcircuit {cell} has no .ends")
+
+
+# ------------------------------------------------------------------------------
+# Resistors
+# ------------------------------------------------------------------------------
+
+def rsil_sizes(lines: list[str], where: str) -> list[tuple[str, float, float]]:
+    """Each rsil among netlist lines as its line, w and l in um."""
+    found = []
+    for line in lines:
+        words = line.split()
+        if "rsil" not in [word.lower() for word in words[1:] if "=" not in word]:
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        sized = []
+        for key in ("w", "l"):
+            match = SIZE.match(sizes.get(key, ""))
+            if not match:
+                raise NetlistError(f"{where}: {words[0]} has no number for {key}= in '{line}'")
+            sized.append(float(match[1]) * SCALE[match[2]] * 1e6)
+        found.append((line, *sized))
+    return found
 
 
 # ------------------------------------------------------------------------------

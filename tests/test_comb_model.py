@@ -104,6 +104,25 @@ def test_chamfer_cuts_each_listed_corner():
         assert (round(x, 3), round(y + dy * 0.6, 3)) in vertices
 
 
+# The rsil width across a bend is (2 S - cut) / sqrt(2): a 0.6 S leg holds it
+# down to S = 0.505 um, and at S = 0.5 um the leg steps down to 0.55 S.
+@pytest.mark.parametrize("s, cut", [(0.5, 0.275), (0.51, 0.305), (1.0, 0.6), (2.0, 1.2)])
+def test_chamfer_keeps_the_rsil_width(s, cut):
+    comb = Comb(2, s, 2.0, corner="chamfered")
+    assert comb.cut == pytest.approx(cut)
+    assert comb.across >= 0.5
+    assert Comb(2, s, 2.0, corner="square").cut == 0
+
+
+def test_chamfer_at_0_5_um_would_cross_under_the_width():
+    assert (2 * 0.5 - 0.6 * 0.5) / 2 ** 0.5 < 0.5
+
+
+def test_gap_with_no_chamfer_left_fails():
+    with pytest.raises(CombError):
+        Comb(2, 0.35, 2.0, corner="chamfered").cut
+
+
 # ------------------------------------------------------------------------------
 # Process bias
 # ------------------------------------------------------------------------------

@@ -13,19 +13,6 @@ SQUARE_CORNER  = 1 / (1 - 2 * math.log(2) / math.pi)   # 1.7898 squares
 ALONG_CORNER   = 1 - 2 * math.log(2) / math.pi          # 0.5587 squares
 
 
-def rectangle(length, width):
-    outline = [(0, 0), (length, 0), (length, width), (0, width)]
-
-    def electrode_of(x, y):
-        if x < 0:
-            return "A"
-        if x > length:
-            return "B"
-        return None
-
-    return outline, electrode_of
-
-
 def strip_along(arms=3):
     far = 1 + arms
     outline = [(0, 0), (far, 0), (far, 1), (1, 1), (1, far), (0, far)]
@@ -50,13 +37,13 @@ def comb_problem(comb):
 
 @pytest.mark.parametrize("length, width", [(5, 1), (1, 3), (2.5, 0.5)])
 def test_rectangle_is_length_over_width(length, width):
-    outline, electrode_of = rectangle(length, width)
+    outline, electrode_of = solver.bar(length, width)
     value = solver.squares(outline, electrode_of, min(length, width) / 10)
     assert value == pytest.approx(length / width, rel=0.005)
 
 
 def test_clockwise_outline_gives_same_value():
-    outline, electrode_of = rectangle(5, 1)
+    outline, electrode_of = solver.bar(5, 1)
     forward = solver.squares(outline, electrode_of, 0.1)
     assert solver.squares(outline[::-1], electrode_of, 0.1) == pytest.approx(forward, rel=1e-9)
 
@@ -156,25 +143,25 @@ def test_swapped_electrodes_give_same_value():
 # ------------------------------------------------------------------------------
 
 def test_vertex_off_grid_raises():
-    outline, electrode_of = rectangle(5, 1)
+    outline, electrode_of = solver.bar(5, 1)
     with pytest.raises(ValueError, match="off the"):
         solver.squares(outline, electrode_of, 0.3)
 
 
 def test_missing_electrode_raises():
-    outline, _ = rectangle(5, 1)
+    outline, _ = solver.bar(5, 1)
     with pytest.raises(ValueError, match="electrode B"):
         solver.squares(outline, lambda x, y: "A" if x < 0 else None, 0.1)
 
 
 def test_touching_electrodes_raise():
-    outline, _ = rectangle(5, 1)
+    outline, _ = solver.bar(5, 1)
     with pytest.raises(ValueError, match="meet"):
         solver.squares(outline, lambda x, y: "A" if y < 0 else "B", 0.1)
 
 
 def test_unknown_electrode_name_raises():
-    outline, _ = rectangle(5, 1)
+    outline, _ = solver.bar(5, 1)
     with pytest.raises(ValueError, match="not A, B or None"):
         solver.squares(outline, lambda x, y: "C" if x < 0 else None, 0.1)
 
@@ -197,7 +184,7 @@ def test_garbled_outline_raises(outline):
     [(0, 0), (5, 0), (5, 1), (0, 1), (0, 0)],
 ], ids=["inside", "at_the_end", "closing"])
 def test_repeated_vertex_is_dropped(outline):
-    _, electrode_of = rectangle(5, 1)
+    _, electrode_of = solver.bar(5, 1)
     assert solver.squares(outline, electrode_of, 0.1) == pytest.approx(5.0, rel=0.005)
 
 

@@ -15,14 +15,20 @@ segment across the finger and ends in an open edge, the end resistor.
 Each bend of the serpentine holds one corner square, 2 N in all. A chamfered
 corner has its outer corner cut back at 45 degrees, with legs of
 chamfer x S. The cut leaves a notch with no poly, so its edge is open.
+Across a bend the film is (2 S - cut) / sqrt(2) wide, so at small S the leg
+is shortened in steps of S / 20, the solver's grid, until that width meets
+the kit's rsil width (Rsil.a). At S = 0.5 um the leg is 0.55 S.
 """
 
 import math
 from dataclasses import dataclass
 
-CORNERS  = ("square", "chamfered")
-CHAMFER  = 0.6                      # cut leg as a share of S
-GRID     = 0.005
+from plumbdelay import rules
+
+CORNERS    = ("square", "chamfered")
+CHAMFER    = 0.6                    # cut leg as a share of S
+CUT_STEPS  = 20                     # leg shortened in steps of S / 20
+GRID       = 0.005
 
 
 class CombError(ValueError):
@@ -61,7 +67,21 @@ class Comb:
 
     @property
     def cut(self) -> float:
-        return self.chamfer * self.s if self.corner == "chamfered" else 0.0
+        if self.corner != "chamfered":
+            return 0.0
+        widest = 2 * self.s - rules.RSIL_WIDTH * math.sqrt(2)
+        cut = self.chamfer * self.s
+        if cut > widest:
+            step = self.s / CUT_STEPS
+            cut = math.floor(widest / step + 1e-9) * step
+        if cut <= 0:
+            raise CombError(f"S = {self.s} um leaves no chamfer that keeps the rsil width across a bend")
+        return round(math.floor(cut / GRID + 1e-6) * GRID, 6)
+
+    @property
+    def across(self) -> float:
+        """Film width across a bend, from the inner corner to the chamfer or the outer corner."""
+        return (2 * self.s - self.cut) / math.sqrt(2)
 
 
 # ------------------------------------------------------------------------------

@@ -320,17 +320,46 @@ def observed_order(polygon: Polygon, electrode_of: ElectrodeOf, pitch: float) ->
 
 
 # ------------------------------------------------------------------------------
+# Bar
+# ------------------------------------------------------------------------------
+
+def bar(length: float, width: float) -> tuple[list[tuple[float, float]], ElectrodeOf]:
+    """A straight film with A past its left end and B past its right end."""
+    outline = [(0, 0), (length, 0), (length, width), (0, width)]
+
+    def electrode_of(x, y):
+        if x < 0:
+            return "A"
+        if x > length:
+            return "B"
+        return None
+
+    return outline, electrode_of
+
+
+def bar_squares(length: float, width: float) -> float:
+    """Film resistance of a straight bar in squares, at least ten grid cells across."""
+    outline, electrode_of = bar(length, width)
+    return squares(outline, electrode_of, grid_pitch(outline, min(length, width) / 10))
+
+
+# ------------------------------------------------------------------------------
 # Comb
 # ------------------------------------------------------------------------------
 
-def comb_pitch(comb: geometry.Comb) -> float:
-    """Coarsest pitch up to S / 20 that holds every film vertex on its grid."""
-    outline = np.array(geometry.film(comb))
+def grid_pitch(polygon: Polygon, largest: float) -> float:
+    """Coarsest pitch up to largest that holds every vertex on the drawing grid's multiples."""
+    outline = np.array(polygon, dtype=float)
     steps = np.round((outline - outline.min(axis=0)) / geometry.GRID).astype(np.int64)
     common = int(np.gcd.reduce(steps.ravel()))
-    limit = max(1, math.floor(comb.s / COMB_CELLS / geometry.GRID + ON_GRID))
+    limit = max(1, math.floor(largest / geometry.GRID + ON_GRID))
     cells = max(d for d in range(1, limit + 1) if common % d == 0)
     return cells * geometry.GRID
+
+
+def comb_pitch(comb: geometry.Comb) -> float:
+    """Coarsest pitch up to S / 20 that holds every film vertex on its grid."""
+    return grid_pitch(geometry.film(comb), comb.s / COMB_CELLS)
 
 
 def comb_squares(comb: geometry.Comb, pitch: float | None = None,

@@ -37,7 +37,8 @@ cells, `sg13g2_inv_2` and `sg13g2_dlygate4sd1_1` with `signoff extract`,
 characterises the cells into Liberty and timed Verilog (`make lib`), places
 and routes the delay-path block (`make block`), runs the tests that simulate
 the extracted netlists, checks the block's bias nets (`make bias`) and runs
-the kit's DRC on delay cells in mirrored rows (`make stacked`). Only a
+the kit's DRC on delay cells in mirrored rows (`make stacked`) and checks the
+comb corner values (`make comb`). Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
@@ -152,14 +153,32 @@ make bias
 signoff run signoff/plumb.toml --only routed
 ```
 
-## 7 Source tree
+## 7 Comb resistor
+
+The plumb-delay comb study models an rsil comb resistor and checks the model
+against a Laplace solver on the drawn outline (`plumbdelay/comb/`). signoff
+runs the bench `comb_sweep`, which also compares the model on pd_dlys_1's
+extracted rsil bars, and the fault `corner_term_dropped`. `make comb`, part of
+`make test`, holds the solver's two corner values to their specification
+rows, because signoff takes no figure from the bench `comb_corner` (see
+`signoff/pending`). `make comb-extract` draws six test combs, reads them
+through `signoff extract` and the kit's two DRC decks, and writes
+`runs/comb_extract.md`. It is not part of CI.
+
+```
+.venv/bin/python -m plumbdelay.comb.sweep
+make comb
+make comb-extract
+```
+
+## 8 Source tree
 
 The folders are laid out as follows. Build output goes under `build/` and is
 never committed.
 
 | path          | contents                                                                         |
 |---------------|----------------------------------------------------------------------------------|
-| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study, bias-net check |
+| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study, bias-net check, comb model and solver |
 | `cells/`      | per cell: schematic, sizes, functional Verilog; `paths.csv`, `library.toml`      |
 | `lef/`        | committed LEF, compared with the rebuilt copy by signoff                         |
 | `lib/`        | committed Liberty of tt and ss, compared with the rebuilt copy by signoff        |
@@ -169,5 +188,5 @@ never committed.
 | `tests/`      | pytest suite, `cases/` for project inputs, `faults/` for planted-bug patches     |
 | `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
 | `study/`      | sizes and sweep files of the delay-cell topology and memory studies; the isolation check |
-| `doc/`        | datasheet, characterisation, delay-path block and design review                  |
+| `doc/`        | datasheet, characterisation, delay-path block, comb study and design review      |
 | `runs/`       | short reports, each naming the command that made it                              |
