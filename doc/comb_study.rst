@@ -115,7 +115,7 @@ The solver's square corner agrees with the exact value to 2e-5. The paper's
 2.225 for a rectangular corner is not this element. Against a centre-line
 reference, where the corner square is counted once already, the exact value
 is pi / (2 ln2) = 2.266, so the paper's network value is near that reading
-and 20% above the parallel element that its own model adds. The open-cut
+and 24% above the parallel element that its own model adds. The open-cut
 chamfer of 0.6 S lies inside the paper's EM band, 5.5% under its network
 value of 2.04. A cut that electrode B follows reads 1.7268, below the band,
 so the generator leaves the notch without poly. That case stays in
@@ -164,8 +164,9 @@ The solver gives 0.009 to 0.28 squares over the grid. The model's error
 grows with S, from -0.13% at S = 0.5 um to -2.50% at S = 2 um for N 8 and
 L 2 um. Each finger tip is 0.4 um wide at every S, so at S = 2 um the two
 corners beside it are 0.2 S apart and their fields overlap, which two
-separate corner terms do not count. Without the corner term every comb reads far high, and the fault
-``corner_term_dropped`` plants exactly that.
+separate corner terms do not count. The fault ``corner_term_dropped`` drops
+the corner term, and every comb then reads high. In the CI run of commit
+7df0e1a signoff caught it with a largest error of 148.9%.
 
 5 Effective-width estimate
 ==========================
