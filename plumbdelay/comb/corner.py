@@ -10,9 +10,9 @@ row exits 1.
 
 import argparse
 import sys
-import tomllib
 from pathlib import Path
 
+from plumbdelay import sizes
 from plumbdelay.comb import geometry, solver
 
 BENCH = "comb_corner"
@@ -23,10 +23,7 @@ class LimitError(ValueError):
 
 
 def rows(limits: Path) -> list[dict]:
-    try:
-        table = tomllib.loads(Path(limits).read_text())
-    except (OSError, UnicodeDecodeError, tomllib.TOMLDecodeError) as error:
-        raise LimitError(f"{limits}: {error}") from None
+    table = sizes.load(limits, LimitError, "limits file")
     found = [row for row in table.get("spec", []) if str(row.get("figure", "")).startswith(BENCH + ".")]
     if not found:
         raise LimitError(f"{limits}: no row on a {BENCH} figure")

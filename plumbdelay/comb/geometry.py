@@ -27,7 +27,7 @@ from plumbdelay import rules
 
 CORNERS    = ("square", "chamfered")
 CHAMFER    = 0.6                    # cut leg as a share of S
-CUT_STEPS  = 20                     # leg shortened in steps of S / 20
+CUT_STEPS  = 20                     # S / 20, the chamfer step and the solver grid
 GRID       = 0.005
 
 

@@ -35,7 +35,7 @@ from plumbdelay.comb import geometry
 ORDER         = 4 / 3               # pitch exponent of the leading error
 ON_GRID       = 1e-6                # vertex tolerance, share of a pitch
 BALANCE       = 1e-6                # allowed mismatch of the A and B currents
-COMB_CELLS    = 20                  # grid cells across S by default
+COMB_CELLS    = geometry.CUT_STEPS  # grid cells across S by default
 CORNER_LEGS   = 4                   # bend legs beyond the corner square, in S
 CORNER_PITCH  = 1 / 40              # bend grid pitch, share of S
 
