@@ -137,6 +137,19 @@ def test_degenerated_stages():
     assert not any(name.startswith(("switch", "starve")) for name in devices)
 
 
+def test_degeneration_bars_in_series():
+    found = candidate.build(degenerated(stages=1, degeneration={"w": 0.5, "l": 1.0, "bars": 3}))
+    assert found.resistors == [Resistor("degeneration_1_1", "tail_1", "tail_1_1", 0.5, 1.0),
+                               Resistor("degeneration_1_2", "tail_1_1", "tail_1_2", 0.5, 1.0),
+                               Resistor("degeneration_1_3", "tail_1_2", "VSS", 0.5, 1.0)]
+
+
+@pytest.mark.parametrize("bars", [0, 1.5, True, "3"])
+def test_degeneration_bars_must_be_a_count(bars):
+    with pytest.raises(candidate.CandidateError, match="bars"):
+        candidate.build(degenerated(degeneration={"w": 0.5, "l": 0.5, "bars": bars}))
+
+
 def test_degenerated_single_stage_drives_y():
     found = candidate.build(degenerated(stages=1, outputs=0))
     assert found.stages == 1

@@ -74,7 +74,9 @@ STAGE_2 = "[[starved.stage]]\nn = { w = 0.5, l = 0.35, fingers = 1 }\np = { w = 
 @pytest.mark.parametrize("old, new, message", [
     ('path     = "klayout.db"', 'path     = "flexcell"', "not klayout.db"),
     ('kind         = "degenerated"', 'kind         = "mirror"', "only the degenerated stage"),
-    ("degeneration = { w = 0.5, l = 0.5 }\n", "", "degeneration is missing"),
+    ("degeneration = { w = 0.5, l = 0.5, bars = 1 }\n", "", "degeneration is missing"),
+    ("l = 0.5, bars = 1 }", "l = 0.5, bars = 2 }", "bars = 2 is not an odd whole number"),
+    ("l = 0.5, bars = 1 }", "l = 0.5, bars = 0 }", "bars = 0 is not an odd whole number"),
     ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = 0.5, l = 0.35 }", "slow_n_1.fingers is missing"),
     ("p = { w = 3.0, fingers = 2 }", "p = { fingers = 2 }", "slow_p_2.w is missing"),
     ("p = { w = 3.0, fingers = 2 }", "p = { w = 3.0, fingers = 0 }", "slow_p_2.fingers is not a whole"),
@@ -345,6 +347,17 @@ def test_short_rsil_fails(spec):
     moved = copy.deepcopy(spec)
     moved["starved"]["degeneration"]["l"] = 0.45
     with pytest.raises(delaycell.LayoutError, match="under the kit's least"):
+        delaycell.draw(moved)
+
+
+def test_series_bars_widen_the_cell(spec):
+    moved = copy.deepcopy(spec)
+    moved["starved"]["degeneration"] |= {"l": 1.05, "bars": 5}
+    canvas = delaycell.draw(moved)
+    assert len(list(region(canvas, "RES").each())) == 15
+    assert canvas.cell.dbbox().width() > delaycell.draw(copy.deepcopy(spec)).cell.dbbox().width()
+    moved["starved"]["degeneration"]["l"] = 1.10
+    with pytest.raises(delaycell.LayoutError, match="does not fit below the well edge"):
         delaycell.draw(moved)
 
 

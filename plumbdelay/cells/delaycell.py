@@ -402,6 +402,10 @@ def read_sizes(path: Path) -> dict:
     if "degeneration" not in starved:
         raise LayoutError(f"{path}: starved.degeneration is missing")
     check_device(path, "degeneration", starved["degeneration"], ("w", "l"))
+    bars = starved["degeneration"].setdefault("bars", 1)
+    if isinstance(bars, bool) or not isinstance(bars, int) or bars < 1 or bars % 2 == 0:
+        raise LayoutError(f"{path}: degeneration.bars = {bars!r} is not an odd whole number; "
+                          f"the last bar of a stage ends at the bottom, on VSS")
 
     stages = starved.get("stage")
     if not isinstance(stages, list) or not stages:
@@ -512,7 +516,7 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     if res["w"] < r.RSIL_WIDTH - 1e-9 or res["l"] < r.RSIL_LENGTH - 1e-9:
         raise LayoutError(f"degeneration: rsil {res['w']} x {res['l']} um is under the kit's least")
     rsil_left = iso_right + r.NW_N_SPACE + r.RSIL_EXT_ENC
-    rsil_x = [rsil_left + k * (res["w"] + r.GAT_SPACE) for k in range(count)]
+    rsil_x = [rsil_left + k * (res["w"] + r.GAT_SPACE) for k in range(count * res["bars"])]
     rsil_right = rsil_x[-1] + res["w"] + r.RSIL_EXT_ENC
 
     p_right = slow_p[-1].x + slow_p[-1].width
@@ -647,12 +651,19 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
         canvas.riser(mos.gate, x, (bar[1] + bar[3]) / 2, tracks[mos.gate])
         points[mos.gate].append(x)
 
-    # rsil tops to the tails, bottoms to VSS
-    for index, ends in enumerate(rsil, 1):
-        x, y = ends["top"]
+    # rsil bars of each stage in series, the first top to the tail and the
+    # last bottom to VSS, the others joined at alternate ends
+    bars = res["bars"]
+    for index in range(1, count + 1):
+        group = rsil[(index - 1) * bars:index * bars]
+        x, y = group[0]["top"]
         canvas.riser(f"tail_{index}", x, y, tracks[f"tail_{index}"])
         points[f"tail_{index}"].append(x)
-        x, y = ends["bottom"]
+        for k in range(bars - 1):
+            end = "bottom" if k % 2 == 0 else "top"
+            (x0, y0), (x1, _) = group[k][end], group[k + 1][end]
+            canvas.box("Metal1", x0 - 0.145, y0 - 0.16, x1 + 0.145, y0 + 0.16)
+        x, y = group[-1]["bottom"]
         m1_line(canvas, x, RAIL_TAP_M1 - 0.01, y + r.CNT_SIZE / 2, width=0.3)
 
     # Output inverters, starved to the first gate

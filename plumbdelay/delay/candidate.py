@@ -215,7 +215,7 @@ def build(data: dict) -> Candidate:
             tail = f"tail_{index}"
             devices.append(Device(f"slow_n_{index}", NMOS, out, node, tail, "VBN", wn, ln))
             devices.append(Device(f"slow_p_{index}", PMOS, out, node, "VDD", "VDD", wp, lp))
-            resistors.append(Resistor(f"degeneration_{index}", tail, "VSS", *degeneration))
+            resistors += series(f"degeneration_{index}", tail, *degeneration)
             node = out
         candidate.first_slow = "slow_1" if len(slow) > 1 else starved_out
     else:
@@ -232,14 +232,29 @@ def build(data: dict) -> Candidate:
     return candidate
 
 
-def resistor(starved: dict) -> tuple[float, float] | None:
+def resistor(starved: dict) -> tuple[float, float, int] | None:
+    """Width and length of each rsil bar, and the number of bars in series."""
     degeneration = starved.get("degeneration")
     if degeneration is None:
         return None
     if not isinstance(degeneration, dict):
         raise CandidateError("starved degeneration is not a table")
+    unknown = sorted(set(degeneration) - {"w", "l", "bars"})
+    if unknown:
+        raise CandidateError(f"starved degeneration takes no {', '.join(unknown)}")
+    bars = degeneration.get("bars", 1)
+    if isinstance(bars, bool) or not isinstance(bars, int) or bars < 1:
+        raise CandidateError(f"starved degeneration: bars = {bars!r} is not a whole number of at least 1")
     return (size("starved degeneration", degeneration, LEAST_RSIL, "w"),
-            size("starved degeneration", degeneration, LEAST_RSIL, "l"))
+            size("starved degeneration", degeneration, LEAST_RSIL, "l"), bars)
+
+
+def series(name: str, tail: str, w: float, l: float, bars: int) -> list[Resistor]:
+    """Equal rsil bars in series from the tail to VSS; one bar keeps the plain name."""
+    if bars == 1:
+        return [Resistor(name, tail, "VSS", w, l)]
+    nodes = [tail] + [f"{tail}_{k}" for k in range(1, bars)] + ["VSS"]
+    return [Resistor(f"{name}_{k}", nodes[k - 1], nodes[k], w, l) for k in range(1, bars + 1)]
 
 
 def slow_stages(starved: dict) -> list[tuple[tuple[float, float], tuple[float, float]]]:
@@ -267,7 +282,7 @@ def kit_cell(starved: dict) -> str:
 
 
 def starved_stage(candidate: Candidate, kind: str, starved: dict, node: str, out: str,
-                  degeneration: tuple[float, float] | None):
+                  degeneration: tuple[float, float, int] | None):
     """A plain or mirror stage: switch and starving device in series on each edge."""
     devices = candidate.devices
     sizes = {key: mos(f"starved {key}", starved.get(key)) for key in KINDS[kind] + OPTIONAL[kind]
@@ -280,7 +295,7 @@ def starved_stage(candidate: Candidate, kind: str, starved: dict, node: str, out
     tail = "VSS"
     if degeneration is not None:
         tail = "tail"
-        candidate.resistors.append(Resistor("degeneration", tail, "VSS", *degeneration))
+        candidate.resistors += series("degeneration", tail, *degeneration)
 
     # Pull-down. The switch order puts the switch at the starved node, the
     # starving order puts the starving device there and the switch at the rail.
