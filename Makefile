@@ -36,7 +36,7 @@ MEMORY := study/memory/e3_10.toml study/memory/e3.toml study/memory/kit_sd1.toml
           study/memory/swapped.toml study/memory/decoupled_sweep.toml study/memory/bias.toml \
           study/memory/chosen.toml study/memory/chosen_sweep.toml
 
-.PHONY: all venv cells views extract lib block bias stacked comb comb-extract picture decks study memory isolation signoff test unit built clean
+.PHONY: all venv cells views extract lib block bias stacked comb comb-extract loop loop-short picture decks study memory isolation signoff test unit built clean
 all: views
 
 # ------------------------------------------------------------------------------
@@ -195,6 +195,23 @@ comb-extract: venv
 	$(PYTHON) -m plumbdelay.comb.lvs --out $(BUILD)/comb
 
 # ------------------------------------------------------------------------------
+# Sizing loop
+# ------------------------------------------------------------------------------
+
+# The full run writes runs/loop/pd_dlys_1.csv and the winner to
+# cells/pd_dlys_1.toml, and takes about 100 minutes on 6 cores, so it is not
+# part of CI. The short run keeps its log and winner in build/.
+LOOP_EVALUATIONS ?= 60
+LOOP_SHORT       := 6
+
+loop: extract
+	$(PYTHON) -m plumbdelay.loop pd_dlys_1 --evaluations $(LOOP_EVALUATIONS) --seed 1 --jobs $(JOBS)
+
+loop-short: extract
+	$(PYTHON) -m plumbdelay.loop pd_dlys_1 --evaluations $(LOOP_SHORT) --seed 1 --jobs $(JOBS) \
+	    --out $(BUILD)/loop/short --log $(BUILD)/loop/pd_dlys_1_short.csv --winner $(BUILD)/loop/pd_dlys_1_short.toml
+
+# ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
@@ -208,7 +225,7 @@ unit: venv
 built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests
 
-test: unit views built bias stacked comb
+test: unit views built bias stacked comb loop-short
 
 signoff: views lib block
 	signoff run signoff/plumb.toml

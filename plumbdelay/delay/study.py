@@ -56,16 +56,22 @@ class Result:
 # Candidates and sweeps
 # ------------------------------------------------------------------------------
 
-def set_path(data: dict, key: str, value):
+def walk(data: dict, key: str, parts: list[str]):
+    """The entry that the dotted parts name, list indices as numbers."""
     node = data
-    parts = key.split(".")
-    for part in parts[:-1]:
+    for part in parts:
         if isinstance(node, list) and part.isdigit() and int(part) < len(node):
             node = node[int(part)]
         elif isinstance(node, dict) and part in node:
             node = node[part]
         else:
             raise StudyError(f"sweep key {key}: no entry {part}")
+    return node
+
+
+def set_path(data: dict, key: str, value):
+    parts = key.split(".")
+    node = walk(data, key, parts[:-1])
     last = parts[-1]
     if isinstance(node, list) and last.isdigit() and int(last) < len(node):
         node[int(last)] = value

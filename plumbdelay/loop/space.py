@@ -52,15 +52,10 @@ WEIGHTS = ("vdd_sens", "vbn_sens", "mismatch", "energy", "area")
 # ------------------------------------------------------------------------------
 
 def get(data: dict, key: str):
-    node = data
-    for part in key.split("."):
-        if isinstance(node, list) and part.isdigit() and int(part) < len(node):
-            node = node[int(part)]
-        elif isinstance(node, dict) and part in node:
-            node = node[part]
-        else:
-            raise LoopError(f"sizes key {key}: no entry {part}")
-    return node
+    try:
+        return study.walk(data, key, key.split("."))
+    except study.StudyError as error:
+        raise LoopError(str(error).replace("sweep key", "sizes key"))
 
 
 def put(data: dict, key: str, value) -> None:

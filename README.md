@@ -37,8 +37,9 @@ cells, `sg13g2_inv_2` and `sg13g2_dlygate4sd1_1` with `signoff extract`,
 characterises the cells into Liberty and timed Verilog (`make lib`), places
 and routes the delay-path block (`make block`), runs the tests that simulate
 the extracted netlists, checks the block's bias nets (`make bias`) and runs
-the kit's DRC on delay cells in mirrored rows (`make stacked`) and checks the
-comb corner values (`make comb`). Only a
+the kit's DRC on delay cells in mirrored rows (`make stacked`), checks the
+comb corner values (`make comb`) and runs the sizing loop for six evaluations
+(`make loop-short`). Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
@@ -171,22 +172,45 @@ make comb
 make comb-extract
 ```
 
-## 8 Source tree
+## 8 Sizing loop
+
+`python -m plumbdelay.loop CELL --evaluations N --seed S` sizes a delay cell.
+It moves the sizes that the `[loop]` table of `cells/CELL.toml` names, on
+their grids, by a bounded pattern search with a fixed seed. Each evaluation
+has its own folder under `build/loop/CELL/`, which holds its sizes file and
+the layout, LEF and schematic written from it, signoff's drc check of the
+layout among the library's other cells and `signoff extract` of it, both
+through `signoff/sizing.toml` with `-D candidate=FOLDER`. The benches of
+the cell then run on that netlist at tt and ss, one ngspice thread a run.
+Every evaluation goes to `runs/loop/CELL.csv` with its sizes, figures, rank
+and status, and the winner to `cells/CELL.toml`; `--log` and `--winner` send
+them elsewhere. A candidate that fails drc or LVS, whose run or measure fails,
+whose trim range is short or whose tt pair delay leaves the band cannot be
+judged, and the log gives its reason. A candidate that is worse than the
+start on any specification figure ranks after it, so the winner never gives
+up a figure that the start holds.
+
+```
+make loop           # 60 evaluations on pd_dlys_1, writes runs/ and cells/
+make loop-short     # 6 evaluations, log and winner in build/loop/
+```
+
+## 9 Source tree
 
 The folders are laid out as follows. Build output goes under `build/` and is
 never committed.
 
 | path          | contents                                                                         |
 |---------------|----------------------------------------------------------------------------------|
-| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study, bias-net check, comb model and solver |
+| `plumbdelay/` | template, kit rules, generators, views, bench runner, delay-cell decks and study, sizing loop, bias-net check, comb model and solver |
 | `cells/`      | per cell: schematic, sizes, functional Verilog; `paths.csv`, `library.toml`      |
 | `lef/`        | committed LEF, compared with the rebuilt copy by signoff                         |
 | `lib/`        | committed Liberty of tt and ss, compared with the rebuilt copy by signoff        |
 | `verilog/`    | committed timed Verilog models, generated from `cells/` and the tt Liberty       |
 | `block/`      | gate-level netlist, SDC and flow settings of the delay-path block; `platform/` overlay |
-| `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`                          |
+| `signoff/`    | `plumb.toml`, the locked `plumb.limits.toml`, `pending`, the loop's `sizing.toml` |
 | `tests/`      | pytest suite, `cases/` for project inputs, `faults/` for planted-bug patches     |
 | `benches/`    | ngspice decks with title lines; the `_dlys` decks are generated                  |
 | `study/`      | sizes and sweep files of the delay-cell topology and memory studies; the isolation check |
 | `doc/`        | datasheet, characterisation, delay-path block, comb study and design review      |
-| `runs/`       | short reports, each naming the command that made it                              |
+| `runs/`       | short reports and the loop's logs in `loop/`, each naming the command that made it |
