@@ -62,7 +62,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 9. Each candidate's schematic is written from its sizes file, and each evaluation has its own ``-D`` values and ``--to`` folder.
      - Loop test in which a moved candidate passes LVS, and two parallel evaluations with different sizes give different netlists
-     - Issue 7, not built yet.
+     - Built in issue 7. Each evaluation writes its sizes file, layout, LEF and schematic into its own folder and runs signoff's drc check and ``signoff extract`` through ``signoff/sizing.toml`` with ``-D candidate=FOLDER``. ``test_loop_built.py`` draws a candidate with 0.55 um slow NMOS and three rsil bars in series for each stage, which passes drc and LVS, and two candidates extracted in parallel threads (0.55 and 0.45 um) whose netlists differ and hold their own widths.
    * - 4
      - OpenROAD buffers the ``VBN`` input by default and the routed LVS compares against the netlist that holds the buffer, so a buffered bias path passes. The first block also stops at tie repair with no tie cell.
      - high
@@ -110,7 +110,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - medium
      - Section 9. Mismatch is normalised by the 2 ps limit, a non-finite cost, failed measure or unconverged run makes a candidate infeasible with its reason, and the trim bound holds at tt and ss.
      - Loop tests for a zero start mismatch, a NaN figure and a failed measure, the full run's log, and fault ``loop_keeps_worst``
-     - Issue 7, not built yet.
+     - Built in issue 7. Mismatch enters the cost as a share of its 2 ps limit, so a start of 0 ps normalises (``test_start_with_zero_mismatch_still_normalises``); a start whose normalising term is 0 stops the loop. A figure that is not finite, a failed measure, a short trim at tt or at ss, and a tt pair delay outside the band make a candidate one that cannot be judged, with its reason in the log (``test_loop.py``). The fault ``loop_keeps_worst`` is caught by ``test_loop.py``.
 
 3 Later review
 ==============
@@ -184,7 +184,7 @@ corner rows. The schematic figures quoted are those of the topology study
      - medium
      - Section 9. Mismatch is a constraint first, and the weighted sum ranks only within each side.
      - Loop test with the two candidates presented in both orders
-     - Issue 7, not built yet.
+     - Built in issue 7. P at 1.9 ps and Q at 2.4 ps with better terms are ranked in both orders, and P wins (``test_meeting_mismatch_beats_a_better_weighted_sum``).
    * - 16
      - The driven-and-loaded bench can push CI past 60 minutes at a 0.1 ps step.
      - medium
@@ -235,7 +235,7 @@ sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
      - high
      - Section 9. Two tiers: mismatch and trim (a short trim counts as a miss) first, then pattern and supply excesses, each divided by its limit. The loop never writes a winner that misses a row that its start point meets.
      - Loop tests with the three candidates in both orders
-     - Issue 7, not built yet.
+     - Built in issue 7, with the issue's rule that a short trim makes a candidate one that cannot be judged. E3.10's figures beat E3.11's in both orders (``test_first_tier_beats_second_tier_excess``). A candidate worse than the start on any specification figure, as printed, ranks after the start, so no winner gives up a row or a margin that the start holds (``test_worse_than_the_start_ranks_after_it``).
    * - 20
      - The fourth edge of a train is not its worst. At ss with 620 ps spacing edge 2 shifts by -31.3 ps and edge 4 by -21.8 ps, so reading edge 4 misses 9.5 ps.
      - high
@@ -259,7 +259,7 @@ sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
      - medium
      - Section 9. The back-gate sensitivity is back in the weighted sum, and the trim range stays a first-tier row.
      - Loop test with the two candidates in both orders
-     - Issue 7, not built yet.
+     - Built in issue 7. Candidates at 0.5 and 1.0 ps per 10 mV are ranked in both orders, and the smaller wins (``test_back_gate_sensitivity_breaks_a_tie``).
 
 6 Review of matched paths in the block
 ======================================

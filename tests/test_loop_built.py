@@ -61,3 +61,17 @@ def test_parallel_candidates_keep_their_own_netlists(evaluator):
     assert devices(netlists[0])[0].count("w=0.55u") == 3
     assert devices(netlists[1])[0].count("w=0.45u") == 3
     assert (ROOT / "build" / "extracted" / "pd_dlys_1.spice").read_text().count("w=0.5u") >= 3
+
+
+# Sizes inside the loop's bounds that the generator draws but signoff's drc
+# check refuses, seen as rejected evaluations of the full loop run.
+@pytest.mark.parametrize("levels", [
+    pytest.param({"slow_n_w": -2}, id="slow_n_w_0.40", marks=pytest.mark.xfail(
+        strict=True, reason="M1.b between a slow NMOS's gate contact and its drain column at W = 0.4 um")),
+    pytest.param({"first_p_l": 2}, id="first_p_l_0.33", marks=pytest.mark.xfail(
+        strict=True, reason="pSD.b between the last slow PMOS's pSD, which ends 0.1 to 0.2 um inside the right side, and the next cell's pSD")),
+    pytest.param({"slow_n_l": 2}, id="slow_n_l_0.45", marks=pytest.mark.xfail(
+        strict=True, reason="pSD.b between the last slow PMOS's pSD, which ends 0.1 to 0.2 um inside the right side, and the next cell's pSD")),
+])
+def test_generator_draws_clean_layouts_in_the_loop_bounds(evaluator, levels):
+    drawn(evaluator, 10, moved(evaluator, **levels))
