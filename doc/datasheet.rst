@@ -618,7 +618,7 @@ mismatch at ss, and the neighbours in ``chosen_sweep.toml`` show that the
 loaded mismatch at ss moves by 0.35 ps when the pin inverter's PMOS changes
 by 0.1 um (D3n.c and D3n.d), so extraction can take either margin. The
 redrawn cell is judged on its extracted netlist by issue 19, and the sizing
-loop (issue 7) starts from it.
+loop starts from it (section 4.8).
 
 The stage's delay is set by its NMOS currents, not by charge sharing, but
 not by the held current alone. For D3n's last degenerated stage at tt the
@@ -839,8 +839,8 @@ on the three tails (the sum of its capacitors on each net, read from
 from the Metal3 tracks across the isolated row. The body current does not
 change with extraction, as the junctions of the isolated well are the same.
 gm times R of the first slow NMOS and its rsil bar is 0.005, so the bar
-changes the delay by well under 1%; the comb study and the sizing loop are to
-size it.
+changes the delay by well under 1%. The sizing loop tried longer bars and
+three in series, and kept the single bar (section 4.8).
 
 The pattern spread stays under 0.1 ps at both corners with the edges spaced
 by 550 ps, the extracted tt pair delay, against 20.9 ps and 92.1 ps for the
@@ -919,6 +919,186 @@ and four sg13g2_inv_2 on the kit gate. The kit gate has no back-gate: its
 delay cannot be trimmed, and two of them in series keep a rise/fall difference
 of 35 ps at tt in the memory study (section 4.4).
 
+4.8 Sizing loop
+---------------
+
+The sizing loop (README, section 8) moves the eleven sizes of pd_dlys_1 that
+the ``[loop]`` table of ``cells/pd_dlys_1.toml`` names. Each candidate is
+drawn by the same generator as the cell, checked by signoff's drc among the
+library's other cells, extracted by ``signoff extract`` and simulated on its
+own netlist at tt and ss by the benches of section 4.2, with its own forward
+end (found as in section 4.2) and its own tt pair delay as the pattern
+bench's spacing base. The sizes moved are listed below, all in um.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 12 24
+
+   * - Name
+     - Sizes moved together
+     - Start
+     - Levels
+   * - ``slow_n_w``
+     - W of the three slow NMOS
+     - 0.50
+     - 0.30 to 1.00 by 0.05
+   * - ``slow_n_l``
+     - L of the three slow NMOS
+     - 0.35
+     - 0.20 to 0.60 by 0.05
+   * - ``first_p_w``
+     - W of the first slow PMOS
+     - 1.00
+     - 0.50 to 2.00 by 0.10
+   * - ``first_p_l``
+     - L of the first slow PMOS
+     - 0.25
+     - 0.13 to 0.45 by 0.04
+   * - ``slow_p_w``
+     - W of the second and third slow PMOS (two fingers)
+     - 3.00
+     - 2.00 to 4.40 by 0.20
+   * - ``out_1_wn``, ``out_1_wp``
+     - NMOS and PMOS W of the first output inverter
+     - 1.20, 2.40
+     - 0.80 to 2.00, 1.60 to 3.60, by 0.10
+   * - ``out_2_wn``, ``out_2_wp``
+     - NMOS and PMOS W of the pin inverter
+     - 1.40, 2.30
+     - 1.00 to 2.40, 1.60 to 3.60, by 0.10
+   * - ``degeneration_l``
+     - L of each rsil bar (W 0.50)
+     - 0.50
+     - 0.50 to 1.05 by 0.05
+   * - ``degeneration_bars``
+     - rsil bars in series in each stage
+     - 1
+     - 1, 3, 5, 9, 15, 23, 35, 47
+
+A candidate cannot be judged when it fails drc or LVS, when a run or a
+measure fails, when its trim range is under 10% at tt or ss, or when its tt
+pair delay leaves the band of 500 to 600 ps. A candidate that is worse than
+the start on any figure of section 4.2, compared as printed to two decimals,
+ranks after the start. The others rank first on the pair and loaded
+mismatch, then on the excess of the pattern spread and the VDD sensitivity
+over their limits, then on the sum of the VDD and ``VBN`` sensitivities, the
+energy and the area, each over the start's, and the worst mismatch over its
+2 ps limit, all with a weight of 1.
+
+The full run, ``python -m plumbdelay.loop pd_dlys_1 --evaluations 60 --seed 1
+--jobs 6 --batch 3`` at commit 1060826 (``runs/loop/pd_dlys_1.csv``), took
+110 minutes on six cores. It polled every size one way and the other at two
+levels and then at one, and then pairs of sizes at one level each. Eleven
+candidates could not be judged. Signoff's drc refused six (M1.b with 0.40 um
+slow NMOS, and pSD.b five times where a longer first PMOS or slow NMOS moved
+the last slow PMOS's pSD to within 0.2 um of the cell's right side), and the
+generator refused five whose slow NMOS were 0.25 or 0.30 um long, because
+their gate contacts came within M1.b of the drain columns. These sizes stand
+in ``signoff/pending`` (row ``layout:dlys_sizes``).
+
+No judged candidate held every figure of section 4.2 at the start's value
+or better. The loaded mismatch at ss grew in 34 of the 49 judged candidates
+and the trim range fell at tt in 24, so the winner is the start (evaluation
+0), and ``cells/pd_dlys_1.toml`` keeps its sizes. The start and the winner
+are compared below as the loop read them on their extracted netlists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Start tt
+     - Winner tt
+     - Start ss
+     - Winner ss
+   * - pair delay (ps)
+     - 550.3
+     - 550.3
+     - 917.1
+     - 917.1
+   * - pair mismatch (ps, at most 2)
+     - 0.0016
+     - 0.0016
+     - 0.0001
+     - 0.0001
+   * - loaded mismatch (ps, at most 2)
+     - 1.87
+     - 1.87
+     - 1.84
+     - 1.84
+   * - driver term (ps)
+     - 0.93
+     - 0.93
+     - 1.42
+     - 1.42
+   * - load term, 10 fF less 0 fF (ps)
+     - 1.10
+     - 1.10
+     - 0.55
+     - 0.55
+   * - trim range (%, at least 10)
+     - 13.73
+     - 13.73
+     - 16.28
+     - 16.28
+   * - VDD sensitivity (%/%, at most 2.0 either way)
+     - -1.751
+     - -1.751
+     - -1.959
+     - -1.959
+   * - ``VBN`` sensitivity at 0 V (ps per 10 mV)
+     - -0.79
+     - -0.79
+     - -1.55
+     - -1.55
+   * - body current at the forward end (uA, at most 1)
+     - 0.0003
+     - 0.0003
+     - 0.8002
+     - 0.8002
+   * - gm R of the first slow NMOS and its rsil
+     - 0.0051
+     - 0.0051
+     - 0.0044
+     - 0.0044
+   * - energy per edge into 10 fF (fJ)
+     - 38.1
+     - 38.1
+     - 30.3
+     - 30.3
+   * - static current (uA)
+     - 0.0006
+     - 0.0006
+     - 0.0039
+     - 0.0039
+   * - pattern spread (ps, at most 2)
+     - 0.0004
+     - 0.0004
+     - 0.0711
+     - 0.0711
+   * - area (um2)
+     - 109.67
+     - 109.67
+     - 109.67
+     - 109.67
+
+The single-size moves of the same run show the levers. The pin inverter sets
+the loaded mismatch, whose two corners move apart: ``out_2_wp`` at 2.5 um
+gives 1.67 ps at tt and 2.59 ps at ss, and at 2.1 um 2.28 and 2.65 ps. A
+wider first slow PMOS (1.2 um) cuts the pair by 9.9 ps and the loaded
+mismatch at tt to 1.75 ps but raises it at ss to 2.02 ps. Narrower slow NMOS
+(0.45 um) slow the pair to 572.1 ps and widen the trim range to 14.27% at tt,
+at 1.93 ps of loaded mismatch at ss. The VDD sensitivity moved by no more than
+0.02 %/% at either corner for any single size.
+
+Three rsil bars in series (73.5 ohm a stage by the comb model's straight bar,
+against 24.5 ohm for one) raise gm R from 0.005 to 0.015 at tt, move the VDD
+sensitivity from -1.751 to -1.746 %/% at tt and from -1.959 to -1.952 %/% at
+ss, slow the pair by 4.1 ps and add 19.35 um2 (evaluation 4). A single 0.60 um bar
+slowed the pair by 0.15 ps and moved no other figure of the table by more
+than 0.002 (evaluation 19). The degeneration in
+rsil is therefore too weak to buy VDD sensitivity in this stage.
+
 5 Timing views
 ==============
 
@@ -982,8 +1162,7 @@ which places all four cells with the clock and data delay cells side by side
 (the plumb-delay delay-path block). The faults ``body_to_vss``,
 ``nbulay_dropped``, ``nbulay_band_dropped``, ``edge_tables_swapped``,
 ``bias_buffered`` and ``strap_full_width`` are caught, and every pd_dlys_1 row and the kit
-comparison rows of the spec check pass. pd_dlyl_1, the comb study, the sizing
-loop and their faults are open, each with a row and its reason in
-``signoff/pending``. The row ``abutment:stacked_rows`` stays open there,
+comparison rows of the spec check pass. pd_dlyl_1 and its rows are open, each with
+a row and its reason in ``signoff/pending``. The row ``abutment:stacked_rows`` stays open there,
 because signoff's abutment check cannot place a cell over a shifted copy of
 itself, and ``make stacked`` stands in for it in CI.

@@ -80,7 +80,7 @@ finding has a test or run in issue 2 or in the issue that builds its part.
      - high
      - Section 8.1. The delay cells report gm x R, and the datasheet states how much the comb changes delay and VDD sensitivity. The comb requirement stands.
      - ``sens_CELL`` prints gm x R, and the full loop run reports the effect of the comb
-     - ``sens_dlys`` prints ``gm_r`` since issue 13: 0.0051 at tt and 0.0044 at ss on the extracted D3n (run on commit 64c20ea), 0.0018 and 0.0015 on the first pd_dlys_1 (commit 58693ad), checked against gm from the operating point times the resistor's V/I in ``test_delay_figures.py``. The full loop run is issue 7 and is not built yet.
+     - ``sens_dlys`` prints ``gm_r`` since issue 13: 0.0051 at tt and 0.0044 at ss on the extracted D3n (run on commit 64c20ea), 0.0018 and 0.0015 on the first pd_dlys_1 (commit 58693ad), checked against gm from the operating point times the resistor's V/I in ``test_delay_figures.py``. The full loop run (``runs/loop/pd_dlys_1.csv``, commit 1060826) drew three 0.5 x 0.5 um bars in series for each stage in one candidate, 73.5 ohm by the comb model against 24.5 ohm: gm R rose to 0.015 at tt and the VDD sensitivity moved by 0.005 %/% at tt and 0.007 %/% at ss, for 4.1 ps of delay and 19.35 um2; the loop kept the single bar (datasheet, section 4.8).
    * - 7
      - The 5% comparison leaves out the rsil end resistance (0.64 to 2.6 times the body), contacts and Metal1. A 1% acceptance on a 6.56-square L-bend bounds the corner value only to about 12%.
      - high
