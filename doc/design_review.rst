@@ -253,7 +253,7 @@ sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
      - medium
      - Section 9. One evaluation is timed with the pattern bench before the CI evaluation count is fixed, only edges 2 to 4 are read, and lone edges come from chains that start from rest.
      - ``runs/ci_time.csv``
-     - The bench's part is built in issue 18: ten chains, edges 2 to 4 read, and the lone edges from chains that start from rest. Its run time on the extracted netlist is in ``runs/ci_time.csv`` (``pattern_dlys_extracted_tt`` and ``_ss``). The loop's evaluation time and count come with issue 7.
+     - The bench's part is built in issue 18: ten chains, edges 2 to 4 read, and the lone edges from chains that start from rest. Its run time on the extracted netlist is in ``runs/ci_time.csv`` (``pattern_dlys_extracted_tt`` and ``_ss``). The loop's evaluation, pattern bench included, takes 308 s on two cores, and the six evaluations of ``make loop-short`` took 1847 s of the CI run of commit 2dd3921 (``runs/ci_time.csv``).
    * - 23
      - The loop cost dropped the back-gate sensitivity, so two candidates that differ only in ``vbn_sens_ps`` would tie.
      - medium
@@ -362,4 +362,4 @@ grid points), and the other seven each got a test in issue 30.
      - medium
      - Each item records its stage times and keeps the 2-core sum under 50 minutes. The unit tests run over the cores, long benches split their points over two processes a corner, and the loop's CI evaluation count is set from the minutes left.
      - ``runs/ci_time.csv`` after each item
-     - Unit tests over the cores built in issue 30 (pytest-xdist, one worker a core, each test file on one worker; stage times in ``runs/ci_time.csv``). The split benches and the loop's count come with issues 32 and 7.
+     - Unit tests over the cores built in issue 30 (pytest-xdist, one worker a core, each test file on one worker; stage times in ``runs/ci_time.csv``). The loop's count is built in issue 7: without it the CI run of commit 2dd3921 sums 821.7 s, which left room for seven evaluations of 308 s, and six run, so the stage sum is 2668.7 s and 331 s remain. The split benches come with issue 32, and pd_dlyl_1's benches will not fit beside six evaluations.
