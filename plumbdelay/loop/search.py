@@ -102,9 +102,8 @@ def search(coordinates: list[Coordinate], evaluate: Callable[[list[tuple[int, ..
             done = run([point for point, _ in chunk], round_number)
             best = cost.best([entry.judged for entry in done])
             if best is not None and cost.better(best, current.judged):
-                current = next(entry for entry in done if entry.judged is best)
-                index = [entry.point for entry in done].index(current.point)
-                last_move = chunk[index][1]
+                index = next(k for k, entry in enumerate(done) if entry.judged is best)
+                current, last_move = done[index], chunk[index][1]
                 moved = True
                 break
         if moved:
