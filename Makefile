@@ -200,12 +200,16 @@ comb-extract: venv
 
 # The full run writes runs/loop/pd_dlys_1.csv and the winner to
 # cells/pd_dlys_1.toml, and takes about 100 minutes on 6 cores, so it is not
-# part of CI. The short run keeps its log and winner in build/.
+# part of CI. The short run evaluates the start alone, which takes the whole
+# path from drawing to the winner's file, and keeps its log and winner in
+# build/. A stopped full run continues with LOOP_RESUME=runs/loop/pd_dlys_1.csv.
 LOOP_EVALUATIONS ?= 60
-LOOP_SHORT       := 6
+LOOP_SHORT       := 1
+LOOP_RESUME      ?=
 
 loop: extract
-	$(PYTHON) -m plumbdelay.loop pd_dlys_1 --evaluations $(LOOP_EVALUATIONS) --seed 1 --jobs $(JOBS)
+	$(PYTHON) -m plumbdelay.loop pd_dlys_1 --evaluations $(LOOP_EVALUATIONS) --seed 1 --jobs $(JOBS) \
+	    $(if $(LOOP_RESUME),--resume $(LOOP_RESUME))
 
 loop-short: extract
 	$(PYTHON) -m plumbdelay.loop pd_dlys_1 --evaluations $(LOOP_SHORT) --seed 1 --jobs $(JOBS) \

@@ -977,13 +977,17 @@ bench's spacing base. The sizes moved are listed below, all in um.
 
 A candidate cannot be judged when it fails drc or LVS, when a run or a
 measure fails, when its trim range is under 10% at tt or ss, or when its tt
-pair delay leaves the band of 500 to 600 ps. A candidate that is worse than
-the start on any figure of section 4.2, compared as printed to two decimals,
-ranks after the start. The others rank first on the pair and loaded
-mismatch, then on the excess of the pattern spread and the VDD sensitivity
-over their limits, then on the sum of the VDD and ``VBN`` sensitivities, the
-energy and the area, each over the start's, and the worst mismatch over its
-2 ps limit, all with a weight of 1.
+pair delay leaves the band of 500 to 600 ps. Figures are judged as the log
+prints them, to four decimals. A candidate that misses a row of section 4.2
+at a corner where the start meets it ranks after the start. The others rank
+first on the pair and loaded mismatch, then on the excess of the pattern
+spread and the VDD sensitivity over their limits, and then on a weighted sum
+with a weight of 1 for each term. The terms are the VDD sensitivity, the
+``VBN`` sensitivity and the energy, the last two per ps of the candidate's
+own pair delay at each corner, and the area, each over the start's, and the
+worst mismatch over its 2 ps limit. Energy and ``VBN`` sensitivity are taken
+per ps because the band would otherwise let a shorter candidate win on them
+without being a better cell at equal delay.
 
 The full run, ``python -m plumbdelay.loop pd_dlys_1 --evaluations 60 --seed 1
 --jobs 6 --batch 3`` at commit 1060826 (``runs/loop/pd_dlys_1.csv``), took
@@ -996,11 +1000,23 @@ generator refused five whose slow NMOS were 0.25 or 0.30 um long, because
 their gate contacts came within M1.b of the drain columns. These sizes stand
 in ``signoff/pending`` (row ``layout:dlys_sizes``).
 
-No judged candidate held every figure of section 4.2 at the start's value
-or better. The loaded mismatch at ss grew in 34 of the 49 judged candidates
-and the trim range fell at tt in 24, so the winner is the start (evaluation
-0), and ``cells/pd_dlys_1.toml`` keeps its sizes. The start and the winner
-are compared below as the loop read them on their extracted netlists.
+That run was ranked by the loop of commit 1060826, which put a candidate
+worse than the start on any figure, compared as printed to two decimals,
+after the start. No judged candidate held every figure at the start's value
+or better, so the search never moved and the winner was the start
+(evaluation 0). ``cells/pd_dlys_1.toml`` keeps its sizes.
+
+Judged again by the ranking above (``test_committed_full_run_judged_again``
+reads the committed log), 28 of the 49 judged candidates meet every row at
+both corners. Evaluation 28, whose first slow PMOS is 0.29 um long against
+0.25 um, ranks first, with 3.0% less energy per ps at tt, a smaller loaded
+mismatch and VDD sensitivity at both corners, and a pair 18.4 ps longer.
+Evaluation 5 (second and third slow PMOS 2.6 um wide) ranks next. The run's
+search followed the old ranking, so its log is not the path that the
+repaired loop takes from the same seed, and the cell keeps the start's sizes
+until the full run is made again with the repaired loop. The start and
+evaluation 28 are compared below as the loop read them on their extracted
+netlists.
 
 .. list-table::
    :header-rows: 1
@@ -1008,49 +1024,54 @@ are compared below as the loop read them on their extracted netlists.
 
    * - Figure
      - Start tt
-     - Winner tt
+     - Evaluation 28 tt
      - Start ss
-     - Winner ss
+     - Evaluation 28 ss
    * - pair delay (ps)
      - 550.3
-     - 550.3
+     - 568.7
      - 917.1
-     - 917.1
+     - 945.8
    * - pair mismatch (ps, at most 2)
      - 0.0016
-     - 0.0016
+     - 0.0012
      - 0.0001
-     - 0.0001
+     - 0.0003
    * - loaded mismatch (ps, at most 2)
      - 1.87
-     - 1.87
      - 1.84
      - 1.84
+     - 1.82
    * - driver term (ps)
      - 0.93
-     - 0.93
+     - 0.89
      - 1.42
-     - 1.42
+     - 1.28
    * - load term, 10 fF less 0 fF (ps)
      - 1.10
-     - 1.10
+     - 1.11
      - 0.55
-     - 0.55
+     - 0.57
    * - trim range (%, at least 10)
      - 13.73
-     - 13.73
+     - 13.58
      - 16.28
-     - 16.28
+     - 16.11
    * - VDD sensitivity (%/%, at most 2.0 either way)
      - -1.751
-     - -1.751
+     - -1.743
      - -1.959
-     - -1.959
+     - -1.949
    * - ``VBN`` sensitivity at 0 V (ps per 10 mV)
      - -0.79
-     - -0.79
+     - -0.80
      - -1.55
-     - -1.55
+     - -1.58
+   * - ``VBN`` sensitivity per ps of pair delay (ppm per 10 mV)
+     - -1430
+     - -1415
+     - -1693
+     - -1671
    * - body current at the forward end (uA, at most 1)
      - 0.0003
      - 0.0003
@@ -1063,9 +1084,14 @@ are compared below as the loop read them on their extracted netlists.
      - 0.0044
    * - energy per edge into 10 fF (fJ)
      - 38.1
-     - 38.1
+     - 38.2
      - 30.3
-     - 30.3
+     - 30.4
+   * - energy per ps of pair delay (aJ/ps)
+     - 69.2
+     - 67.1
+     - 33.1
+     - 32.1
    * - static current (uA)
      - 0.0006
      - 0.0006
@@ -1073,9 +1099,9 @@ are compared below as the loop read them on their extracted netlists.
      - 0.0039
    * - pattern spread (ps, at most 2)
      - 0.0004
-     - 0.0004
+     - 0.0019
      - 0.0711
-     - 0.0711
+     - 0.1000
    * - area (um2)
      - 109.67
      - 109.67

@@ -22,7 +22,8 @@ The third review, of the delay cell's edge memory and supply sensitivity,
 added findings 19 to 23, which are entered in section 5. The fourth, of the
 matched paths in the block, added findings 24 to 28 (section 6), and the
 fifth, of the next three work items, added findings 29 to 33 and a mutation
-draw over the unit tests (section 7).
+draw over the unit tests (section 7). The sixth, of the sizing loop's ranking
+and the items queued after it, added findings 34 to 40 (section 8).
 
 The status of a finding names the issue that builds the part holding its test
 or run. Issue 2 builds the template module, the first row cells (pd_inv_1,
@@ -235,7 +236,7 @@ sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
      - high
      - Section 9. Two tiers: mismatch and trim (a short trim counts as a miss) first, then pattern and supply excesses, each divided by its limit. The loop never writes a winner that misses a row that its start point meets.
      - Loop tests with the three candidates in both orders
-     - Built in issue 7, with the issue's rule that a short trim makes a candidate one that cannot be judged. E3.10's figures beat E3.11's in both orders (``test_first_tier_beats_second_tier_excess``). A candidate worse than the start on any specification figure, as printed, ranks after the start, so no winner gives up a row or a margin that the start holds (``test_worse_than_the_start_ranks_after_it``).
+     - Built in issue 7, with the issue's rule that a short trim makes a candidate one that cannot be judged. E3.10's figures beat E3.11's in both orders (``test_first_tier_beats_second_tier_excess``). Since the loop repairs of the sixth review the start is a floor for rows, not for figures (finding 34): a candidate that misses a row at a corner where the start meets it ranks after the start (``test_losing_a_met_row_ranks_after_the_start``).
    * - 20
      - The fourth edge of a train is not its worst. At ss with 620 ps spacing edge 2 shifts by -31.3 ps and edge 4 by -21.8 ps, so reading edge 4 misses 9.5 ps.
      - high
@@ -253,7 +254,7 @@ sensitivity is -1.75 %/% at tt and -1.96 %/% at ss and the pattern spread
      - medium
      - Section 9. One evaluation is timed with the pattern bench before the CI evaluation count is fixed, only edges 2 to 4 are read, and lone edges come from chains that start from rest.
      - ``runs/ci_time.csv``
-     - The bench's part is built in issue 18: ten chains, edges 2 to 4 read, and the lone edges from chains that start from rest. Its run time on the extracted netlist is in ``runs/ci_time.csv`` (``pattern_dlys_extracted_tt`` and ``_ss``). The loop's evaluation, pattern bench included, takes 308 s on two cores, and the six evaluations of ``make loop-short`` took 1847 s of the CI run of commit 2dd3921 (``runs/ci_time.csv``).
+     - The bench's part is built in issue 18: ten chains, edges 2 to 4 read, and the lone edges from chains that start from rest. Its run time on the extracted netlist is in ``runs/ci_time.csv`` (``pattern_dlys_extracted_tt`` and ``_ss``). The loop's evaluation, pattern bench included, took 308 s on two cores, and the six evaluations of ``make loop-short`` took 1847 s of the CI run of commit 2dd3921. Since the sixth review ``make loop-short`` evaluates the start alone (finding 38, ``runs/ci_time.csv``).
    * - 23
      - The loop cost dropped the back-gate sensitivity, so two candidates that differ only in ``vbn_sens_ps`` would tie.
      - medium
@@ -362,4 +363,67 @@ grid points), and the other seven each got a test in issue 30.
      - medium
      - Each item records its stage times and keeps the 2-core sum under 50 minutes. The unit tests run over the cores, long benches split their points over two processes a corner, and the loop's CI evaluation count is set from the minutes left.
      - ``runs/ci_time.csv`` after each item
-     - Unit tests over the cores built in issue 30 (pytest-xdist, one worker a core, each test file on one worker; stage times in ``runs/ci_time.csv``). The loop's count is built in issue 7: without it the CI run of commit 2dd3921 sums 821.7 s, which left room for seven evaluations of 308 s, and six run, so the stage sum is 2668.7 s and 331 s remain. The split benches come with issue 32, and pd_dlyl_1's benches will not fit beside six evaluations.
+     - Unit tests over the cores built in issue 30 (pytest-xdist, one worker a core, each test file on one worker; stage times in ``runs/ci_time.csv``). The loop's count is built in issue 7: without it the CI run of commit 2dd3921 sums 821.7 s, which left room for seven evaluations of 308 s, and six run, so the stage sum is 2668.7 s and 331 s remain. The split benches come with issue 32. The sixth review replaced the 50-minute sum by 28 minutes at a reference bench time (finding 38), and ``make loop-short`` now evaluates the start alone.
+
+8 Review of the loop's ranking and the next items
+=================================================
+
+At the sixth review the sizing loop's full run was found to have kept its
+start, because a candidate worse than the start on any figure as printed
+ranked after it. Architecture sections 9 and 11 were changed, and the
+findings on the changed plan and the items queued after it are entered
+below. Finding 40 came after the review, from a run of the loop from a
+detuned start.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 20 15
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Test or run
+     - Status
+   * - 34
+     - A floor on every figure freezes the loop. In the full run on pd_dlys_1, 28 judged candidates met every row and evaluation 5 had a weighted sum of 4.879 against the start's 4.937, but its loaded mismatch read 1.88 / 1.88 ps against 1.87 / 1.84 ps, so it ranked after the start.
+     - high
+     - Architecture section 9. The start is a floor for rows, not for figures. A candidate that misses a row that the start meets ranks after it, and inside met rows figures trade in the weighted sum.
+     - Ranking tests in both orders; the committed log judged again
+     - Built in the loop repairs. A row is lost where the start meets it at a corner and the candidate misses it there (``test_losing_a_met_row_ranks_after_the_start``, ``test_rows_missed_by_the_start_set_no_floor``), and evaluation 5's case, 0.01 to 0.04 ps worse inside the row and 3.3% less energy, ranks before the start in both orders (``test_figures_trade_inside_met_rows``). The committed log judged again has 28 candidates that meet every row. With finding 40's terms evaluation 28 ranks first and evaluation 5 next (``test_committed_full_run_judged_again``), and the plumb-delay datasheet, section 4.8, compares evaluation 28 with the start. The full run is not yet made again with the repaired loop, so pd_dlys_1 keeps the start's sizes.
+   * - 35
+     - Insetting the nBuLay band under VDD to clear same-row gaps brings back the mirrored-row failure. With a 0.75 um inset, a copy mirrored across VDD 31 sites over leaves its band 0.06 um from the first copy's, under NBL.b's 1.50 um.
+     - high
+     - Placement item. The cell must pass same-row gaps of 0 to 5 sites and mirrored rows at every offset out to its width plus 5 sites, judged by the kit's DRC over those placements.
+     - ``tests/test_gap_rows.py`` and ``make stacked`` out to diagonal neighbours
+     - Placement repairs, not built yet. ``drc:gap_rows`` stands in ``signoff/pending``.
+   * - 36
+     - CI routed the block with every row cell before building those cells, so a later cell's failure would stop CI before the central block is judged.
+     - medium
+     - Architecture section 11. A central block with the central cells alone comes before the remaining cells, and a full block with every row cell after them.
+     - Stage order in ``.ci/run`` and ``runs/ci_time.csv``
+     - Not built yet. Every cell built so far is a central cell, so today's block is the central block, and the full block comes with the first later row cell.
+   * - 37
+     - An ff corner makes every locked row binding at ff, and a locked file cannot be mended.
+     - medium
+     - The fast corner waits until CI has room. When it comes, the delay-pair rows name tt and ss.
+     - The views item no longer adds ff
+     - No ff corner is in the lock, the configuration or the characterisation.
+   * - 38
+     - The 50-minute stage budget breaks before the twelfth cell, and a quiet clean 2-core run on another machine of the same kind took 78 minutes against 44.5, every stage about 1.8 times slower.
+     - high
+     - Architecture section 11. An allowance for each queued item at a reference bench time (``pair_load_dlys`` at tt, extracted, 102 s), a sum under 28 minutes at that reference, and the short loop cut to one evaluation.
+     - ``runs/ci_time.csv`` after each item, with its reference bench
+     - Built in the loop repairs for their part. ``make loop-short`` evaluates the start alone, and ``runs/ci_time.csv`` records the stage times of a clean 2-core CI run beside the reference bench on the same machine.
+   * - 39
+     - A delay-matched xschem testbench does not check a symbol's pin order. With VBN at 0 V a symbol that swaps VBN and VSS gives the same delay, and an AOI21 with A2 and B1 swapped simulates a different function unnoticed.
+     - medium
+     - Views item. Every symbol is netlisted with each pin on a net of its own name and compared with the ``.subckt`` line, and the testbenches run on the extracted netlist at VBN 0 V and -0.4 V.
+     - The symbol pin-order test; the xschem testbenches in CI
+     - Views item, not built yet.
+   * - 40
+     - The weighted sum rewards a shorter delay. A run from a detuned start met every row and also moved the tt pair delay from 528 to 516 ps inside the band, because energy and back-gate sensitivity entered the sum as absolute values.
+     - medium
+     - Architecture section 9. Energy and back-gate sensitivity enter the sum per unit of the candidate's own pair delay.
+     - Equal-delay ranking tests in the loop repairs
+     - Built in the loop repairs. Both terms are taken per ps of the pair delay at each corner. A candidate whose delay, energy and VBN sensitivity all scale together scores the start's sum (``test_a_shorter_delay_alone_buys_nothing``), 516 ps with 2% less energy ranks after the start in both orders (``test_less_energy_by_a_shorter_delay_loses_to_the_start``), and the terms are checked by hand at unequal corner delays (``test_energy_per_ps_by_hand``).

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+import re
 import tomllib
 from pathlib import Path
 
@@ -10,7 +11,7 @@ import pytest
 
 from plumbdelay.cells import delaycell
 from plumbdelay.loop import __main__ as command
-from plumbdelay.loop import cost, evaluate, search, space
+from plumbdelay.loop import cost, evaluate, log, search, space
 from plumbdelay.loop.space import Coordinate, LoopError, Settings
 
 ROOT     = Path(__file__).parents[1]
@@ -151,7 +152,8 @@ def both_orders(first, second):
     return cost.best([first, second]), cost.best([second, first])
 
 
-# A start that misses every row by far, so that no candidate below is worse than it
+# A start that misses the mismatch, supply and pattern rows by far, so that no candidate below
+# loses a row that it meets
 POOR = ranked(judged(pair__mismatch_ps=3.0, pair_load__loaded_mismatch_ps=3.0, sens__vdd_sens_pct=-2.8,
                      pattern__spread_ps=70.0))
 
@@ -161,7 +163,7 @@ def test_meeting_mismatch_beats_a_better_weighted_sum():
     p = ranked(judged(pair_load__loaded_mismatch_ps=1.9), POOR)
     q = ranked(judged(pair_load__loaded_mismatch_ps=2.4, sens__vdd_sens_pct=-1.66, energy__energy_fj=34.3,
                       area=96.5), POOR)
-    assert not p.worse and not q.worse and q.weighted < p.weighted
+    assert not p.lost and not q.lost and q.weighted < p.weighted
     assert both_orders(p, q) == (p, p)
 
 
@@ -170,7 +172,7 @@ def test_first_tier_beats_second_tier_excess():
     e310 = ranked(judged(sens__vdd_sens_pct_tt=-2.41, sens__vdd_sens_pct_ss=-2.67,
                          pattern__spread_ps_tt=17.5, pattern__spread_ps_ss=67.2), POOR)
     e311 = ranked(judged(pair__mismatch_ps_ss=2.8, pair_load__loaded_mismatch_ps_ss=1.9), POOR)
-    assert not e310.worse and not e311.worse and e310.second > 30
+    assert not e310.lost and not e311.lost and e310.second > 30
     assert both_orders(e310, e311) == (e310, e310)
 
 
@@ -186,20 +188,88 @@ def test_back_gate_sensitivity_breaks_a_tie():
     assert both_orders(less, more) == (less, less)
 
 
-def test_worse_than_the_start_ranks_after_it():
-    # Better on every cost term, but 0.2 points of trim below the start at tt
-    item = ranked(judged(sens__trim_pct_tt=13.53, energy__energy_fj=20.0, area=90.0), START_JUDGED)
-    assert item.worse == ["trim_range_dlys at tt"]
+def test_losing_a_met_row_ranks_after_the_start():
+    # Better on every cost term, but the pattern row that the start meets at ss is missed
+    item = ranked(judged(pattern__spread_ps_ss=2.0001, energy__energy_fj=20.0, area=90.0), START_JUDGED)
+    assert item.lost == ["pattern_spread_dlys at ss"]
     assert item.weighted < START_JUDGED.weighted
     assert both_orders(item, START_JUDGED) == (START_JUDGED, START_JUDGED)
 
 
-def test_worse_takes_each_sense():
-    trim, supply, spread = (cost.row_of(ROWS, name) for name in ("sens.trim_pct", "sens.vdd_sens_pct",
-                                                                 "pattern.spread_ps"))
-    assert trim.worse(13.0, 13.7) and not trim.worse(13.7, 13.0)
-    assert supply.worse(-1.9, -1.8) and supply.worse(1.9, -1.8) and not supply.worse(-1.7, -1.8)
-    assert spread.worse(0.02, 0.01) and not spread.worse(0.0004, 0.001)
+@pytest.mark.parametrize("spread, lost", [(2.0, False), (2.00004, False), (2.0001, True)])
+def test_row_lost_just_past_its_limit_as_logged(spread, lost):
+    # Figures are judged to the log's four decimals, so 2.00004 ps reads 2.0000
+    item = ranked(judged(pattern__spread_ps_ss=spread), START_JUDGED)
+    assert bool(item.lost) is lost
+
+
+def test_figures_trade_inside_met_rows():
+    # Design review finding 34: evaluation 5 of the full run, 0.01 to 0.04 ps worse on the loaded
+    # mismatch than the start, both within 2 ps, and 3.3% less energy, must rank first
+    item = ranked(judged(pair_load__loaded_mismatch_ps_tt=1.88, pair_load__loaded_mismatch_ps_ss=1.88,
+                         energy__energy_fj=36.83), START_JUDGED)
+    assert item.lost == [] and item.weighted < START_JUDGED.weighted
+    assert both_orders(item, START_JUDGED) == (item, item)
+
+
+def test_rows_missed_by_the_start_set_no_floor():
+    # The start misses the supply row at ss; a candidate may miss it there too, not at tt
+    start = ranked(judged(sens__vdd_sens_pct_ss=-2.1))
+    worse_ss = ranked(judged(sens__vdd_sens_pct_ss=-2.3), start)
+    worse_tt = ranked(judged(sens__vdd_sens_pct_ss=-2.1, sens__vdd_sens_pct_tt=-2.01), start)
+    positive = ranked(judged(sens__vdd_sens_pct_ss=-2.1, sens__vdd_sens_pct_tt=2.01), start)
+    assert worse_ss.lost == []
+    assert worse_tt.lost == ["supply_sens_dlys at tt"] and positive.lost == ["supply_sens_dlys at tt"]
+    assert both_orders(worse_ss, worse_tt) == (worse_ss, worse_ss)
+
+
+# ------------------------------------------------------------------------------
+# Energy and back-gate sensitivity per ps of pair delay
+# ------------------------------------------------------------------------------
+
+def scaled(factor, **moved):
+    """The start with its pair delay, energy and VBN sensitivity at both corners times a factor."""
+    item = judged(**moved)
+    for corner in cost.CORNERS:
+        for name in ("pair.delay_ps", "energy.energy_fj", "sens.vbn_sens_ps"):
+            item.figures[corner][name] *= factor
+    return item
+
+
+def test_a_shorter_delay_alone_buys_nothing():
+    item = ranked(scaled(516 / 550.28), START_JUDGED)
+    assert item.kept and item.weighted == pytest.approx(START_JUDGED.weighted, abs=1e-4)
+
+
+def test_less_energy_by_a_shorter_delay_loses_to_the_start():
+    # Design review finding 40: 516 ps with 2% less energy than the start is 4.5% more per ps
+    item = ranked(scaled(516 / 550.28, energy__energy_fj=38.07 * 0.98 * 550.28 / 516), START_JUDGED)
+    assert item.figures["tt"]["energy.energy_fj"] == pytest.approx(38.07 * 0.98, abs=1e-3)
+    assert item.weighted > START_JUDGED.weighted
+    assert both_orders(item, START_JUDGED) == (START_JUDGED, START_JUDGED)
+
+
+def test_equal_delay_ranks_on_energy():
+    less = ranked(judged(energy__energy_fj=37.0), START_JUDGED)
+    more = ranked(judged(energy__energy_fj=37.5), START_JUDGED)
+    assert less.weighted == pytest.approx(START_JUDGED.weighted - 1.07 / 38.07, abs=1e-4)
+    assert both_orders(less, more) == (less, less)
+
+
+def test_energy_per_ps_by_hand():
+    # Energy 40 fJ at 600 ps and 32 fJ at 1000 ps against the start's 38.07 / 550.28 and 38.07 / 550.28
+    item = ranked(judged(pair__delay_ps_tt=600.0, pair__delay_ps_ss=1000.0, energy__energy_fj_tt=40.0,
+                         energy__energy_fj_ss=32.0), START_JUDGED)
+    energy = (40 / 600 + 32 / 1000) / 2 / (38.07 / 550.28)
+    vbn = max(0.79 / 600, 0.79 / 1000) / (0.79 / 550.28)
+    assert item.weighted == pytest.approx(1 + vbn + 0.935 + energy + 1, abs=1e-9)
+
+
+def test_no_delay_at_a_corner_is_not_judged():
+    item = judged()
+    del item.figures["ss"]["pair.delay_ps"]
+    assert "no positive pair.delay_ps at ss" in ranked(item, START_JUDGED).reason
+    assert "no positive pair.delay_ps at tt" in ranked(judged(pair__delay_ps_tt=0.0), START_JUDGED).reason
 
 
 def test_tie_keeps_the_first():
@@ -224,13 +294,14 @@ GRID = [
 ]
 
 
-def bowl(points):
+def bowl_point(point):
     """Energy rises as a bowl about x = 1.3, y = 0.7; every specification figure stays the start's."""
-    found = []
-    for point in points:
-        x, y = (item.levels[index] for item, index in zip(GRID, point))
-        found.append(ranked(judged(energy__energy_fj=38.07 * (1 + (x - 1.3) ** 2 + (y - 0.7) ** 2)), START_JUDGED))
-    return found
+    x, y = (item.levels[index] for item, index in zip(GRID, point))
+    return judged(energy__energy_fj=38.07 * (1 + (x - 1.3) ** 2 + (y - 0.7) ** 2))
+
+
+def bowl(entries):
+    return [ranked(bowl_point(entry.point), START_JUDGED) for entry in entries]
 
 
 def test_search_finds_the_known_optimum():
@@ -244,11 +315,11 @@ def test_search_finds_the_known_optimum():
 VALLEY = [Coordinate(name, (name,), tuple(round(0.1 * k, 2) for k in range(31)), 10, 2) for name in ("x", "y")]
 
 
-def valley(points):
+def valley(entries):
     """A narrow valley along x = y down to x = y = 1.5; no single coordinate's step leaves (1, 1) downhill."""
     found = []
-    for point in points:
-        x, y = (item.levels[index] for item, index in zip(VALLEY, point))
+    for entry in entries:
+        x, y = (item.levels[index] for item, index in zip(VALLEY, entry.point))
         found.append(ranked(judged(energy__energy_fj=38.07 * (1 + 100 * (x - y) ** 2 + (x + y - 3) ** 2)),
                             START_JUDGED))
     return found
@@ -281,8 +352,8 @@ def test_search_never_evaluates_a_point_twice():
 
 
 def test_search_with_a_rejected_start_fails():
-    def rejected(points):
-        found = bowl(points)
+    def rejected(entries):
+        found = bowl(entries)
         found[0].reason = "lvs: no match"
         return found
     with pytest.raises(LoopError, match="start cannot be judged"):
@@ -292,6 +363,169 @@ def test_search_with_a_rejected_start_fails():
 def test_search_of_no_evaluation_fails():
     with pytest.raises(LoopError, match="0 evaluations"):
         search.search(GRID, bowl, 0, seed=1, batch=2)
+
+
+# ------------------------------------------------------------------------------
+# Log and resume
+# ------------------------------------------------------------------------------
+
+class Bowl:
+    """The bowl as an evaluator, judging against its own start as the loop's evaluator does."""
+
+    def __init__(self):
+        self.start = None
+        self.ran = []
+
+    def judge(self, number, item):
+        ranked(item, self.start)
+        if number == 0:
+            self.start = item
+        return item
+
+    def evaluate(self, entries):
+        self.ran += [entry.number for entry in entries]
+        return [self.judge(entry.number, bowl_point(entry.point)) for entry in entries]
+
+
+HEAD = ["python -m plumbdelay.loop pd_dlys_1 --evaluations 20 --seed 7 --jobs 6 --batch 3, at commit x."]
+
+
+def whole_run(evaluations=20):
+    bowl_ = Bowl()
+    entries, _ = search.search(GRID, log.Replay(bowl_, {}), evaluations, seed=7, batch=3)
+    return entries, bowl_
+
+
+def test_log_reads_back_what_it_wrote(tmp_path):
+    entries, _ = whole_run()
+    path = tmp_path / "log.csv"
+    path.write_text(log.text(entries, GRID, 4, HEAD))
+    found = log.read(path, GRID)
+    assert found.run == log.Run("pd_dlys_1", 7, 3) and found.columns == log.names(GRID)
+    assert sorted(found.evaluations) == list(range(20))
+    for entry in entries:
+        again = found.evaluations[entry.number]
+        assert again.point == entry.point and again.round == entry.round
+        assert again.figures["ss"]["energy.energy_fj"] == entry.judged.figures["ss"]["energy.energy_fj"]
+
+
+def test_appended_rows_read_as_the_whole_log(tmp_path):
+    entries, _ = whole_run()
+    path = tmp_path / "log.csv"
+    path.write_text("# " + HEAD[0] + "\n" + log.lines([log.names(GRID)]))
+    for entry in reversed(entries):
+        log.append(path, entry, GRID)
+    assert sorted(log.read(path, GRID).evaluations) == list(range(20))
+
+
+@pytest.mark.parametrize("kept", [list(range(10)), [0, 1, 2, 3, 4, 5, 6, 7, 9]])
+def test_resumed_run_equals_one_that_never_stopped(tmp_path, kept):
+    # Stopped after ten evaluations, and in the second case with evaluation 8 of a batch lost
+    entries, _ = whole_run()
+    path = tmp_path / "log.csv"
+    path.write_text(log.text([entries[number] for number in kept], GRID, None, HEAD))
+    found = log.read(path, GRID)
+    log.check_run(found, "pd_dlys_1", 7, 3, GRID, path)
+
+    bowl_ = Bowl()
+    replay = log.Replay(bowl_, found.evaluations)
+    again, _ = search.search(GRID, replay, 20, seed=7, batch=3)
+    assert [entry.point for entry in again] == [entry.point for entry in entries]
+    assert [entry.judged.key for entry in again] == [entry.judged.key for entry in entries]
+    assert replay.replayed == len(kept) and sorted(bowl_.ran) == sorted(set(range(20)) - set(kept))
+    assert log.text(again, GRID, 4, HEAD) == log.text(entries, GRID, 4, HEAD)
+
+
+def test_log_that_leaves_the_search_fails(tmp_path):
+    entries, _ = whole_run()
+    moved = search.Evaluation(5, entries[5].round, entries[6].point, entries[6].judged)
+    path = tmp_path / "log.csv"
+    path.write_text(log.text(entries[:5] + [moved], GRID, None, HEAD))
+    replay = log.Replay(Bowl(), log.read(path, GRID).evaluations)
+    with pytest.raises(LoopError, match="does not follow this search at evaluation 5"):
+        search.search(GRID, replay, 20, seed=7, batch=3)
+
+
+@pytest.mark.parametrize("cell, seed, batch, message", [
+    ("pd_nokit_1", 7, 3, "cell pd_dlys_1, not pd_nokit_1"),
+    ("pd_dlys_1", 8, 3, "seed 7, not 8"),
+    ("pd_dlys_1", 7, 2, "batch 3, not 2"),
+])
+def test_log_of_another_run_is_refused(tmp_path, cell, seed, batch, message):
+    entries, _ = whole_run(4)
+    path = tmp_path / "log.csv"
+    path.write_text(log.text(entries, GRID, None, HEAD))
+    with pytest.raises(LoopError, match=message):
+        log.check_run(log.read(path, GRID), cell, seed, batch, GRID, path)
+
+
+def test_log_of_another_start_is_refused(tmp_path):
+    entries, _ = whole_run(4)
+    path = tmp_path / "log.csv"
+    path.write_text(log.text(entries, GRID, None, HEAD))
+    other = [GRID[0], Coordinate("y", ("y",), GRID[1].levels, 24, 2)]
+    with pytest.raises(LoopError, match="start is not this sizes file's start"):
+        log.check_run(log.read(path, other), "pd_dlys_1", 7, 3, other, path)
+
+
+def test_log_of_another_format_is_refused(tmp_path):
+    coordinates, _ = space.read(start_data(), "pd_dlys_1")
+    path = ROOT / "runs" / "loop" / "pd_dlys_1.csv"
+    with pytest.raises(LoopError, match="columns are not those that this loop writes"):
+        log.check_run(log.read(path, coordinates), "pd_dlys_1", 1, 3, coordinates, path)
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text.replace("# python -m", "# python3 -m"), "names no loop command"),
+    (lambda text: text.replace(",energy.energy_fj_tt,", ",energy_tt,"), "no column energy.energy_fj_tt"),
+    (lambda text: text.replace(",x,y,", ",y,x,"), "are not this cell's loop sizes"),
+    (lambda text: text.replace(",1,kept,", ",1,rejected,", 1), "does not fit its reason"),
+    (lambda text: text.replace("\n2,", "\n1,", 1), "logged twice"),
+    (lambda text: text.replace("\n0,0,", "\n9,0,", 1), "without the start"),
+    (lambda text: re.sub(r"\n1,1,kept,,[^,]*,", "\n1,1,kept,,0.15,", text, count=1), "is none of its levels"),
+    (lambda text: text.replace("550.2800", "550.28OO", 1), "is not a number"),
+    (lambda text: text.rstrip("\n") + ",\n", "fields for"),
+    (lambda text: "# " + HEAD[0] + "\n", "no column names"),
+])
+def test_garbled_log_fails(tmp_path, edit, message):
+    entries, _ = whole_run(4)
+    path = tmp_path / "log.csv"
+    path.write_text(edit(log.text(entries, GRID, None, HEAD)))
+    with pytest.raises(LoopError, match=message):
+        found = log.read(path, GRID)
+        log.check_run(found, "pd_dlys_1", 7, 3, GRID, path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(LoopError, match="no log"):
+        log.read(tmp_path / "none.csv", GRID)
+
+
+def test_committed_full_run_judged_again():
+    # The full run of runs/loop/pd_dlys_1.csv was ranked with a floor on every figure and kept its
+    # start. With rows as the floor and energy and VBN per ps, 28 candidates meet every row, and
+    # evaluation 28 (first slow PMOS 0.29 um long, 568.7 ps) ranks first, evaluation 5 next.
+    coordinates, settings = space.read(start_data(), "pd_dlys_1")
+    found = log.read(ROOT / "runs" / "loop" / "pd_dlys_1.csv", coordinates)
+    assert len(found.evaluations) == 60
+    start = cost.judge(found.evaluations[0].judged(), ROWS, settings, None)
+    judged_ = {0: start} | {number: cost.judge(item.judged(), ROWS, settings, start)
+                            for number, item in found.evaluations.items() if number}
+    order = sorted((item.key, number) for number, item in judged_.items() if item.kept)
+    assert [number for _, number in order[:2]] == [28, 5]
+    assert sum(1 for item in judged_.values() if item.kept and not item.lost) == 28
+    assert cost.best(list(judged_.values())) is judged_[28]
+    assert cost.best(list(reversed(judged_.values()))) is judged_[28]
+
+
+def test_progress_line_names_the_evaluation():
+    item = ranked(judged(pattern__spread_ps_ss=2.5), START_JUDGED)
+    line = command.progress(search.Evaluation(7, 2, (0,), item), 60)
+    assert line.startswith("loop: evaluation 7 of 60, round 2: weighted ")
+    assert "loses pattern_spread_dlys at ss" in line
+    rejected = judged()
+    rejected.reason = "drc: M1.b"
+    assert command.progress(search.Evaluation(8, 2, (0,), rejected), 60).endswith("rejected, drc: M1.b")
 
 
 # ------------------------------------------------------------------------------

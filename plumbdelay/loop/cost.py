@@ -1,22 +1,26 @@
 # ------------------------------------------------------------------------------
 # cost.py   judging and ranking of loop candidates
 # ------------------------------------------------------------------------------
-"""The start as a floor, two tiers of specification rows, then a weighted sum.
+"""The start's rows as a floor, two tiers of specification rows, then a weighted sum.
 
-A candidate that is worse than the start on any specification figure, as
-printed, ranks after every candidate that is not, so the loop never keeps a
-candidate that gives up a figure that the start holds.
+A candidate that misses a row at a corner where the start meets it ranks
+after every candidate that does not, so the loop never keeps a candidate that
+gives up a row that the start holds. Inside the rows that both meet, the
+figures trade freely in the weighted sum.
 
 Figures are keyed BENCH.FIGURE with the bench's kind (pair, pair_load, sens,
-energy, pattern), one set for each corner. The first tier is the pair and
-loaded mismatch: a candidate within both limits at every corner beats any
-that is not, and among those that are not the smaller worst share of the
-limit wins. The second tier is the pattern spread and the VDD sensitivity,
-ranked by the sum of their excesses, each divided by its limit. Then the
-weighted sum of the VDD and back-gate sensitivities, the mismatch (as a share
-of its limit), the energy and the area, each over the start's value, ranks
-the rest. A short trim range, a tt pair delay outside the band or a figure
-that is not finite makes a candidate one that cannot be judged.
+energy, pattern), one set for each corner, and are judged as the log prints
+them, so that a run replayed from its log ranks as the run itself did. The
+first tier is the pair and loaded mismatch: a candidate within both limits at
+every corner beats any that is not, and among those that are not the smaller
+worst share of the limit wins. The second tier is the pattern spread and the
+VDD sensitivity, ranked by the sum of their excesses, each divided by its
+limit. Then the weighted sum ranks the rest: the VDD sensitivity, the
+back-gate sensitivity and the energy, the last two per ps of the candidate's
+own pair delay, and the area, each over the start's value, and the worst
+mismatch as a share of its limit. A short trim range, a tt pair delay outside
+the band or a figure that is not finite makes a candidate one that cannot be
+judged.
 """
 
 import math
@@ -33,7 +37,7 @@ MISMATCH   = ("pair.mismatch_ps", "pair_load.loaded_mismatch_ps")
 TRIM       = "sens.trim_pct"
 SECOND     = ("pattern.spread_ps", "sens.vdd_sens_pct")
 DELAY      = "pair.delay_ps"
-DECIMALS   = 2            # figures are compared with the start as printed
+DECIMALS   = 4            # as the log prints figures and area
 
 
 @dataclass(frozen=True)
@@ -56,15 +60,6 @@ class Row:
             return (self.least - value) / abs(self.least)
         return 0.0
 
-    def worse(self, value: float, start: float) -> bool:
-        """The value as printed lies further from the row's sense than the start's."""
-        value, start = round(value, DECIMALS), round(start, DECIMALS)
-        if self.least is not None and self.most is not None:
-            return abs(value) > abs(start)
-        if self.most is not None:
-            return value > start
-        return value < start
-
 
 @dataclass
 class Judged:
@@ -72,7 +67,7 @@ class Judged:
     area: float                                   # um2
     reason: str = ""                              # why it cannot be judged
     misses: list[str] = field(default_factory=list)
-    worse: list[str] = field(default_factory=list)    # figures worse than the start's
+    lost: list[str] = field(default_factory=list)     # rows that the start meets and it misses
     first: float = math.nan                       # worst mismatch over its limit
     second: float = math.nan                      # sum of second-tier excesses
     weighted: float = math.nan
@@ -132,12 +127,22 @@ def worst(figures: dict[str, dict[str, float]], figure: str) -> float:
 
 
 def terms(figures: dict[str, dict[str, float]], area: float) -> dict[str, float]:
+    """The weighted sum's terms before normalising; energy and VBN per ps of pair delay."""
+    def per_ps(corner, figure):
+        return figures[corner][figure] / figures[corner][DELAY]
     return {
         "vdd_sens": worst(figures, "sens.vdd_sens_pct"),
-        "vbn_sens": worst(figures, "sens.vbn_sens_ps"),
-        "energy":   sum(figures[corner]["energy.energy_fj"] for corner in CORNERS) / len(CORNERS),
+        "vbn_sens": max(abs(per_ps(corner, "sens.vbn_sens_ps")) for corner in CORNERS),
+        "energy":   sum(per_ps(corner, "energy.energy_fj") for corner in CORNERS) / len(CORNERS),
         "area":     area,
     }
+
+
+def as_logged(judged: Judged) -> None:
+    """Round the figures and area as the log prints them."""
+    judged.figures = {corner: {name: round(value, DECIMALS) for name, value in figures.items()}
+                      for corner, figures in judged.figures.items()}
+    judged.area = round(judged.area, DECIMALS)
 
 
 def scale(start: Judged) -> Scale:
@@ -158,6 +163,9 @@ def unjudgeable(judged: Judged, rows_: list[Row], settings: Settings) -> str:
         for name, value in judged.figures[corner].items():
             if not math.isfinite(value):
                 return f"{name} at {corner} is {value}"
+        delay = judged.figures[corner].get(DELAY)
+        if delay is None or delay <= 0:
+            return f"no positive {DELAY} at {corner}"
     if not math.isfinite(judged.area) or judged.area <= 0:
         return f"area {judged.area} um2"
     delay = judged.figures["tt"][DELAY]
@@ -176,6 +184,7 @@ def judge(judged: Judged, rows_: list[Row], settings: Settings, start: Judged | 
     """Fill in the misses, the tiers and the rank key; start None judges the start itself."""
     if judged.reason:
         return judged
+    as_logged(judged)
     reason = unjudgeable(judged, rows_, settings)
     if reason:
         judged.reason = reason
@@ -205,9 +214,9 @@ def judge(judged: Judged, rows_: list[Row], settings: Settings, start: Judged | 
     if not all(math.isfinite(value) for value in (judged.first, judged.second, judged.weighted)):
         judged.reason = "the cost is not finite"
         return judged
-    judged.worse = worse_than(judged, start, rows_) if start is not None else []
+    judged.lost = lost_rows(judged, start, rows_) if start is not None else []
     missed = judged.first > 1 + 1e-12
-    judged.key = (1 if judged.worse else 0, 1 if missed else 0, judged.first if missed else 0.0,
+    judged.key = (1 if judged.lost else 0, 1 if missed else 0, judged.first if missed else 0.0,
                   judged.second, judged.weighted)
     return judged
 
@@ -232,7 +241,7 @@ def best(judged: list[Judged]) -> Judged | None:
     return found
 
 
-def worse_than(judged: Judged, start: Judged, rows_: list[Row]) -> list[str]:
-    """The specification figures on which a candidate is worse than the start, as printed."""
+def lost_rows(judged: Judged, start: Judged, rows_: list[Row]) -> list[str]:
+    """The rows that the start meets at a corner and the candidate misses there."""
     return [f"{row.name} at {corner}" for row in rows_ for corner in CORNERS
-            if row.worse(judged.figures[corner][row.figure], start.figures[corner][row.figure])]
+            if row.met(start.figures[corner][row.figure]) and not row.met(judged.figures[corner][row.figure])]

@@ -16,7 +16,7 @@ import math
 import re
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -27,7 +27,7 @@ from plumbdelay.comb import model
 from plumbdelay.comb.geometry import CombError
 from plumbdelay.delay import candidate as netlists
 from plumbdelay.delay import decks, pairs, pattern, study
-from plumbdelay.loop import cost, space
+from plumbdelay.loop import cost, search, space
 from plumbdelay.loop.space import LoopError
 from plumbdelay.views import lef
 
@@ -136,9 +136,9 @@ class Evaluator:
             raise LoopError(f"{DRIVER.relative_to(ROOT)}: no driver netlist; run make extract")
         self.folder = Path(folder)
         self.jobs = jobs
-        self.count = 0
         self.start: cost.Judged | None = None
         self.candidates: dict[int, Candidate] = {}
+        self.ended = None             # called with each evaluation as it ends
 
     # Candidate files
     def write(self, item: Candidate, point: tuple[int, ...]) -> Path:
@@ -265,33 +265,47 @@ class Evaluator:
                 raise Rejected(f"pattern at {corner}: {error}")
         return {f"{kind}.{name}": value for name, value in self.run(item, deck, corner, kind, params).items()}
 
-    def evaluate(self, points: list[tuple[int, ...]]) -> list[cost.Judged]:
-        items = []
-        for point in points:
-            item = Candidate(self.count, self.folder / f"{self.count:04d}")
-            self.candidates[item.number] = item
-            items.append(item)
-            self.count += 1
+    def judge(self, number: int, judged: cost.Judged) -> cost.Judged:
+        """Judge a candidate against the start; evaluation 0 is the start."""
+        cost.judge(judged, self.rows, self.settings, self.start)
+        if number == 0:
+            cost.scale(judged)
+            self.start = judged
+        return judged
 
+    def finish(self, item: Candidate, entry: search.Evaluation) -> None:
+        item.judged.figures.setdefault("cell", {}).update(
+            {"vbn_forward": item.forward, "degeneration_ohm": item.degeneration_ohm})
+        entry.judged = self.judge(item.number, item.judged)
+        if self.ended:
+            self.ended(entry)
+
+    def evaluate(self, entries: list[search.Evaluation]) -> list[cost.Judged]:
+        """Each entry's candidate drawn, checked and simulated; each is judged and reported as it ends."""
+        items = [Candidate(entry.number, self.folder / f"{entry.number:04d}") for entry in entries]
+        for item in items:
+            self.candidates[item.number] = item
         with ThreadPoolExecutor(max(1, min(len(items), self.jobs))) as threads:
-            list(threads.map(self.prepare, items, points))
+            list(threads.map(self.prepare, items, [entry.point for entry in entries]))
+        for item, entry in zip(items, entries):
+            if not item.judged.kept:
+                self.finish(item, entry)
+
         # Longest runs first, so that the short ones fill the cores at the end
-        ready = [item for item in items if item.judged.kept]
-        runs = [(item, corner, kind) for kind in ("pattern", "pair_load", "sens", "energy", "pair")
-                for item in ready for corner in cost.CORNERS if (kind, corner) != ("pair", "tt")]
+        ready = [(item, entry) for item, entry in zip(items, entries) if item.judged.kept]
+        runs = [(item, entry, corner, kind) for kind in ("pattern", "pair_load", "sens", "energy", "pair")
+                for item, entry in ready for corner in cost.CORNERS if (kind, corner) != ("pair", "tt")]
+        left = {item.number: sum(1 for run in runs if run[0] is item) for item, _ in ready}
         with ThreadPoolExecutor(self.jobs) as threads:
-            jobs = [(item, corner, threads.submit(self.bench, item, corner, kind)) for item, corner, kind in runs]
-            for item, corner, job in jobs:
+            jobs = {threads.submit(self.bench, item, corner, kind): (item, entry, corner)
+                    for item, entry, corner, kind in runs}
+            for job in as_completed(jobs):
+                item, entry, corner = jobs[job]
                 try:
                     item.judged.figures.setdefault(corner, {}).update(job.result())
                 except Rejected as error:
                     item.judged.reason = item.judged.reason or str(error)
-
-        for item in items:
-            item.judged.figures.setdefault("cell", {}).update(
-                {"vbn_forward": item.forward, "degeneration_ohm": item.degeneration_ohm})
-            cost.judge(item.judged, self.rows, self.settings, self.start)
-            if self.start is None and item.number == 0:
-                cost.scale(item.judged)
-                self.start = item.judged
+                left[item.number] -= 1
+                if left[item.number] == 0:
+                    self.finish(item, entry)
         return [item.judged for item in items]

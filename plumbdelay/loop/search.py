@@ -11,6 +11,11 @@ point halves every step. Once a round at single steps finds no better point,
 the rounds poll pairs of coordinates moved one level each, and a round of
 those with no better point ends the search. The number of evaluations bounds
 it, the start included.
+
+The search hands each batch to its evaluator as Evaluation entries with their
+number, round and point, and the evaluator returns one judged candidate for
+each, so that an evaluator can log every evaluation as it ends or take it
+from the log of a stopped run.
 """
 
 import random
@@ -26,7 +31,7 @@ class Evaluation:
     number: int
     round: int
     point: tuple[int, ...]
-    judged: cost.Judged
+    judged: cost.Judged | None = None
 
 
 def polls(coordinates: list[Coordinate], point: tuple[int, ...], steps: list[int],
@@ -60,7 +65,7 @@ def pair_polls(coordinates: list[Coordinate], point: tuple[int, ...], seen: set)
     return found
 
 
-def search(coordinates: list[Coordinate], evaluate: Callable[[list[tuple[int, ...]]], list[cost.Judged]],
+def search(coordinates: list[Coordinate], evaluate: Callable[[list[Evaluation]], list[cost.Judged]],
            evaluations: int, seed: int, batch: int) -> tuple[list[Evaluation], bool]:
     """Every evaluation in order, and whether the search ended at single steps."""
     if evaluations < 1:
@@ -73,12 +78,14 @@ def search(coordinates: list[Coordinate], evaluate: Callable[[list[tuple[int, ..
     seen = {start}
 
     def run(points, round_number):
-        judged = evaluate(points)
+        entries = [Evaluation(len(log) + index, round_number, point) for index, point in enumerate(points)]
+        judged = evaluate(entries)
         if len(judged) != len(points):
             raise LoopError(f"{len(points)} points gave {len(judged)} results")
-        for point, item in zip(points, judged):
-            log.append(Evaluation(len(log), round_number, point, item))
-        return log[-len(points):]
+        for entry, item in zip(entries, judged):
+            entry.judged = item
+        log.extend(entries)
+        return entries
 
     current = run([start], 0)[0]
     if not current.judged.kept:

@@ -38,7 +38,7 @@ characterises the cells into Liberty and timed Verilog (`make lib`), places
 and routes the delay-path block (`make block`), runs the tests that simulate
 the extracted netlists, checks the block's bias nets (`make bias`) and runs
 the kit's DRC on delay cells in mirrored rows (`make stacked`), checks the
-comb corner values (`make comb`) and runs the sizing loop for six evaluations
+comb corner values (`make comb`) and runs the sizing loop on its start alone
 (`make loop-short`). Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
@@ -182,17 +182,31 @@ the layout, LEF and schematic written from it, signoff's drc check of the
 layout among the library's other cells and `signoff extract` of it, both
 through `signoff/sizing.toml` with `-D candidate=FOLDER`. The benches of
 the cell then run on that netlist at tt and ss, one ngspice thread a run.
-Every evaluation goes to `runs/loop/CELL.csv` with its sizes, figures, rank
-and status, and the winner to `cells/CELL.toml`; `--log` and `--winner` send
-them elsewhere. A candidate that fails drc or LVS, whose run or measure fails,
-whose trim range is short or whose tt pair delay leaves the band cannot be
-judged, and the log gives its reason. A candidate that is worse than the
-start on any specification figure ranks after it, so the winner never gives
-up a figure that the start holds.
+Each evaluation is appended to `runs/loop/CELL.csv` as it ends, with its
+sizes, figures, rank and status, and prints one progress line. At the end
+the log is written again in order with the winner marked, and the winner goes
+to `cells/CELL.toml`; `--log` and `--winner` send them elsewhere.
+
+A candidate that fails drc or LVS, whose run or measure fails, whose trim
+range is short or whose tt pair delay leaves the band cannot be judged, and
+the log gives its reason. A candidate that misses a specification row at a
+corner where the start meets it ranks after the start, so the winner never
+gives up a row that the start holds. Inside the rows that both meet, figures
+trade in the weighted sum, where energy and back-gate sensitivity count per
+ps of the candidate's own pair delay. The method is section 4.8 of the
+plumb-delay datasheet.
+
+`--resume LOG` continues a stopped run. The search runs again from the same
+seed and start, every evaluation that the log holds is taken from it and
+judged again without being simulated, and the rest run as before, so the
+resumed run takes the same steps as one that never stopped. A log of another
+cell, seed, batch or start is refused, and so is a log that leaves the
+search.
 
 ```
-make loop           # 60 evaluations on pd_dlys_1, writes runs/ and cells/
-make loop-short     # 6 evaluations, log and winner in build/loop/
+make loop                                      # 60 evaluations on pd_dlys_1, writes runs/ and cells/
+make loop LOOP_RESUME=runs/loop/pd_dlys_1.csv  # continues a stopped full run
+make loop-short                                # the start alone, log and winner in build/loop/
 ```
 
 ## 9 Source tree
