@@ -190,9 +190,13 @@ comb: venv
 	$(PYTHON) -m plumbdelay.comb.corner --limits signoff/plumb.limits.toml
 
 # Test combs through signoff extract and the kit's two DRC decks, for the
-# comb study. Not part of CI.
+# comb study. A violation on any comb fails it after the report is written.
+# make test writes the report into build/, because Magic's reading of an odd
+# or chamfered comb moves from run to run.
+COMB_REPORT ?= runs/comb_extract.md
+
 comb-extract: venv
-	$(PYTHON) -m plumbdelay.comb.lvs --out $(BUILD)/comb
+	$(PYTHON) -m plumbdelay.comb.lvs --out $(BUILD)/comb --report $(COMB_REPORT)
 
 # ------------------------------------------------------------------------------
 # Sizing loop
@@ -229,7 +233,8 @@ unit: venv
 built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests
 
-test: unit views built bias stacked comb loop-short
+test: COMB_REPORT = $(BUILD)/comb/comb_extract.md
+test: unit views built bias stacked comb comb-extract loop-short
 
 signoff: views lib block
 	signoff run signoff/plumb.toml

@@ -997,8 +997,15 @@ candidates could not be judged. Signoff's drc refused six (M1.b with 0.40 um
 slow NMOS, and pSD.b five times where a longer first PMOS or slow NMOS moved
 the last slow PMOS's pSD to within 0.2 um of the cell's right side), and the
 generator refused five whose slow NMOS were 0.25 or 0.30 um long, because
-their gate contacts came within M1.b of the drain columns. These sizes stand
-in ``signoff/pending`` (row ``layout:dlys_sizes``).
+their gate contacts came within M1.b of the drain columns. The generator now
+draws all eleven clean, and ``tests/test_loop_built.py`` draws each through
+signoff's drc and ``signoff extract``. A slow NMOS shorter than 0.35 um has
+its drain column moved off the gate contact by M1.b, the three slow NMOS
+share one gate contact row that keeps M1.b over every source column, and
+the last slow PMOS's pSD runs past the right side, as every row cell's does,
+where it would otherwise end within pSD.b of a neighbour's. A length under
+Gat.a is refused by the generator with the rule's name. The start's layout
+is unchanged.
 
 That run was ranked by the loop of commit 1060826, which put a candidate
 worse than the start on any figure, compared as printed to two decimals,

@@ -373,7 +373,10 @@ start, because a candidate worse than the start on any figure as printed
 ranked after it. Architecture sections 9 and 11 were changed, and the
 findings on the changed plan and the items queued after it are entered
 below. Finding 40 came after the review, from a run of the loop from a
-detuned start.
+detuned start. The same review drew 30 single edits (seed 20261224) over the
+loop and comb code, and the unit tests killed 15. The loop repairs gave each
+of the other 15 a test, checked to fail on an edit of the same kind (the
+draw itself was not run again).
 
 .. list-table::
    :header-rows: 1

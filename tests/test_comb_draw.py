@@ -7,7 +7,7 @@ import pytest
 
 from plumbdelay import rules
 from plumbdelay import template as tpl
-from plumbdelay.comb import draw
+from plumbdelay.comb import draw, lvs
 from plumbdelay.comb import geometry as geo
 from plumbdelay.comb.geometry import Comb, CombError
 from tests.cases import run_module
@@ -61,3 +61,54 @@ def test_command_refuses_a_narrow_gap(tmp_path):
     done = run_module("plumbdelay.comb.draw", "--n", 2, "--s", 0.45, "--l", 2, "--out", tmp_path / "c.gds")
     assert done.returncode == 1
     assert done.stderr.count("\n") == 1 and "Traceback" not in done.stderr
+
+
+# ------------------------------------------------------------------------------
+# Contacts
+# ------------------------------------------------------------------------------
+
+def drawn_contacts(comb):
+    layout = draw.standalone(comb, "comb")
+    shapes = layout.top_cell().shapes(layout.layer(*tpl.LAYERS["Cont"]))
+    return [shape.dbox for shape in shapes.each()]
+
+
+def inside(box, outline):
+    left, bottom, right, top = outline
+    centre = box.center()
+    return left < centre.x < right and bottom < centre.y < top
+
+
+# N 2, S 1, L 2 and N 4, S 0.5, L 2. A spine row holds
+# floor((outer width - 0.3) / 0.34) + 1 contacts, and a finger column runs from
+# 0.2 um inside its tip to one pitch short of its spine row (y = -S - 0.2 or
+# L + S + 0.2).
+@pytest.mark.parametrize("comb, spine, finger", [
+    (Comb(2, 1.0, 2.0, corner="square"),    9,  8),
+    (Comb(4, 0.5, 2.0, corner="chamfered"), 11, 7),
+])
+def test_contact_count_of_each_finger_and_spine(comb, spine, finger):
+    boxes = drawn_contacts(comb)
+    outlines = list(draw.spines(comb).values()) + [outline for _, outline in geo.fingers(comb)]
+    counts = [sum(inside(box, outline) for box in boxes) for outline in outlines]
+    assert counts == [spine] * 2 + [finger] * (comb.n + 1)
+    assert len(boxes) == sum(counts)
+
+
+def gap(first, second):
+    dx = max(first.left - second.right, second.left - first.right, 0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+    return (dx ** 2 + dy ** 2) ** 0.5
+
+
+@pytest.mark.parametrize("name", list(lvs.COMBS))
+def test_contacts_keep_the_cont_spacing(name):
+    boxes = drawn_contacts(lvs.COMBS[name])
+    closest = min(gap(first, second) for index, first in enumerate(boxes) for second in boxes[index + 1:])
+    assert closest >= rules.CNT_SPACE - 1e-6
+
+
+def test_contact_row_by_hand():
+    # 1.0 um of poly less 0.15 um at each end leaves 0.7 um, room for three
+    # contacts on the 0.34 um pitch with 0.01 um over at each end.
+    assert draw.row(-0.4, 0.6) == pytest.approx([-0.24, 0.10, 0.44])

@@ -8,9 +8,11 @@ from pathlib import Path
 
 import pytest
 
+from plumbdelay.cells import stacked
 from plumbdelay.comb import lvs, model
 from plumbdelay.comb.geometry import Comb
 
+ROOT   = Path(__file__).resolve().parents[1]
 CASES  = Path(__file__).parent / "cases" / "comb"
 EVEN   = Comb(2, 1.0, 2.0, corner="square")
 ODD    = Comb(3, 1.0, 2.0, corner="square")
@@ -65,6 +67,18 @@ def test_report_quotes_each_line_with_its_squares():
     assert "| pd_comb_n2_square | every rule | 0 |" in text
 
 
+def report_rows(text):
+    """The rows of section 1 as cell, N, S, L and corner."""
+    section = text.split("## 1 Extracted rsil", 1)[1].split("\n## ", 1)[0]
+    rows = [line.split("|")[1:6] for line in section.splitlines() if line.startswith("| pd_")]
+    return [(name.strip(), int(n), float(s), float(l), corner.strip()) for name, n, s, l, corner in rows]
+
+
+def test_combs_match_the_committed_report():
+    rows = report_rows((ROOT / lvs.REPORT).read_text())
+    assert rows == [(name, comb.n, comb.s, comb.l, comb.corner) for name, comb in lvs.COMBS.items()]
+
+
 def test_schematic_holds_the_model_squares():
     text = lvs.schematic("pd_comb_n2_square", EVEN)
     w, l = (float(value) for value in re.search(r"w=(\S+)u l=(\S+)u", text).groups())
@@ -98,6 +112,14 @@ def failure(tmp_path, capsys) -> str:
     return line
 
 
+def fake_signoff(tmp_path, monkeypatch, script):
+    fake = tmp_path / "bin" / "signoff"
+    fake.parent.mkdir()
+    fake.write_text(f"#!/bin/sh\n{script}\n")
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+
+
 def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
     monkeypatch.setenv("PATH", str(tmp_path))
     assert "signoff is not on PATH" in failure(tmp_path, capsys)
@@ -109,9 +131,104 @@ def test_missing_signoff_fails(tmp_path, monkeypatch, capsys):
     (f"for cell in {' '.join(ALL)}; do echo \"FAIL  $cell: sizes differ\"; done; exit 1", "no netlist"),
 ])
 def test_failed_extraction_fails(tmp_path, monkeypatch, capsys, script, words):
-    fake = tmp_path / "bin" / "signoff"
-    fake.parent.mkdir()
-    fake.write_text(f"#!/bin/sh\n{script}\n")
-    fake.chmod(0o755)
-    monkeypatch.setenv("PATH", f"{fake.parent}:/usr/bin:/bin")
+    fake_signoff(tmp_path, monkeypatch, script)
     assert words in failure(tmp_path, capsys)
+
+
+# The last line on stderr is quoted, ahead of anything on stdout
+@pytest.mark.parametrize("script, quoted", [
+    ("echo 'reading comb.toml'; echo 'signoff: first' >&2; echo 'signoff: the configuration has no kit' >&2; exit 2",
+     "signoff: the configuration has no kit"),
+    ("echo 'signoff: nokit is no kit'; exit 2",  "signoff: nokit is no kit"),
+    ("exit 2",                                   "no output"),
+])
+def test_exit_2_quotes_the_last_line(tmp_path, monkeypatch, capsys, script, quoted):
+    fake_signoff(tmp_path, monkeypatch, script)
+    assert failure(tmp_path, capsys) == f"comb_lvs: signoff extract exited with 2: {quoted}"
+
+
+# ------------------------------------------------------------------------------
+# Kit DRC
+# ------------------------------------------------------------------------------
+
+FLAGGED = "pd_comb_n4_chamfered"
+
+SIGNOFF = """\
+while [ $# -gt 0 ]; do [ "$1" = --out ] && out="$2"; shift; done
+for cell in {cells}; do
+  mkdir -p "$out/cells/$cell"
+  cp {netlist} "$out/cells/$cell/flat.spice"
+  echo "FAIL  $cell: sizes differ"
+done
+exit 1"""
+
+# Both decks write the case on the flagged comb, so its counts come in pairs.
+# A case of None writes no report.
+KLAYOUT = """\
+for word in "$@"; do
+  case "$word" in
+    topcell=*) cell="${{word#topcell=}}" ;;
+    report=*)  report="${{word#report=}}" ;;
+  esac
+done
+if [ "$cell" = {flagged} ]; then {flagged_copy}; else cp {clean} "$report"; fi"""
+
+
+def fake_kit(tmp_path, monkeypatch, case):
+    """signoff and klayout on PATH, and a kit with both decks, for a DRC case on FLAGGED."""
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    copy = f'cp {CASES / case} "$report"' if case else ":"
+    scripts = {
+        "signoff": SIGNOFF.format(cells=" ".join(ALL), netlist=CASES / "magic_even.spice"),
+        "klayout": KLAYOUT.format(flagged=FLAGGED, flagged_copy=copy, clean=CASES / "drc_clean.lyrdb"),
+    }
+    for name, script in scripts.items():
+        (folder / name).write_text(f"#!/bin/sh\n{script}\n")
+        (folder / name).chmod(0o755)
+    for deck in lvs.DECKS:
+        (tmp_path / "kit" / stacked.KIT / deck).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / "kit" / stacked.KIT / deck).touch()
+    monkeypatch.setenv("PATH", f"{folder}:/usr/bin:/bin")
+
+
+def extraction(tmp_path, capsys):
+    code = lvs.main(["--out", str(tmp_path / "comb"), "--report", str(tmp_path / "report.md"),
+                     "--pdk-root", str(tmp_path / "kit")])
+    return code, capsys.readouterr().err.strip().splitlines()
+
+
+def test_drc_error_fails_with_the_report_written(tmp_path, monkeypatch, capsys):
+    fake_kit(tmp_path, monkeypatch, "drc_cnt_b.lyrdb")
+    code, (line,) = extraction(tmp_path, capsys)
+    assert code == 1
+    assert line.startswith(f"comb_lvs: the kit's DRC finds violations on {FLAGGED} (Cnt.b 2), see ")
+    assert f"| {FLAGGED} | Cnt.b | 2 |" in (tmp_path / "report.md").read_text()
+
+
+def test_clean_drc_passes(tmp_path, monkeypatch, capsys):
+    fake_kit(tmp_path, monkeypatch, "drc_clean.lyrdb")
+    assert extraction(tmp_path, capsys) == (0, [])
+    assert f"| {FLAGGED} | every rule | 0 |" in (tmp_path / "report.md").read_text()
+
+
+@pytest.mark.parametrize("case, words", [
+    (None,                 "is missing"),
+    ("drc_garbled.lyrdb",  "is not a whole KLayout report"),
+    ("drc_no_rules.lyrdb", "lists no rule"),
+])
+def test_unusable_drc_report_fails(tmp_path, monkeypatch, capsys, case, words):
+    fake_kit(tmp_path, monkeypatch, case)
+    code, (line,) = extraction(tmp_path, capsys)
+    assert code == 1
+    assert line.startswith("comb_lvs: ") and words in line
+    assert not (tmp_path / "report.md").exists()
+
+
+def test_drc_failures_name_each_comb_and_rule():
+    one = Counter(rule for rule, _ in stacked.violations(CASES / "drc_cnt_b.lyrdb"))
+    results = [result("pd_comb_n2_square", EVEN, "magic_even.spice", {"Rsil.a": 1, "Cnt.b": 3}),
+               result("pd_comb_n3_square", ODD, "magic_odd.spice"),
+               result(FLAGGED, EVEN, "magic_even.spice", one)]
+    assert lvs.drc_failures(results) == ["pd_comb_n2_square (Cnt.b 3, Rsil.a 1)", f"{FLAGGED} (Cnt.b 1)"]
+    assert lvs.drc_failures(results[1:2]) == []

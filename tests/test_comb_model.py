@@ -41,7 +41,12 @@ def test_corners_are_two_a_segment_in_parallel():
     assert model.corners(Comb(4, 1.0, 2.0, corner="chamfered")) == pytest.approx(8 / model.CORNER["chamfered"])
 
 
-@pytest.mark.parametrize("value", [0, -1.9, float("nan")])
+@pytest.mark.parametrize("value, conductance", [(0.5, 16.0), (1e-6, 8e6), (1.0, 8.0)])
+def test_corner_value_under_one_square_is_taken(value, conductance):
+    assert model.corners(COMB, value) == pytest.approx(conductance)
+
+
+@pytest.mark.parametrize("value", [0, -1e-6, -1.9, float("nan")])
 def test_corner_value_that_is_no_size_fails(value):
     with pytest.raises(CombError):
         model.corners(COMB, value)

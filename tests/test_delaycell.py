@@ -318,7 +318,7 @@ def test_moved_sizes_move_the_devices(spec):
 
 @pytest.mark.parametrize("stage, key, value, match", [
     (0, "fingers", 2, "slow_n_1: 2 fingers"),
-    (1, "l", 0.13, "slow_n_2: L = 0.13"),
+    (1, "l", 0.12, "slow_n_2: L = 0.12 um is under Gat.a"),
 ])
 def test_undrawable_isolated_nmos_fails_by_name(spec, stage, key, value, match):
     moved = copy.deepcopy(spec)
@@ -329,10 +329,19 @@ def test_undrawable_isolated_nmos_fails_by_name(spec, stage, key, value, match):
 
 def test_isolated_nmos_just_past_its_height_fails_by_name(spec):
     moved = copy.deepcopy(spec)
-    moved["starved"]["stage"][2]["n"]["w"] = 1.43
-    delaycell.draw(moved)
     moved["starved"]["stage"][2]["n"]["w"] = 1.44
     with pytest.raises(delaycell.LayoutError, match="slow_n_3: 1 fingers of 1.440 um are over"):
+        delaycell.draw(moved)
+
+
+def test_tall_isolated_nmos_leaves_no_room_for_the_a_via(spec):
+    # Every slow NMOS takes the gate contact row of the tallest, and the A via
+    # sits over the first one.
+    moved = copy.deepcopy(spec)
+    moved["starved"]["stage"][2]["n"]["w"] = 1.05
+    delaycell.draw(moved)
+    moved["starved"]["stage"][2]["n"]["w"] = 1.43
+    with pytest.raises(delaycell.LayoutError, match="slow_n_1: .* no room for the A via under the ptap ring by M1.b"):
         delaycell.draw(moved)
 
 
@@ -359,6 +368,114 @@ def test_series_bars_widen_the_cell(spec):
     moved["starved"]["degeneration"]["l"] = 1.10
     with pytest.raises(delaycell.LayoutError, match="does not fit below the well edge"):
         delaycell.draw(moved)
+
+
+# ------------------------------------------------------------------------------
+# Loop bounds
+# ------------------------------------------------------------------------------
+
+PSD_SPACE = 0.31                   # pSD.b
+
+
+def loop_point(spec, **values):
+    """The sizes with some of the [loop] table's sizes set, by their names there."""
+    moved = copy.deepcopy(spec)
+    keys = {item["name"]: item["keys"] for item in moved["loop"]["size"]}
+    for name, value in values.items():
+        for key in keys[name]:
+            *path, last = key.split(".")
+            table = moved
+            for part in path:
+                table = table[int(part)] if part.isdigit() else table[part]
+            table[last] = value
+    return moved
+
+
+def right_neighbour_psd(canvas):
+    """The cell's pSD with a row cell's pSD overhang abutted on its right side."""
+    width = dbox(region(canvas, "prBoundary")).width()
+    overhang = kdb.DBox(width - tpl.TIE_PSD_OVERHANG, tpl.NWELL_EDGE, width + 1, tpl.CELL_HEIGHT)
+    return (region(canvas, "pSD") + kdb.Region(overhang.to_itype(tpl.DBU))).merged()
+
+
+@pytest.mark.parametrize("values", [
+    {"first_p_l": 0.33},
+    {"slow_n_l": 0.45},
+    {"slow_n_l": 0.40},
+    {"slow_n_l": 0.40, "first_p_w": 1.1},
+], ids=str)
+def test_last_pmos_psd_keeps_its_space_to_the_next_cell(spec, values):
+    canvas = delaycell.draw(loop_point(spec, **values))
+    width = dbox(region(canvas, "prBoundary")).width()
+    upper = region(canvas, "pSD") & kdb.Region(kdb.DBox(0, tpl.NWELL_EDGE, width + 1, 6).to_itype(tpl.DBU))
+    right = max(p.bbox().to_dtype(tpl.DBU).right for p in upper.each())
+    inside = width - PSD_SPACE - tpl.TIE_PSD_OVERHANG
+    assert right == pytest.approx(width + tpl.TIE_PSD_OVERHANG) or right <= inside + 1e-6
+    assert right_neighbour_psd(canvas).space_check(round(PSD_SPACE / tpl.DBU)).is_empty()
+
+
+def metal1_faults(canvas):
+    metal1 = region(canvas, "Metal1")
+    close = metal1.space_check(round(rules.M1_SPACE / tpl.DBU))
+    small = [p for p in metal1.each() if p.area() * tpl.DBU ** 2 < rules.M1_AREA - 1e-9]
+    return [edge.first.to_dtype(tpl.DBU) for edge in close.each()], [p.bbox().to_dtype(tpl.DBU) for p in small]
+
+
+@pytest.mark.parametrize("values", [
+    {"slow_n_w": 0.40},
+    {"slow_n_w": 0.30},
+    {"slow_n_w": 0.65},
+    {"slow_n_w": 1.00},
+    {"slow_n_l": 0.30},
+    {"slow_n_l": 0.20, "slow_n_w": 0.30},
+    {"first_p_w": 0.50},
+], ids=str)
+def test_loop_sizes_keep_metal1_space_and_area(spec, values):
+    assert metal1_faults(delaycell.draw(loop_point(spec, **values))) == ([], [])
+
+
+def isolated_gate_contacts(canvas):
+    contacts = region(canvas, "Cont")
+    isolated = region(canvas, "nBuLay") - region(canvas, "NWell")
+    return (contacts & region(canvas, "GatPoly")) & isolated, (contacts & region(canvas, "Activ")) & isolated
+
+
+@pytest.mark.parametrize("slow_n_l", [0.13, 0.20, 0.25, 0.30])
+def test_drain_column_keeps_metal1_space_from_the_gate_contact(spec, slow_n_l):
+    # Along the gate contact row, the first Metal1 right of the contact's own
+    # is the drain column with the wire to the next gate.
+    canvas = delaycell.draw(loop_point(spec, slow_n_l=slow_n_l, slow_n_w=0.40))
+    gate_contacts, _ = isolated_gate_contacts(canvas)
+    metal1 = region(canvas, "Metal1")
+    gaps = []
+    for contact in gate_contacts.each():
+        box = contact.bbox()
+        row = kdb.Region(kdb.Box(box.left - 200, box.bottom, box.right + 1000, box.top))
+        pieces = sorted((p.bbox() for p in (metal1 & row).each()), key=lambda piece: piece.left)
+        gaps.append((pieces[1].left - pieces[0].right) * tpl.DBU)
+    assert len(gaps) == 3
+    assert min(gaps) >= rules.M1_SPACE - 1e-9
+
+
+@pytest.mark.parametrize("stage, w", [(1, 0.8), (2, 1.05)])
+def test_each_drain_meets_the_next_gate_at_uneven_widths(spec, stage, w):
+    moved = copy.deepcopy(spec)
+    moved["starved"]["stage"][stage]["n"]["w"] = w
+    canvas = delaycell.draw(moved)
+    gate_contacts, columns = isolated_gate_contacts(canvas)
+    joined = [kdb.Region(p) for p in region(canvas, "Metal1").interacting(gate_contacts).each()]
+    assert [gate_contacts.interacting(piece).count() for piece in joined] == [1, 1, 1]
+
+    # The first gate is on A, and each other one on one drain column alone
+    drains = [{round(c.bbox().center().x) for c in columns.interacting(piece).each()} for piece in joined]
+    assert sorted(len(xs) for xs in drains) == [0, 1, 1]
+
+
+def test_long_degeneration_tail_keeps_metal2_space_from_the_pmos_gates(spec):
+    moved = loop_point(spec, slow_n_w=0.7, slow_n_l=0.3, first_p_w=2.0, first_p_l=0.13, slow_p_w=4.4,
+                       degeneration_l=1.05)
+    canvas = delaycell.draw(moved)
+    assert region(canvas, "Metal2").space_check(round(rules.M2_SPACE / tpl.DBU)).is_empty()
 
 
 # ------------------------------------------------------------------------------

@@ -85,6 +85,18 @@ def test_weighted_sum_by_hand():
     assert item.weighted == pytest.approx(0.8 + 1 + 0.935 + 0.8 + 1.2)
 
 
+def test_excess_past_a_maximum_by_hand():
+    assert cost.row_of(ROWS, "pattern.spread_ps").excess(3.0) == pytest.approx(0.5)
+    assert cost.row_of(ROWS, "pattern.spread_ps").excess(2.0) == 0.0
+    assert cost.row_of(ROWS, "sens.vdd_sens_pct").excess(-2.5) == pytest.approx(0.25)
+
+
+@pytest.mark.parametrize("tt, ss", [(-1.4, -2.0), (-2.0, -1.4), (2.0, -1.4)])
+def test_worst_over_corners_of_either_size_and_sign(tt, ss):
+    item = judged(sens__vdd_sens_pct_tt=tt, sens__vdd_sens_pct_ss=ss)
+    assert cost.worst(item.figures, "sens.vdd_sens_pct") == 2.0
+
+
 @pytest.mark.parametrize("trim, kept", [(10.0, True), (9.99, False)])
 def test_trim_just_short_is_not_judged(trim, kept):
     item = ranked(judged(sens__trim_pct_ss=trim))
@@ -212,6 +224,15 @@ def test_figures_trade_inside_met_rows():
     assert both_orders(item, START_JUDGED) == (item, item)
 
 
+def test_repairing_a_row_beats_a_start_that_misses_it():
+    # The start misses the pattern row at ss; the candidate meets it and is 0.01 ps worse on the
+    # loaded mismatch, a row that both meet
+    start = ranked(judged(pattern__spread_ps_ss=2.5))
+    item = ranked(judged(pair_load__loaded_mismatch_ps_ss=1.88), start)
+    assert item.lost == [] and item.second == 0 < start.second
+    assert both_orders(item, start) == (item, item)
+
+
 def test_rows_missed_by_the_start_set_no_floor():
     # The start misses the supply row at ss; a candidate may miss it there too, not at tt
     start = ranked(judged(sens__vdd_sens_pct_ss=-2.1))
@@ -239,6 +260,31 @@ def scaled(factor, **moved):
 def test_a_shorter_delay_alone_buys_nothing():
     item = ranked(scaled(516 / 550.28), START_JUDGED)
     assert item.kept and item.weighted == pytest.approx(START_JUDGED.weighted, abs=1e-4)
+
+
+def test_delays_of_500_and_600_ps_get_equal_terms():
+    # Energy and VBN sensitivity in proportion to the pair delay at both corners, so the two rank
+    # alike and each listed first wins the tie
+    short = ranked(judged(pair__delay_ps_tt=500.0, pair__delay_ps_ss=800.0, energy__energy_fj_tt=40.0,
+                          energy__energy_fj_ss=30.0, sens__vbn_sens_ps_tt=-1.0, sens__vbn_sens_ps_ss=-1.6),
+                   START_JUDGED)
+    long = ranked(judged(pair__delay_ps_tt=600.0, pair__delay_ps_ss=960.0, energy__energy_fj_tt=48.0,
+                         energy__energy_fj_ss=36.0, sens__vbn_sens_ps_tt=-1.2, sens__vbn_sens_ps_ss=-1.92),
+                  START_JUDGED)
+    assert cost.terms(short.figures, short.area) == cost.terms(long.figures, long.area)
+    assert short.key == long.key
+    assert both_orders(short, long) == (short, long)
+
+
+def test_terms_by_hand():
+    # 40 fJ at 500 ps and 30 fJ at 800 ps; VBN -1.0 and -1.2 ps per 10 mV
+    item = judged(pair__delay_ps_tt=500.0, pair__delay_ps_ss=800.0, energy__energy_fj_tt=40.0,
+                  energy__energy_fj_ss=30.0, sens__vbn_sens_ps_tt=-1.0, sens__vbn_sens_ps_ss=-1.2,
+                  sens__vdd_sens_pct_tt=-1.7, sens__vdd_sens_pct_ss=-1.9, area=100.0)
+    found = cost.terms(item.figures, item.area)
+    assert found["energy"] == pytest.approx((0.08 + 0.0375) / 2)
+    assert found["vbn_sens"] == pytest.approx(0.002)
+    assert found["vdd_sens"] == pytest.approx(1.9) and found["area"] == 100.0
 
 
 def test_less_energy_by_a_shorter_delay_loses_to_the_start():
@@ -337,6 +383,12 @@ def test_search_stops_at_its_count():
     log, converged = search.search(GRID, bowl, 5, seed=7, batch=3)
     assert len(log) == 5 and not converged
     assert log[0].point == (2, 25)
+
+
+def test_search_with_a_batch_of_one_runs_its_count():
+    log_, converged = search.search(GRID, bowl, 9, seed=7, batch=1)
+    assert len(log_) == 9 and not converged
+    assert [entry.number for entry in log_] == list(range(9))
 
 
 def test_search_repeats_with_its_seed():
@@ -517,15 +569,60 @@ def test_committed_full_run_judged_again():
     assert cost.best(list(judged_.values())) is judged_[28]
     assert cost.best(list(reversed(judged_.values()))) is judged_[28]
 
+    # The winner keeps every row that the start meets and has the least weighted sum of those that do
+    keeping = [item for item in judged_.values() if item.kept and not item.lost]
+    assert judged_[28] in keeping and not judged_[28].misses
+    assert judged_[28].weighted == min(item.weighted for item in keeping)
+
 
 def test_progress_line_names_the_evaluation():
     item = ranked(judged(pattern__spread_ps_ss=2.5), START_JUDGED)
-    line = command.progress(search.Evaluation(7, 2, (0,), item), 60)
-    assert line.startswith("loop: evaluation 7 of 60, round 2: weighted ")
-    assert "loses pattern_spread_dlys at ss" in line
+    line = command.progress(search.Evaluation(7, 2, (0,), item), 60, ROWS, 5)
+    assert line.startswith("loop: evaluation 7 of 60, round 2, kept: weighted ")
+    assert "closest row pattern_spread_dlys at ss 2.500 ps, rows missed 1" in line
+    assert "ranks after the start for pattern_spread_dlys at ss" in line and line.endswith("best so far 5")
     rejected = judged()
     rejected.reason = "drc: M1.b"
-    assert command.progress(search.Evaluation(8, 2, (0,), rejected), 60).endswith("rejected, drc: M1.b")
+    assert command.progress(search.Evaluation(8, 2, (0,), rejected), 60, ROWS, 5).endswith(
+        "rejected: drc: M1.b; best so far 5")
+
+
+@pytest.mark.parametrize("corner", cost.CORNERS)
+def test_closest_row_takes_the_least_margin_at_either_corner(corner):
+    # The loaded mismatch at 1.95 of 2 ps is 2.5% inside; the supply row's -1.96 of -2.0 is 2% inside
+    item = ranked(judged(**{f"pair_load__loaded_mismatch_ps_{corner}": 1.95}), START_JUDGED)
+    assert cost.closest(item, ROWS) == (cost.row_of(ROWS, "pair_load.loaded_mismatch_ps"), corner, 1.95)
+    other = "ss" if corner == "tt" else "tt"
+    item = ranked(judged(**{f"pair_load__loaded_mismatch_ps_{corner}": 1.95,
+                            f"sens__vdd_sens_pct_{other}": -1.96}), START_JUDGED)
+    assert cost.closest(item, ROWS) == (cost.row_of(ROWS, "sens.vdd_sens_pct"), other, -1.96)
+
+
+def test_margin_by_hand():
+    supply, spread, trim = (cost.row_of(ROWS, name) for name in ("sens.vdd_sens_pct", "pattern.spread_ps",
+                                                                 "sens.trim_pct"))
+    assert supply.margin(-1.5) == pytest.approx(0.25) and supply.margin(1.9) == pytest.approx(0.05)
+    assert spread.margin(2.5) == pytest.approx(-0.25) and trim.margin(12.0) == pytest.approx(0.2)
+
+
+def command_lines(capsys):
+    return capsys.readouterr().err.strip().splitlines()
+
+
+@pytest.mark.parametrize("edit, message", [
+    (lambda text: text[:text.rindex(",")], "fields for"),
+    (lambda text: text.replace("kept", "kpet"), "does not fit its reason"),
+])
+def test_resume_from_a_truncated_or_garbled_log_fails_with_one_line(tmp_path, capsys, edit, message):
+    coordinates, _ = space.read(start_data(), "pd_dlys_1")
+    entries = [search.Evaluation(0, 0, space.start(coordinates), ranked(judged(), None))]
+    path = tmp_path / "log.csv"
+    path.write_text(edit(log.text(entries, coordinates, None, [HEAD[0].replace("--seed 7", "--seed 1")])))
+    assert command.main(["pd_dlys_1", "--evaluations", "2", "--seed", "1", "--batch", "3", "--resume", str(path),
+                         "--out", str(tmp_path / "out"), "--winner", str(tmp_path / "w.toml")]) == 1
+    lines = command_lines(capsys)
+    assert len(lines) == 1 and message in lines[0]
+    assert not (tmp_path / "w.toml").exists()
 
 
 # ------------------------------------------------------------------------------
@@ -579,6 +676,20 @@ def test_garbled_loop_table_fails(change, message):
     data = start_data()
     data["loop"] |= change
     with pytest.raises(LoopError, match=message):
+        space.read(data, "pd_dlys_1")
+
+
+def test_loop_key_holding_text_fails():
+    data = start_data()
+    data["loop"]["size"][0]["keys"] = ["about"]
+    with pytest.raises(LoopError, match="about holds '.*', not a number"):
+        space.read(data, "pd_dlys_1")
+
+
+def test_one_level_fails():
+    data = start_data()
+    data["loop"]["size"][-1]["levels"] = [1]
+    with pytest.raises(LoopError, match="1 level leaves nothing to move"):
         space.read(data, "pd_dlys_1")
 
 
@@ -645,6 +756,33 @@ def test_area_of_the_start_by_hand(tmp_path):
     assert width * height == pytest.approx(34 * 0.48 * 6.72)
 
 
+def test_bar_of_no_width_is_rejected():
+    with pytest.raises(evaluate.Rejected, match="degeneration: rsil 0 by 0.5 um"):
+        evaluate.Evaluator.degeneration({"starved": {"degeneration": {"w": 0, "l": 0.5, "bars": 1}}})
+
+
+def test_missing_driver_netlist_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(evaluate, "tools", lambda: {name: name for name in evaluate.TOOLS})
+    monkeypatch.setattr(evaluate, "DRIVER", ROOT / "build" / "extracted" / "pd_nokit_1.spice")
+    with pytest.raises(LoopError, match="build/extracted/pd_nokit_1.spice: no driver netlist"):
+        evaluate.Evaluator("pd_dlys_1", SIZES, tmp_path, 1)
+
+
+def test_candidate_folder_goes_to_signoff_relative_to_the_project(monkeypatch):
+    commands = []
+
+    def signoff(command, log_):
+        commands.append(command)
+        raise evaluate.Rejected("stopped after the first command")
+    monkeypatch.setattr(evaluate, "signoff", signoff)
+    evaluator = evaluate.Evaluator.__new__(evaluate.Evaluator)
+    evaluator.paths, evaluator.cell = {"signoff": "signoff"}, "pd_dlys_1"
+    item = evaluate.Candidate(3, ROOT / "build" / "loop" / "pd_dlys_1" / "0003")
+    with pytest.raises(evaluate.Rejected, match="stopped"):
+        evaluator.check(item)
+    assert commands[0][commands[0].index("-D") + 1] == "candidate=build/loop/pd_dlys_1/0003"
+
+
 def test_degeneration_by_hand():
     # Three bars of 0.5 by 1.0 um: 3 (7 + 9) / 0.51 ohm
     spec = {"starved": {"degeneration": {"w": 0.5, "l": 1.0, "bars": 3}}}
@@ -661,6 +799,13 @@ def test_missing_tool_fails(tmp_path, monkeypatch, capsys):
                          "--log", str(tmp_path / "log.csv"), "--winner", str(tmp_path / "w.toml")]) == 1
     assert "not on PATH" in capsys.readouterr().err
     assert not (tmp_path / "log.csv").exists()
+
+
+def test_garbled_sizes_file_without_out_fails_with_one_line(tmp_path, capsys):
+    assert command.main(["pd_dlys_1", "--evaluations", "2", "--seed", "1", "--sizes", str(CASES / "garbled.toml"),
+                         "--log", str(tmp_path / "log.csv"), "--winner", str(tmp_path / "w.toml")]) == 1
+    lines = command_lines(capsys)
+    assert len(lines) == 1 and "garbled TOML" in lines[0]
 
 
 @pytest.mark.parametrize("case, message", [("garbled.toml", "garbled TOML"), ("none.toml", "no sizes file")])

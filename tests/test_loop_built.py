@@ -2,6 +2,9 @@
 # test_loop_built.py   loop candidates through signoff's drc and extract
 # ------------------------------------------------------------------------------
 
+import csv
+import math
+import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
@@ -14,6 +17,16 @@ pytestmark = pytest.mark.built
 
 ROOT  = Path(__file__).parents[1]
 SIZES = ROOT / "cells" / "pd_dlys_1.toml"
+RUN   = ROOT / "runs" / "loop" / "pd_dlys_1.csv"
+RULE  = re.compile(r"\b[A-Za-z]+\d*\.[a-z]\d*\b")
+
+
+def rejected_rows():
+    lines = [line for line in RUN.read_text().splitlines() if not line.startswith("#")]
+    return [row for row in csv.DictReader(lines) if row["status"] == "rejected"]
+
+
+REJECTED = rejected_rows()
 
 
 @pytest.fixture(scope="module")
@@ -35,6 +48,32 @@ def drawn(evaluator, number, point):
     evaluator.write(item, point)
     evaluator.check(item)
     return item
+
+
+def verdict(evaluator, number, point) -> str:
+    try:
+        drawn(evaluator, number, point)
+    except evaluate.Rejected as error:
+        return str(error)
+    return "clean"
+
+
+def logged_point(evaluator, row):
+    """The level indices of a logged row's sizes."""
+    found = []
+    for item in evaluator.coordinates:
+        value = float(row[item.name])
+        found.append(next(k for k, level in enumerate(item.levels) if math.isclose(level, value, abs_tol=1e-9)))
+    return tuple(found)
+
+
+@pytest.fixture(scope="module")
+def outcomes(evaluator):
+    """Point and verdict of each rejected evaluation of the full run, two at a time."""
+    points = {int(row["evaluation"]): logged_point(evaluator, row) for row in REJECTED}
+    with ThreadPoolExecutor(2) as threads:
+        found = list(threads.map(lambda number: verdict(evaluator, 100 + number, points[number]), points))
+    return {number: (points[number], text) for number, text in zip(points, found)}
 
 
 def devices(netlist: Path):
@@ -63,15 +102,28 @@ def test_parallel_candidates_keep_their_own_netlists(evaluator):
     assert (ROOT / "build" / "extracted" / "pd_dlys_1.spice").read_text().count("w=0.5u") >= 3
 
 
-# Sizes inside the loop's bounds that the generator draws but signoff's drc
-# check refuses, seen as rejected evaluations of the full loop run.
+# Sizes inside the loop's bounds that signoff's drc check refused in the full
+# loop run. Each is one of the run's rejected points, so its verdict is taken
+# from those when they hold it.
 @pytest.mark.parametrize("levels", [
-    pytest.param({"slow_n_w": -2}, id="slow_n_w_0.40", marks=pytest.mark.xfail(
-        strict=True, reason="M1.b between a slow NMOS's gate contact and its drain column at W = 0.4 um")),
-    pytest.param({"first_p_l": 2}, id="first_p_l_0.33", marks=pytest.mark.xfail(
-        strict=True, reason="pSD.b between the last slow PMOS's pSD, which ends 0.1 to 0.2 um inside the right side, and the next cell's pSD")),
-    pytest.param({"slow_n_l": 2}, id="slow_n_l_0.45", marks=pytest.mark.xfail(
-        strict=True, reason="pSD.b between the last slow PMOS's pSD, which ends 0.1 to 0.2 um inside the right side, and the next cell's pSD")),
+    pytest.param({"slow_n_w": -2}, id="slow_n_w_0.40"),
+    pytest.param({"first_p_l": 2}, id="first_p_l_0.33"),
+    pytest.param({"slow_n_l": 2}, id="slow_n_l_0.45"),
 ])
-def test_generator_draws_clean_layouts_in_the_loop_bounds(evaluator, levels):
-    drawn(evaluator, 10, moved(evaluator, **levels))
+def test_generator_draws_clean_layouts_in_the_loop_bounds(evaluator, outcomes, levels):
+    point = moved(evaluator, **levels)
+    known = {logged: text for logged, text in outcomes.values()}
+    assert (known[point] if point in known else verdict(evaluator, 10, point)) == "clean"
+
+
+def test_full_run_logged_eleven_rejections():
+    assert len(REJECTED) == 11
+
+
+@pytest.mark.parametrize("number", [int(row["evaluation"]) for row in REJECTED], ids="evaluation_{}".format)
+def test_rejected_points_of_the_full_run_are_drawn_clean_or_refused(outcomes, number):
+    point, text = outcomes[number]
+    if text.startswith("layout: "):
+        assert RULE.search(text), f"refused without a kit rule: {text}"
+    else:
+        assert text == "clean", f"evaluation {number} at {point}: {text}"

@@ -84,6 +84,13 @@ VIA_REACH      = r.V1_SIZE / 2 + r.M2_V1_END                   # Metal2 past a v
 M2_LEAST       = r.snap_up(r.M2_AREA / r.M2_WIDTH)             # 0.72
 M1_LEAST       = r.snap_up(r.M1_AREA / r.M1_WIDTH)             # 0.565
 VIA_M1         = r.V1_SIZE + 2 * r.V1_M1_SIDE                  # column under a Via1
+VIA_M1_LEAST   = r.snap_up(r.M1_AREA / VIA_M1)                 # 0.43
+TAIL_VIA       = ISO_DEVICE_Y - 0.05                           # Via1 under a slow NMOS source
+
+# The pSD of every row cell runs TIE_PSD_OVERHANG past its sides. pSD.b is
+# drawn to by this generator alone, so it is held here.
+PSD_SPACE      = 0.31                                          # pSD.b
+PSD_SIDE_LEAST = PSD_SPACE + tpl.TIE_PSD_OVERHANG              # 0.385
 
 
 class LayoutError(ValueError):
@@ -155,13 +162,19 @@ class Canvas:
         self.box("Metal2", x - r.M2_WIDTH / 2, y - end, x + r.M2_WIDTH / 2, y + end)
         self.box("Metal3", x - end, y - r.M3_WIDTH / 2, x + end, y + r.M3_WIDTH / 2)
 
-    def riser(self, net: str, x: float, y0: float, y1: float) -> None:
-        """Via1 at y0, Via2 at y1 and the Metal2 between, at least Mn.d long."""
+    def riser(self, net: str, x: float, y0: float, y1: float, ceiling: float | None = None) -> None:
+        """Via1 at y0, Via2 at y1 and the Metal2 between, at least Mn.d long.
+
+        The Metal2 grows to Mn.d at both ends, and only downwards past a ceiling.
+        """
         low, high = sorted((snap(y0), snap(y1)))
         low, high = low - VIA_REACH, high + VIA_REACH
         if high - low < M2_LEAST:
             grow = snap((M2_LEAST - (high - low)) / 2 + r.GRID / 2)
             low, high = low - grow, high + grow
+            if ceiling is not None:
+                drop = min(grow, max(0.0, high - snap(ceiling)))
+                low, high = low - drop, high - drop
         self.via1(x, y0)
         self.via2(x, y1)
         self.metal2_box(net, x - r.M2_WIDTH / 2, low, x + r.M2_WIDTH / 2, high)
@@ -244,6 +257,7 @@ class Mos:
     margin_low: float = 0.07   # first contact from the active's bottom
     margin_high: float = 0.07  # last contact from the active's top
     pad_drop: float = 0.0      # gate contact row past Cnt.e
+    drain_shift: float = 0.0   # drain column past Cnt.f, one finger only
     columns: list = field(default_factory=list)
 
     @property
@@ -252,7 +266,7 @@ class Mos:
 
     @property
     def width(self) -> float:
-        return 2 * SD_END + (self.fingers - 1) * SD_INNER + self.fingers * self.l
+        return 2 * SD_END + (self.fingers - 1) * SD_INNER + self.fingers * self.l + self.drain_shift
 
     @property
     def top(self) -> float:
@@ -261,7 +275,8 @@ class Mos:
     def column_x(self, index: int) -> float:
         if index == 0:
             return self.x + r.CNT_ACT_ENC + r.CNT_SIZE / 2
-        return self.x + SD_END + index * self.l + (index - 1) * SD_INNER + r.CNT_ACT_GAT + r.CNT_SIZE / 2
+        return (self.x + SD_END + index * self.l + (index - 1) * SD_INNER + r.CNT_ACT_GAT + r.CNT_SIZE / 2
+                + self.drain_shift)
 
     def gate_span(self, index: int) -> tuple[float, float]:
         left = self.x + SD_END + index * (self.l + SD_INNER)
@@ -285,6 +300,16 @@ class Mos:
         span = count * r.CNT_SIZE + (count - 1) * r.CNT_SPACE
         first = snap(centre - span / 2 + r.CNT_SIZE / 2)
         return [first + k * CNT_PITCH for k in range(count)]
+
+    def contact_rows(self) -> list[float]:
+        """Centres of the source and drain contacts, spread evenly on the active."""
+        low = self.y + self.margin_low + r.CNT_SIZE / 2
+        high = self.top - self.margin_high - r.CNT_SIZE / 2
+        if high < low - 1e-9:
+            raise LayoutError(f"{self.name}: W = {self.w} um leaves no room for a contact")
+        count = int(math.floor((high - low) / CNT_PITCH + 1e-9)) + 1
+        offset = ((high - low) - (count - 1) * CNT_PITCH) / 2
+        return [snap(low + offset) + k * CNT_PITCH for k in range(count)]
 
 
 def split(width: float, count, largest: float, name: str) -> float:
@@ -329,13 +354,7 @@ def draw_mos(canvas: Canvas, mos: Mos) -> None:
             canvas.box("GatPoly", left, bottom, right, top)
 
     # Source and drain contacts
-    low = mos.y + mos.margin_low + r.CNT_SIZE / 2
-    high = mos.top - mos.margin_high - r.CNT_SIZE / 2
-    if high < low - 1e-9:
-        raise LayoutError(f"{mos.name}: W = {mos.w} um leaves no room for a contact")
-    count = int(math.floor((high - low) / CNT_PITCH + 1e-9)) + 1
-    offset = ((high - low) - (count - 1) * CNT_PITCH) / 2
-    ys = [snap(low + offset) + k * CNT_PITCH for k in range(count)]
+    ys = mos.contact_rows()
     mos.columns = []
     for index in range(mos.fingers + 1):
         x = mos.column_x(index)
@@ -358,6 +377,44 @@ def gate_bar(canvas: Canvas, mos: Mos, indices=None, extend_to: float | None = N
         left, right = min(left, extend_to - r.CNT_SIZE / 2), max(right, extend_to + r.CNT_SIZE / 2)
     canvas.box("Metal1", left, low, right, high)
     return left, low, right, high
+
+
+# ------------------------------------------------------------------------------
+# Isolated row
+# ------------------------------------------------------------------------------
+
+def drain_shift(mos: Mos) -> float:
+    """Move the drain column of a short slow NMOS off its gate contact by M1.b."""
+    gate_edge = sum(mos.gate_span(0)) / 2 + r.CNT_SIZE / 2
+    return max(0.0, r.snap_up(gate_edge + r.M1_SPACE + VIA_M1 / 2 - mos.column_x(1)))
+
+
+def tail_top(mos: Mos) -> float:
+    """Top of the Metal1 from a slow NMOS source down to its tail via."""
+    contact_top = mos.contact_rows()[-1] + r.CNT_SIZE / 2 + r.M1_CONT_END
+    return max(contact_top, TAIL_VIA - VIA_REACH + M1_LEAST)
+
+
+def gate_row(row: list[Mos], highest: float) -> None:
+    """Set the slow NMOS gate contacts on one row, M1.b over every source column.
+
+    The Metal1 from each drain to the next gate runs along this row across the
+    next source column, and a short gate brings its contact's Metal1 within
+    M1.b of its own source column corner to corner.
+    """
+    low = max(mos.top + r.CNT_GAT_ACT for mos in row)
+    for mos in row:
+        top = tail_top(mos)
+        low = max(low, top + r.M1_SPACE)
+        across = sum(mos.gate_span(0)) / 2 - r.CNT_SIZE / 2 - mos.column_x(0) - VIA_M1 / 2
+        if across < r.M1_SPACE:
+            low = max(low, top + math.sqrt(r.M1_SPACE ** 2 - across ** 2) + r.M1_CONT_END)
+    low = r.snap_up(low)
+    if low > highest + 1e-9:
+        raise LayoutError(f"slow NMOS gate contact row at {low:.3f} um is over the {highest:.3f} um "
+                          f"that Gat.d to the ptap ring allows")
+    for mos in row:
+        mos.pad_drop = snap(low - mos.top - r.CNT_GAT_ACT)
 
 
 def column(mos: Mos, index: int) -> tuple[float, float, float]:
@@ -476,15 +533,15 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
         device, name = stage["n"], f"slow_n_{index}"
         if device["fingers"] != 1:
             raise LayoutError(f"{name}: {device['fingers']} fingers; the isolated row draws one finger a device")
+        if device["l"] < LENGTH - 1e-9:
+            raise LayoutError(f"{name}: L = {device['l']} um is under Gat.a, {LENGTH} um")
         gate = "A" if index == 1 else node(index - 1, count)
         mos = Mos(name, "n", split(device["w"], 1, n_largest, name), device["l"],
                   [f"tail_{index}", node(index, count)], gate, x=x, y=ISO_DEVICE_Y)
-        gap = mos.column_x(1) - VIA_M1 / 2 - sum(mos.gate_span(0)) / 2 - r.CNT_SIZE / 2
-        if gap < r.M1_SPACE - 1e-9:
-            raise LayoutError(f"{name}: L = {device['l']} um puts its gate contact's Metal1 under M1.b "
-                              f"from its drain column")
+        mos.drain_shift = drain_shift(mos)
         slow_n.append(mos)
         x = mos.x + mos.width + r.ACT_SPACE
+    gate_row(slow_n, ISO_DEVICE_Y + n_largest + r.CNT_GAT_ACT)
 
     # Isolation rings
     ptap_right = slow_n[-1].x + slow_n[-1].width + r.PSD_N_SPACE + r.PSD_PWELL_ENC + TAP_HEIGHT
@@ -504,6 +561,8 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     slow_p = []
     for index, stage in enumerate(stages, 1):
         device, name = stage["p"], f"slow_p_{index}"
+        if device["l"] < LENGTH - 1e-9:
+            raise LayoutError(f"{name}: L = {device['l']} um is under Gat.a, {LENGTH} um")
         each = split(device["w"], device["fingers"], C_FINGER_P_MAX, name)
         nets = ["VDD" if k % 2 == 0 else node(index, count) for k in range(device["fingers"] + 1)]
         gate = "A" if index == 1 else node(index - 1, count)
@@ -519,7 +578,8 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     rsil_x = [rsil_left + k * (res["w"] + r.GAT_SPACE) for k in range(count * res["bars"])]
     rsil_right = rsil_x[-1] + res["w"] + r.RSIL_EXT_ENC
 
-    p_right = slow_p[-1].x + slow_p[-1].width
+    last = slow_p[-1]
+    p_right = last.x + last.width
     width = snap(math.ceil(max(p_right + r.NW_P_ENC, rsil_right + r.NW_N_SPACE) / tpl.SITE_WIDTH - 1e-9)
                  * tpl.SITE_WIDTH)
 
@@ -597,11 +657,10 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
     points: dict[str, list[float]] = {net: [] for net in tracks}
 
     # Slow NMOS tails, down to their tracks
-    tail_via = ISO_DEVICE_Y - 0.05
     for index, mos in enumerate(slow_n, 1):
-        x, low, high = column(mos, 0)
-        m1_line(canvas, x, tail_via - VIA_REACH, max(high, tail_via - VIA_REACH + M1_LEAST), width=VIA_M1)
-        canvas.riser(f"tail_{index}", x, tail_via, tracks[f"tail_{index}"])
+        x = column(mos, 0)[0]
+        m1_line(canvas, x, TAIL_VIA - VIA_REACH, tail_top(mos), width=VIA_M1)
+        canvas.riser(f"tail_{index}", x, TAIL_VIA, tracks[f"tail_{index}"])
         points[f"tail_{index}"].append(x)
 
     # Slow NMOS drains to the next gate, and up to their tracks
@@ -621,13 +680,18 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
             next_x = sum(following.gate_span(0)) / 2
             canvas.box("Metal1", x - VIA_M1 / 2, row_low, next_x + r.CNT_SIZE / 2, row_high)
 
-    # A to the first slow NMOS, clear of the first drain's Metal2
+    # A to the first slow NMOS, clear of the first drain's Metal2. The via's
+    # Metal1 is wider than the gate contact's, so it rises past the drain
+    # column's top until the two are M1.b apart corner to corner.
     first = slow_n[0]
     row_low, row_high = first.pad_row()
     gate_x = sum(first.gate_span(0)) / 2
-    y = snap(max(row_high + r.M1_SPACE, tracks[node(1, count)] + M2_LEAST / 2 + r.M2_SPACE) + VIA_REACH)
+    across = column(first, 1)[0] - gate_x - VIA_M1
+    rise = math.sqrt(max(0.0, r.M1_SPACE ** 2 - across ** 2))
+    y = r.snap_up(max(row_high + rise, tracks[node(1, count)] + M2_LEAST / 2 + r.M2_SPACE) + VIA_REACH)
     if y + VIA_REACH > ring_m1_top - r.M1_SPACE + 1e-9:
-        raise LayoutError("slow_n_1: no room for the A via under the ptap ring")
+        raise LayoutError(f"slow_n_1: the gate contact row at {row_low:.3f} um leaves no room for the A via "
+                          f"under the ptap ring by M1.b")
     canvas.box("Metal1", gate_x - r.CNT_SIZE / 2, row_low - r.M1_CONT_END, gate_x + r.CNT_SIZE / 2, y)
     canvas.riser("A", gate_x, y, tracks["A"])
     points["A"].append(gate_x)
@@ -643,7 +707,8 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
                 continue
             if y + VIA_REACH > high + 1e-9 and high + r.M1_SPACE > VDD_TAP[0]:
                 raise LayoutError(f"{mos.name}: drain track at {y:.2f} um is above its column")
-            m1_line(canvas, x, low, max(high, y + VIA_REACH), width=VIA_M1)
+            bottom = min(low, y - VIA_REACH)
+            m1_line(canvas, x, low, max(high, y + VIA_REACH, bottom + VIA_M1_LEAST), width=VIA_M1)
             canvas.riser(net, x, y, y)
             points[net].append(x)
         x = column(mos, 0)[0]
@@ -652,12 +717,15 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
         points[mos.gate].append(x)
 
     # rsil bars of each stage in series, the first top to the tail and the
-    # last bottom to VSS, the others joined at alternate ends
+    # last bottom to VSS, the others joined at alternate ends. A long bar
+    # brings its tail riser up under the slow PMOS gate risers, so its Metal2
+    # keeps M2.b below them.
     bars = res["bars"]
+    gate_m2_bottom = sum(slow_p[0].pad_row()) / 2 - VIA_REACH
     for index in range(1, count + 1):
         group = rsil[(index - 1) * bars:index * bars]
         x, y = group[0]["top"]
-        canvas.riser(f"tail_{index}", x, y, tracks[f"tail_{index}"])
+        canvas.riser(f"tail_{index}", x, y, tracks[f"tail_{index}"], ceiling=gate_m2_bottom - r.M2_SPACE)
         points[f"tail_{index}"].append(x)
         for k in range(bars - 1):
             end = "bottom" if k % 2 == 0 else "top"
@@ -701,6 +769,13 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
 
     # pSD over the output PMOS
     canvas.box("pSD", -0.075, tpl.NWELL_EDGE, ntap_left - r.PSD_NW_N_SPACE, VDD_TAP[0] - r.PSD_NW_N_SPACE)
+
+    # The last slow PMOS's pSD runs out past the right side as the row cells'
+    # pSD does, where it would end within pSD.b of a neighbour's overhang.
+    psd_right = p_right + r.PSD_NWELL_ENC
+    if width - psd_right < PSD_SIDE_LEAST - 1e-9:
+        canvas.box("pSD", psd_right, last.y - r.PSD_PGATE_ENC, width + tpl.TIE_PSD_OVERHANG,
+                   last.top + r.PSD_PGATE_ENC)
     return canvas
 
 

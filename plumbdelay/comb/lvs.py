@@ -7,6 +7,9 @@ Each schematic holds one rsil whose l / w is the model's film squares at w
 equal to the comb's outer width. signoff extract refuses a layout whose rsil
 differs from that by more than 1%, and then writes no netlist, so the rsil
 line is read from the netlist that Magic wrote in signoff's own job folder.
+
+A violation that the kit's DRC finds on any comb makes the command exit 1
+after the report is written, so that the counts stay on record.
 """
 
 import argparse
@@ -190,6 +193,16 @@ def deck_drc(gds: Path, cell: str, deck: Path) -> Counter:
         raise ExtractError(str(error)) from None
 
 
+def drc_failures(results: list[Result]) -> list[str]:
+    """Each comb with a violation, its rules and their counts in parentheses."""
+    found = []
+    for result in results:
+        rules = sorted((+result.drc).items())
+        if rules:
+            found.append(f"{result.name} ({', '.join(f'{rule} {count}' for rule, count in rules)})")
+    return found
+
+
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
@@ -295,6 +308,11 @@ def main(argv: list[str] | None = None) -> int:
         return 1
     args.report.parent.mkdir(parents=True, exist_ok=True)
     args.report.write_text(report(results, command))
+
+    failed = drc_failures(results)
+    if failed:
+        print(f"comb_lvs: the kit's DRC finds violations on {', '.join(failed)}, see {args.report}", file=sys.stderr)
+        return 1
     return 0
 
 

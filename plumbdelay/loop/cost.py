@@ -52,6 +52,15 @@ class Row:
         return ((self.least is None or value >= self.least - 1e-12)
                 and (self.most is None or value <= self.most + 1e-12))
 
+    def margin(self, value: float) -> float:
+        """How far the value lies inside the row's nearer bound, over the bound's size; below 0 outside."""
+        found = []
+        if self.most is not None:
+            found.append((self.most - value) / abs(self.most))
+        if self.least is not None:
+            found.append((value - self.least) / abs(self.least))
+        return min(found)
+
     def excess(self, value: float) -> float:
         """How far the value lies past the row's bound, over the bound's size."""
         if self.most is not None and value > self.most:
@@ -239,6 +248,17 @@ def best(judged: list[Judged]) -> Judged | None:
         if better(item, found):
             found = item
     return found
+
+
+def closest(judged: Judged, rows_: list[Row]) -> tuple[Row, str, float]:
+    """The row and corner whose figure lies nearest its limit; the first listed wins a tie."""
+    found = None
+    for row in rows_:
+        for corner in CORNERS:
+            margin = row.margin(judged.figures[corner][row.figure])
+            if found is None or margin < found[3]:
+                found = (row, corner, judged.figures[corner][row.figure], margin)
+    return found[:3]
 
 
 def lost_rows(judged: Judged, start: Judged, rows_: list[Row]) -> list[str]:

@@ -205,9 +205,10 @@ def check_run(found: Read, cell: str, seed: int, batch: int, coordinates, path: 
 class Replay:
     """An evaluator that takes logged evaluations from the log and runs the rest."""
 
-    def __init__(self, evaluator, logged: dict[int, Logged]):
+    def __init__(self, evaluator, logged: dict[int, Logged], taken=None):
         self.evaluator = evaluator
         self.logged = logged
+        self.taken = taken              # called with each evaluation taken from the log
         self.replayed = 0
 
     def __call__(self, entries: list[Evaluation]) -> list[cost.Judged]:
@@ -220,6 +221,8 @@ class Replay:
                 raise LoopError(f"the log does not follow this search at evaluation {entry.number}")
             found[entry.number] = self.evaluator.judge(entry.number, logged.judged())
             self.replayed += 1
+            if self.taken:
+                self.taken(Evaluation(entry.number, entry.round, entry.point, found[entry.number]))
         fresh = [entry for entry in entries if entry.number not in found]
         if fresh:
             found |= dict(zip((entry.number for entry in fresh), self.evaluator.evaluate(fresh)))

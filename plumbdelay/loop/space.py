@@ -98,17 +98,20 @@ def coordinate(where: str, table: dict, data: dict) -> Coordinate:
     if not isinstance(keys, list) or not keys or not all(isinstance(key, str) for key in keys):
         raise LoopError(f"{where}: keys is not a list of sizes keys")
     starts = [get(data, key) for key in keys]
-    if any(isinstance(value, bool) or not isinstance(value, (int, float)) for value in starts):
-        raise LoopError(f"{where}: a key holds no number")
+    for key, value in zip(keys, starts):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise LoopError(f"{where}: {key} holds {value!r}, not a number")
     if any(not math.isclose(value, starts[0], abs_tol=1e-9) for value in starts):
         raise LoopError(f"{where}: its keys hold unequal values {starts}")
     start = starts[0]
 
     if "levels" in table:
         levels = table["levels"]
-        if not isinstance(levels, list) or len(levels) < 2 or any(
+        if not isinstance(levels, list) or any(
                 isinstance(value, bool) or not isinstance(value, (int, float)) for value in levels):
             raise LoopError(f"{where}: levels is not a list of numbers")
+        if len(levels) < 2:
+            raise LoopError(f"{where}: {len(levels)} level leaves nothing to move")
         if sorted(levels) != levels or len(set(levels)) != len(levels):
             raise LoopError(f"{where}: levels do not rise")
         levels = tuple(levels)
