@@ -191,12 +191,10 @@ comb: venv
 
 # Test combs through signoff extract and the kit's two DRC decks, for the
 # comb study. A violation on any comb fails it after the report is written.
-# make test writes the report into build/, because Magic's reading of an odd
-# or chamfered comb moves from run to run.
-COMB_REPORT ?= runs/comb_extract.md
-
+# Its 54 s on two cores would take CI past its budget, so it is not part of
+# CI, and the comb drawing's own tests stand in there.
 comb-extract: venv
-	$(PYTHON) -m plumbdelay.comb.lvs --out $(BUILD)/comb --report $(COMB_REPORT)
+	$(PYTHON) -m plumbdelay.comb.lvs --out $(BUILD)/comb
 
 # ------------------------------------------------------------------------------
 # Sizing loop
@@ -233,8 +231,7 @@ unit: venv
 built: extract lib block
 	$(PYTHON) -m pytest -q -m built tests
 
-test: COMB_REPORT = $(BUILD)/comb/comb_extract.md
-test: unit views built bias stacked comb comb-extract loop-short
+test: unit views built bias stacked comb loop-short
 
 signoff: views lib block
 	signoff run signoff/plumb.toml

@@ -238,8 +238,9 @@ rsil in ngspice at tt (``tests/cases/comb/rsil_bar.sp``), and the model's
 combs, each a cell of its own with Metal1 pins on its spines, and reads them
 through ``signoff extract`` and the kit's two KLayout decks. Its report is
 ``runs/comb_extract.md``. Every comb is clean in both decks, the main deck
-and the maximal deck, and a violation on any comb makes the command fail, so
-``make test`` holds the drawing clean in CI. A copy of the N 4, S 0.5 um comb drawn with the full
+and the maximal deck, and a violation on any comb makes the command fail. The
+command is not part of CI, where the comb drawing's unit tests stand in for
+it. A copy of the N 4, S 0.5 um comb drawn with the full
 0.6 S leg gave 16 Rsil.a and 16 Rsil.f violations in the maximal deck, which
 is why the leg is shortened there (section 1).
 

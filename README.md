@@ -38,9 +38,8 @@ characterises the cells into Liberty and timed Verilog (`make lib`), places
 and routes the delay-path block (`make block`), runs the tests that simulate
 the extracted netlists, checks the block's bias nets (`make bias`) and runs
 the kit's DRC on delay cells in mirrored rows (`make stacked`), checks the
-comb corner values (`make comb`), draws and extracts the test combs (`make
-comb-extract`, its report in `build/comb/`) and runs the sizing loop on its
-start alone (`make loop-short`). Only a
+comb corner values (`make comb`) and runs the sizing loop on its start alone
+(`make loop-short`). Only a
 `signoff run` whose last line reads `SIGNOFF PASS` is signed off.
 A last line of `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending`, which CI prints after every run.
@@ -166,8 +165,10 @@ rows, because signoff takes no figure from the bench `comb_corner` (see
 `signoff/pending`). `make comb-extract` draws six test combs, reads them
 through `signoff extract` and the kit's two DRC decks, and writes
 `runs/comb_extract.md`. A violation of either deck on any comb fails it once
-the report is written. `make test` runs it with the report in `build/comb/`,
-because Magic's reading of an odd or chamfered comb moves from run to run.
+the report is written. It takes about a minute on two cores, which would take
+CI past its budget, so it is not part of CI. The comb drawing's unit tests
+stand in there: the contacts of every finger and spine, the kit's Cont
+spacing between them on all six combs, and one contact row placed by hand.
 
 ```
 .venv/bin/python -m plumbdelay.comb.sweep
