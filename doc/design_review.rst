@@ -417,7 +417,7 @@ draw itself was not run again).
      - high
      - Architecture section 11. An allowance for each queued item at a reference bench time (``pair_load_dlys`` at tt, extracted, 102 s), a sum under 28 minutes at that reference, and the short loop cut to one evaluation.
      - ``runs/ci_time.csv`` after each item, with its reference bench
-     - Built in the loop repairs for their part. ``make loop-short`` evaluates the start alone, and ``runs/ci_time.csv`` records the stage times of a clean 2-core CI run beside the reference bench on the same machine.
+     - Built in the loop repairs for their part. ``make loop-short`` evaluates the start alone, and ``runs/ci_time.csv`` records the stage times of a clean 2-core CI run beside the reference bench on the same machine: 1408.7 s for commit 8fda2ba against a reference of 139.8 s, which is 1027.8 s at 102 s. ``make comb-extract`` would have added 53.6 s and taken the sum past 20 minutes at the reference, so it stays out of CI.
    * - 39
      - A delay-matched xschem testbench does not check a symbol's pin order. With VBN at 0 V a symbol that swaps VBN and VSS gives the same delay, and an AOI21 with A2 and B1 swapped simulates a different function unnoticed.
      - medium
