@@ -2,8 +2,6 @@
 # test_loop_built.py   loop candidates through signoff's drc and extract
 # ------------------------------------------------------------------------------
 
-import csv
-import math
 import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,7 +9,8 @@ from pathlib import Path
 import pytest
 
 from plumbdelay import bench, extracted
-from plumbdelay.loop import evaluate, space
+from plumbdelay import sizes as toml
+from plumbdelay.loop import evaluate, log, space
 
 pytestmark = pytest.mark.built
 
@@ -21,12 +20,14 @@ RUN   = ROOT / "runs" / "loop" / "pd_dlys_1.csv"
 RULE  = re.compile(r"\b[A-Za-z]+\d*\.[a-z]\d*\b")
 
 
-def rejected_rows():
-    lines = [line for line in RUN.read_text().splitlines() if not line.startswith("#")]
-    return [row for row in csv.DictReader(lines) if row["status"] == "rejected"]
+def rejected_points():
+    """The point of each rejected evaluation of the full run, by number."""
+    coordinates, _ = space.read(toml.load(SIZES, space.LoopError), str(SIZES))
+    found = log.read(RUN, coordinates).evaluations
+    return {number: item.point for number, item in found.items() if item.reason}
 
 
-REJECTED = rejected_rows()
+REJECTED = rejected_points()
 
 
 @pytest.fixture(scope="module")
@@ -58,22 +59,12 @@ def verdict(evaluator, number, point) -> str:
     return "clean"
 
 
-def logged_point(evaluator, row):
-    """The level indices of a logged row's sizes."""
-    found = []
-    for item in evaluator.coordinates:
-        value = float(row[item.name])
-        found.append(next(k for k, level in enumerate(item.levels) if math.isclose(level, value, abs_tol=1e-9)))
-    return tuple(found)
-
-
 @pytest.fixture(scope="module")
 def outcomes(evaluator):
     """Point and verdict of each rejected evaluation of the full run, two at a time."""
-    points = {int(row["evaluation"]): logged_point(evaluator, row) for row in REJECTED}
     with ThreadPoolExecutor(2) as threads:
-        found = list(threads.map(lambda number: verdict(evaluator, 100 + number, points[number]), points))
-    return {number: (points[number], text) for number, text in zip(points, found)}
+        found = list(threads.map(lambda number: verdict(evaluator, 100 + number, REJECTED[number]), REJECTED))
+    return {number: (REJECTED[number], text) for number, text in zip(REJECTED, found)}
 
 
 def devices(netlist: Path):
@@ -120,7 +111,7 @@ def test_full_run_logged_eleven_rejections():
     assert len(REJECTED) == 11
 
 
-@pytest.mark.parametrize("number", [int(row["evaluation"]) for row in REJECTED], ids="evaluation_{}".format)
+@pytest.mark.parametrize("number", list(REJECTED), ids="evaluation_{}".format)
 def test_rejected_points_of_the_full_run_are_drawn_clean_or_refused(outcomes, number):
     point, text = outcomes[number]
     if text.startswith("layout: "):
