@@ -9,6 +9,7 @@ import pytest
 
 from plumbdelay import bench
 from plumbdelay.delay import decks
+from plumbdelay.delay import sens as supply
 from tests.cases import dlys_netlist
 
 ROOT    = Path(__file__).resolve().parents[1]
@@ -48,6 +49,22 @@ def test_vdd_sensitivity_by_separate_runs(setup, sens):
     per_10mv = (high - low) / (2 * STEP / 0.01)
     assert per_10mv < 0
     assert sens["vdd_sens_ps"] == pytest.approx(per_10mv, rel=0.05)
+
+
+def test_vdd_sensitivity_at_the_reverse_end_by_separate_runs(setup, sens):
+    # The reverse end of the trim span, where the slow NMOS have least overdrive
+    _, _, tt = setup
+    low = pair(setup, "reverse_vdd_low", {"vdd": f"{tt.vdd - STEP:g}", "vbn": "-0.4"})["delay_ps"]
+    high = pair(setup, "reverse_vdd_high", {"vdd": f"{tt.vdd + STEP:g}", "vbn": "-0.4"})["delay_ps"]
+    middle = pair(setup, "reverse_vdd", {"vbn": "-0.4"})["delay_ps"]
+    per_share = (high - low) / (2 * STEP) * tt.vdd / middle
+    assert per_share < 0
+    assert sens["vdd_sens_pct_vm"] == pytest.approx(per_share, rel=0.05)
+
+    # At tt the reverse end is the worst of the three points.
+    found = supply.figures(sens)
+    assert sens["vdd_sens_pct_vm"] < sens["vdd_sens_pct_v0"] < sens["vdd_sens_pct_vf"] < 0
+    assert found["vdd_sens_pct"] == sens["vdd_sens_pct_vm"]
 
 
 def test_trim_and_back_gate_by_separate_runs(setup, sens):

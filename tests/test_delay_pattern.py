@@ -170,17 +170,22 @@ def test_no_log_named_fails(monkeypatch, capsys):
 # Second simulation
 # ------------------------------------------------------------------------------
 
+SPACING_BASE = 550.0               # ps
+
 # pattern_single.sp holds one lone falling edge and one up train at 1.5 times
 # 267 ps, written by hand, and finds edge 2 by a time window, not by count.
 # Its shift must agree with the bench's.
 def test_spread_by_second_simulation(tmp_path):
     # The first pd_dlys_1 (E3.10) keeps charge between edges, so its shift is
-    # 3.5 ps at these spacings, well past the 0.1 ps of the comparison; the
-    # committed cell's is under 0.1 ps.
+    # 3.5 ps at a spacing base of 550 ps, well past the 0.1 ps of the
+    # comparison; the committed cell's is under 0.1 ps. The deck is written
+    # at that base, so the comparison does not follow the cell's delay.
     netlist = dlys_netlist(tmp_path, ROOT / "study" / "memory" / "e3_10.toml")
     tt = bench.corners(ROOT / "signoff" / "plumb.limits.toml")["tt"]
-    space = {"space": f"{1.5 * decks.pair_delay_tt('pd_dlys_1'):g}p"}
-    values = bench.run(ROOT / "benches" / "pattern_dlys.sp", [netlist], tt, tmp_path / "bench")
+    deck = tmp_path / "pattern_dlys.sp"
+    deck.write_text(decks.pattern("pd_dlys_1", pair_tt=SPACING_BASE))
+    space = {"space": f"{1.5 * SPACING_BASE:g}p"}
+    values = bench.run(deck, [netlist], tt, tmp_path / "bench")
     single = bench.run(CASES / "pattern_single.sp", [netlist], tt, tmp_path / "single", space,
                        expect=["shift_ps"])
     found = pattern.reduce(values)

@@ -121,7 +121,7 @@ def fill(one: study.Result, loaded: float = 1.0) -> study.Result:
     figures = {key: 1.0 for _, key, _ in study.COLUMNS} | {"loaded_mismatch_ps": loaded}
     one.figures = {corner: dict(figures) for corner in study.CORNERS}
     one.where = {corner: {"loaded_mismatch_ps": "r20_c0_vm", "driver_term_ps": "r20_vm", "load_term_ps": "r80_vm",
-                          "pattern_spread_ps": "s15_dn_e2"} for corner in study.CORNERS}
+                          "pattern_spread_ps": "s15_dn_e2", "sens_vdd_sens_pct": "vm"} for corner in study.CORNERS}
     return one
 
 

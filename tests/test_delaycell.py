@@ -68,7 +68,7 @@ def sizes_text(**change):
     return text
 
 
-STAGE_2 = "[[starved.stage]]\nn = { w = 0.5, l = 0.35, fingers = 1 }\np = { w = 3.0, fingers = 2 }\n\n"
+STAGE_2 = "[[starved.stage]]\nn = { w = 0.6, l = 0.35, fingers = 1 }\np = { w = 3.0, l = 0.19, fingers = 2 }\n\n"
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -77,13 +77,13 @@ STAGE_2 = "[[starved.stage]]\nn = { w = 0.5, l = 0.35, fingers = 1 }\np = { w = 
     ("degeneration = { w = 0.5, l = 0.5, bars = 1 }\n", "", "degeneration is missing"),
     ("l = 0.5, bars = 1 }", "l = 0.5, bars = 2 }", "bars = 2 is not an odd whole number"),
     ("l = 0.5, bars = 1 }", "l = 0.5, bars = 0 }", "bars = 0 is not an odd whole number"),
-    ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = 0.5, l = 0.35 }", "slow_n_1.fingers is missing"),
-    ("p = { w = 3.0, fingers = 2 }", "p = { fingers = 2 }", "slow_p_2.w is missing"),
-    ("p = { w = 3.0, fingers = 2 }", "p = { w = 3.0, fingers = 0 }", "slow_p_2.fingers is not a whole"),
-    ("p = { w = 3.0, fingers = 2 }", 'p = { w = 3.0, fingers = "2" }', "slow_p_2.fingers is not a whole"),
-    ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = 0.503, l = 0.35, fingers = 1 }", "off the"),
-    ("n = { w = 0.5, l = 0.35, fingers = 1 }", "n = { w = -0.5, l = 0.35, fingers = 1 }", "positive"),
-    ("wn      = 1.2", "wn      = 1.203", "out_1.wn = 1.203 um is off the"),
+    ("n = { w = 0.6, l = 0.35, fingers = 1 }", "n = { w = 0.6, l = 0.35 }", "slow_n_1.fingers is missing"),
+    ("p = { w = 3.0, l = 0.19, fingers = 2 }", "p = { l = 0.19, fingers = 2 }", "slow_p_2.w is missing"),
+    ("p = { w = 3.0, l = 0.19, fingers = 2 }", "p = { w = 3.0, l = 0.19, fingers = 0 }", "slow_p_2.fingers is not a whole"),
+    ("p = { w = 3.0, l = 0.19, fingers = 2 }", 'p = { w = 3.0, l = 0.19, fingers = "2" }', "slow_p_2.fingers is not a whole"),
+    ("n = { w = 0.6, l = 0.35, fingers = 1 }", "n = { w = 0.603, l = 0.35, fingers = 1 }", "off the"),
+    ("n = { w = 0.6, l = 0.35, fingers = 1 }", "n = { w = -0.6, l = 0.35, fingers = 1 }", "positive"),
+    ("wn      = 1.0", "wn      = 1.003", "out_1.wn = 1.003 um is off the"),
     ("fingers = 2\n\n[[output]]", "\n[[output]]", "out_1.fingers is missing"),
     (STAGE_2, "", "2 slow stages"),
 ])
@@ -102,10 +102,12 @@ def test_sizes_without_path_exits_one(tmp_path):
     assert not (tmp_path / "cell.gds").exists()
 
 
-def test_pmos_length_defaults_to_the_least():
-    spec = delaycell.read_sizes(SIZES)
+def test_pmos_length_defaults_to_the_least(tmp_path):
+    text = sizes_text(**{"p = { w = 3.0, l = 0.19, fingers = 2 }": "p = { w = 3.0, fingers = 2 }"})
+    spec = delaycell.read_sizes(write(tmp_path, text))
     assert spec["starved"]["stage"][1]["p"]["l"] == pytest.approx(0.13)
-    assert spec["starved"]["stage"][0]["p"]["l"] == pytest.approx(0.25)
+    assert spec["starved"]["stage"][2]["p"]["l"] == pytest.approx(0.19)
+    assert spec["starved"]["stage"][0]["p"]["l"] == pytest.approx(0.29)
 
 
 # ------------------------------------------------------------------------------
@@ -309,7 +311,8 @@ def test_moved_sizes_move_the_devices(spec):
     moved["starved"]["stage"][2]["p"] |= {"w": 3.3, "fingers": 3}
     canvas = delaycell.draw(moved)
     heights = sorted(round(p.bbox().to_dtype(tpl.DBU).height(), 3) for p in isolated_gates(canvas).each())
-    assert heights == [0.5, 0.5, 0.8]
+    width = spec["starved"]["stage"][0]["n"]["w"]
+    assert heights == [width, width, 0.8]
     gates = region(canvas, "GatPoly") & region(canvas, "Activ") & region(canvas, "pSD")
     slow = [p.bbox().to_dtype(tpl.DBU) for p in gates.each()]
     assert sorted(round(box.height(), 3) for box in slow if box.bottom == pytest.approx(delaycell.P_BOTTOM)

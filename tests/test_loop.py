@@ -636,7 +636,7 @@ def start_data():
 def test_space_of_pd_dlys_1_starts_at_its_sizes():
     coordinates, settings = space.read(start_data(), "pd_dlys_1")
     moved = space.changes(coordinates, space.start(coordinates))
-    assert moved["starved.stage.2.n.w"] == 0.5 and moved["starved.degeneration.bars"] == 1
+    assert moved["starved.stage.2.n.w"] == 0.6 and moved["starved.degeneration.bars"] == 1
     assert settings.band_ps == (500.0, 600.0)
 
 
@@ -646,7 +646,7 @@ def test_rewrite_moves_only_the_named_values():
                                  "vbn_forward": 0.5})
     data = tomllib.loads(after)
     assert data["starved"]["stage"][1]["n"]["w"] == 0.55
-    assert data["starved"]["stage"][0]["n"]["w"] == 0.5
+    assert data["starved"]["stage"][0]["n"]["w"] == 0.6
     assert data["output"][1]["wp"] == 2.5 and data["starved"]["degeneration"]["bars"] == 3
     assert [line for line in after.splitlines() if line.startswith("#")] == \
            [line for line in text.splitlines() if line.startswith("#")]
@@ -654,7 +654,7 @@ def test_rewrite_moves_only_the_named_values():
 
 def test_rewrite_of_a_missing_key_fails():
     with pytest.raises(LoopError):
-        space.rewrite(SIZES.read_text(), {"starved.stage.1.p.l": 0.2})
+        space.rewrite(SIZES.read_text(), {"output.0.l": 0.2})
 
 
 def test_rewrite_of_garbled_text_fails():

@@ -20,6 +20,12 @@ RUN   = ROOT / "runs" / "loop" / "pd_dlys_1.csv"
 RULE  = re.compile(r"\b[A-Za-z]+\d*\.[a-z]\d*\b")
 
 
+def full_run():
+    """The point of each evaluation of the full run, by number."""
+    coordinates, _ = space.read(toml.load(SIZES, space.LoopError), str(SIZES))
+    return {number: item.point for number, item in log.read(RUN, coordinates).evaluations.items()}
+
+
 def rejected_points():
     """The point of each rejected evaluation of the full run, by number."""
     coordinates, _ = space.read(toml.load(SIZES, space.LoopError), str(SIZES))
@@ -28,6 +34,7 @@ def rejected_points():
 
 
 REJECTED = rejected_points()
+RUN_START = full_run()[0]
 
 
 @pytest.fixture(scope="module")
@@ -35,13 +42,19 @@ def evaluator():
     return evaluate.Evaluator("pd_dlys_1", SIZES, ROOT / "build" / "loop" / "test", jobs=2)
 
 
-def moved(evaluator, **levels):
-    """The start point with some coordinates moved by a number of levels."""
-    point = list(space.start(evaluator.coordinates))
+def moved(evaluator, start=None, **levels):
+    """A point, the sizes file's start unless given, with some coordinates moved by a number of levels."""
+    point = list(start or space.start(evaluator.coordinates))
     names = [item.name for item in evaluator.coordinates]
     for name, shift in levels.items():
         point[names.index(name)] += shift
     return tuple(point)
+
+
+def width(evaluator, shift):
+    """The slow NMOS width as the extracted netlist writes it, some levels from the start."""
+    item = next(item for item in evaluator.coordinates if item.name == "slow_n_w")
+    return f"w={item.levels[item.start + shift]:g}u"
 
 
 def drawn(evaluator, number, point):
@@ -77,7 +90,7 @@ def test_moved_candidate_passes_drc_and_lvs(evaluator):
     item = drawn(evaluator, 1, moved(evaluator, slow_n_w=1, degeneration_bars=1))
     widths, bars = devices(item.netlists[0])
     assert len(bars) == 9 and all((w, l) == (0.5, 0.5) for _, w, l in bars)
-    assert widths.count("w=0.55u") == 3
+    assert widths.count(width(evaluator, 1)) == 3
     assert item.judged.area > 34 * 0.48 * 6.72
 
 
@@ -88,21 +101,21 @@ def test_parallel_candidates_keep_their_own_netlists(evaluator):
     netlists = [item.netlists[0] for item in items]
     assert netlists[0] != netlists[1]
     assert netlists[0].read_text() != netlists[1].read_text()
-    assert devices(netlists[0])[0].count("w=0.55u") == 3
-    assert devices(netlists[1])[0].count("w=0.45u") == 3
-    assert (ROOT / "build" / "extracted" / "pd_dlys_1.spice").read_text().count("w=0.5u") >= 3
+    assert devices(netlists[0])[0].count(width(evaluator, 1)) == 3
+    assert devices(netlists[1])[0].count(width(evaluator, -1)) == 3
+    assert (ROOT / "build" / "extracted" / "pd_dlys_1.spice").read_text().count(width(evaluator, 0)) >= 3
 
 
 # Sizes inside the loop's bounds that signoff's drc check refused in the full
-# loop run. Each is one of the run's rejected points, so its verdict is taken
-# from those when they hold it.
+# loop run, moved from that run's start. Each is one of the run's rejected
+# points, so its verdict is taken from those when they hold it.
 @pytest.mark.parametrize("levels", [
     pytest.param({"slow_n_w": -2}, id="slow_n_w_0.40"),
     pytest.param({"first_p_l": 2}, id="first_p_l_0.33"),
     pytest.param({"slow_n_l": 2}, id="slow_n_l_0.45"),
 ])
 def test_generator_draws_clean_layouts_in_the_loop_bounds(evaluator, outcomes, levels):
-    point = moved(evaluator, **levels)
+    point = moved(evaluator, RUN_START, **levels)
     known = {logged: text for logged, text in outcomes.values()}
     assert (known[point] if point in known else verdict(evaluator, 10, point)) == "clean"
 

@@ -13,7 +13,7 @@ module pd_dlys_1 (A, VBN, Y);
     not (Y, A);
 
     specify
-        (A => Y) = (0.298, 0.263);
+        (A => Y) = (0.321, 0.268);
     endspecify
 endmodule
 `endcelldefine

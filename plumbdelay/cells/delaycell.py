@@ -505,8 +505,14 @@ def draw(spec: dict, empty: bool = False) -> Canvas:
 
     # Metal3 tracks
     tracks = {f"tail_{k}": TAIL_TRACK + (k - 1) * 0.42 for k in range(1, count + 1)}
-    tracks |= {node(k, count): NODE_TRACK + (k - 1) * M3_PITCH for k in range(1, count + 1)}
-    tracks["A"] = NODE_TRACK + count * M3_PITCH
+
+    # Stage nodes grouped by the way they switch, so that at most the last stage's
+    # input and output lie on neighbouring tracks, where their coupling acts as
+    # Miller capacitance. A stays on top, because a drain's Via1 there would
+    # come within M1.b of the ptap ring.
+    against = [node(k, count) for k in range(1, count + 1, 2)]
+    along = [node(k, count) for k in range(2, count + 1, 2)] + ["A"]
+    tracks |= {net: NODE_TRACK + index * M3_PITCH for index, net in enumerate(against + along)}
 
     # Output inverters over the substrate, Y on a pin track
     out_1 = inverter(spec["output"][0], "out_1")

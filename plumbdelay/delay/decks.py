@@ -46,6 +46,9 @@ def section(title: str) -> list[str]:
 
 MOVED = ("gate_lo", "gate_hi", "vss_lo", "vss_hi")
 
+# Trim points of the VDD sensitivity: bias source and nominal chain of each
+SUPPLY_POINTS = {"vm": ("vbn_m", "trim_m"), "v0": ("vbn_0", "nom"), "vf": ("vbn_f", "trim_f")}
+
 
 @dataclass(frozen=True)
 class Stage:
@@ -272,8 +275,11 @@ def sens(cell: str, stage: Stage | None = None) -> str:
     lines += banner(f"sens_{name}.sp", f"{cell} sensitivities and trim", cell)
     lines += [
         "* Each chain is the pair_CELL chain. The VDD chains move the driver's",
-        "* supply and input swing with the cells'. The body current is taken with",
-        "* the input held low and high, at the forward end of the trim span.",
+        "* supply and input swing with the cells', at the reverse end, the middle",
+        "* and the forward end of the trim span. plumbdelay.delay.sens reduces the",
+        "* three VDD sensitivities to vdd_sens_pct, the one of greatest size. The",
+        "* body current is taken with the input held low and high, at the forward",
+        "* end of the trim span.",
     ]
     lines += section("Stimulus")
     lines += stimulus(cell)
@@ -298,12 +304,13 @@ def sens(cell: str, stage: Stage | None = None) -> str:
     ]
     lines += section("Chains")
     lines += chain(cell, "nom", "in", "vbn_0")
-    lines += chain(cell, "vdd_lo", "in_lo", "vbn_0", "vdd_lo")
-    lines += chain(cell, "vdd_hi", "in_hi", "vbn_0", "vdd_hi")
     lines += chain(cell, "vbn_lo", "in", "vbn_lo")
     lines += chain(cell, "vbn_hi", "in", "vbn_hi")
     lines += chain(cell, "trim_m", "in", "vbn_m")
     lines += chain(cell, "trim_f", "in", "vbn_f")
+    for trim, (source, _) in SUPPLY_POINTS.items():
+        lines += chain(cell, f"vdd_lo_{trim}", "in_lo", source, "vdd_lo")
+        lines += chain(cell, f"vdd_hi_{trim}", "in_hi", source, "vdd_hi")
     lines += section("Body current")
     lines += [
         f"xbody_lo vss body_out_lo body_lo vdd vss {cell}",
@@ -313,9 +320,11 @@ def sens(cell: str, stage: Stage | None = None) -> str:
     lines += section("Transient")
     lines += transient()
     lines += section("Measures")
-    for tag, half in (("nom", "vdd/2"), ("vdd_lo", "(vdd - step_vdd)/2"), ("vdd_hi", "(vdd + step_vdd)/2"),
-                      ("vbn_lo", "vdd/2"), ("vbn_hi", "vdd/2"), ("trim_m", "vdd/2"), ("trim_f", "vdd/2")):
-        lines += pair_measures(tag, half)
+    for tag in ("nom", "vbn_lo", "vbn_hi", "trim_m", "trim_f"):
+        lines += pair_measures(tag)
+    for trim in SUPPLY_POINTS:
+        lines += pair_measures(f"vdd_lo_{trim}", "(vdd - step_vdd)/2")
+        lines += pair_measures(f"vdd_hi_{trim}", "(vdd + step_vdd)/2")
     lines += [
         ".meas tran body_lo_a find i(vbody_lo) at={t_up / 2}",
         ".meas tran body_hi_a find i(vbody_hi) at={t_up / 2}",
@@ -327,11 +336,19 @@ def sens(cell: str, stage: Stage | None = None) -> str:
         lines += [f".meas tran tail_{tag} find v(xgm_{tag}.{tail}) at={{t_up / 2}}" for tag in MOVED]
     lines += [
         "",
-        "* Figures. Sensitivities are per 10 mV, by central differences.",
+        "* Figures. Sensitivities are per 10 mV, by central differences, and",
+        "* vdd_sens_ps is taken at VBN = 0.",
         ".meas tran delay_ps        param='(rise_nom + fall_nom) / 2 * 1e12'",
         ".meas tran mismatch_ps     param='abs(rise_nom - fall_nom) * 1e12'",
-        ".meas tran vdd_sens_ps     param='((rise_vdd_hi + fall_vdd_hi) - (rise_vdd_lo + fall_vdd_lo)) / 2 * 1e12 * 10m / (2 * step_vdd)'",
-        ".meas tran vdd_sens_pct    param='vdd_sens_ps / delay_ps * vdd / 10m'",
+    ]
+    for trim, (_, tag) in SUPPLY_POINTS.items():
+        step = f"((rise_vdd_hi_{trim} + fall_vdd_hi_{trim}) - (rise_vdd_lo_{trim} + fall_vdd_lo_{trim}))"
+        lines += [
+            f".meas tran vdd_sens_ps_{trim}  param='{step} / 2 * 1e12 * 10m / (2 * step_vdd)'",
+            f".meas tran vdd_sens_pct_{trim} param='vdd_sens_ps_{trim} / ((rise_{tag} + fall_{tag}) / 2 * 1e12) * vdd / 10m'",
+        ]
+    lines += [
+        ".meas tran vdd_sens_ps     param='vdd_sens_ps_v0'",
         ".meas tran vbn_sens_ps     param='((rise_vbn_hi + fall_vbn_hi) - (rise_vbn_lo + fall_vbn_lo)) / 2 * 1e12 * 10m / (2 * step_vbn)'",
         ".meas tran trim_ps         param='((rise_trim_m + fall_trim_m) - (rise_trim_f + fall_trim_f)) / 2 * 1e12'",
         ".meas tran trim_pct        param='trim_ps / delay_ps * 100'",

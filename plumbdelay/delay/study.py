@@ -21,7 +21,7 @@ from pathlib import Path
 
 from plumbdelay import bench
 from plumbdelay.delay import candidate as sizes
-from plumbdelay.delay import decks, pairs, pattern
+from plumbdelay.delay import decks, pairs, pattern, sens
 
 ROOT         = Path(__file__).resolve().parents[2]
 LIMITS       = ROOT / "signoff" / "plumb.limits.toml"
@@ -199,8 +199,9 @@ class Runner:
         reduced = pairs.reduce(loaded)
         figures = {name: worst.value for name, worst in reduced.items()}
         where = {name: worst.where for name, worst in reduced.items()}
-        figures |= {f"sens_{name}": value for name, value in
-                    self.run(result, self.deck(result, "sens"), corner, "sens", params).items()}
+        supply = self.run(result, self.deck(result, "sens"), corner, "sens", params)
+        figures |= {f"sens_{name}": value for name, value in sens.figures(supply).items()}
+        where["sens_vdd_sens_pct"] = sens.reduce(supply)["vdd_sens_pct"].where
         figures |= {f"energy_{name}": value for name, value in
                     self.run(result, self.deck(result, "energy"), corner, "energy", params).items()}
         spread = self.pattern(result, corner)
@@ -247,19 +248,19 @@ class Runner:
 # ------------------------------------------------------------------------------
 
 COLUMNS = (
-    ("pair delay (ps)",            "delay_ps",              "{:.1f}"),
-    ("in-chain mismatch (ps)",     "in_chain_mismatch_ps",  "{:.2f}"),
-    ("loaded mismatch (ps)",       "loaded_mismatch_ps",    "{:.2f}"),
-    ("driver term (ps)",           "driver_term_ps",        "{:+.2f}"),
-    ("load term (ps)",             "load_term_ps",          "{:+.2f}"),
-    ("trim (%)",                   "sens_trim_pct",         "{:.1f}"),
-    ("pattern spread (ps)",        "pattern_spread_ps",     "{:.2f}"),
-    ("VDD sensitivity (%/%)",      "sens_vdd_sens_pct",     "{:.2f}"),
-    ("VDD sensitivity (ps/10 mV)", "sens_vdd_sens_ps",      "{:.2f}"),
-    ("back-gate sensitivity (ps/10 mV)", "sens_vbn_sens_ps", "{:.2f}"),
-    ("body current (uA)",          "sens_body_ua",          "{:.3f}"),
-    ("energy per edge (fJ)",       "energy_energy_fj",      "{:.1f}"),
-    ("static current (uA)",        "energy_static_ua",      "{:.2f}"),
+    ("pair delay (ps)",                   "delay_ps",             "{:.1f}"),
+    ("in-chain mismatch (ps)",            "in_chain_mismatch_ps", "{:.2f}"),
+    ("loaded mismatch (ps)",              "loaded_mismatch_ps",   "{:.2f}"),
+    ("driver term (ps)",                  "driver_term_ps",       "{:+.2f}"),
+    ("load term (ps)",                    "load_term_ps",         "{:+.2f}"),
+    ("trim (%)",                          "sens_trim_pct",        "{:.1f}"),
+    ("pattern spread (ps)",               "pattern_spread_ps",    "{:.2f}"),
+    ("VDD sensitivity (%/%)",             "sens_vdd_sens_pct",    "{:.2f}"),
+    ("VDD sensitivity at 0 V (ps/10 mV)", "sens_vdd_sens_ps",     "{:.2f}"),
+    ("back-gate sensitivity (ps/10 mV)",  "sens_vbn_sens_ps",     "{:.2f}"),
+    ("body current (uA)",                 "sens_body_ua",         "{:.3f}"),
+    ("energy per edge (fJ)",              "energy_energy_fj",     "{:.1f}"),
+    ("static current (uA)",               "energy_static_ua",     "{:.2f}"),
 )
 
 
@@ -282,12 +283,14 @@ def table(results: list[Result], corner: str) -> list[str]:
 
 
 def worst_points(results: list[Result], corner: str) -> list[str]:
-    lines = ["| candidate | loaded mismatch at | driver term at | load term at | pattern spread at |",
-             "|---|---|---|---|---|"]
+    lines = ["| candidate | loaded mismatch at | driver term at | load term at | pattern spread at "
+             "| VDD sensitivity at |",
+             "|---|---|---|---|---|---|"]
     for result in results:
         where = result.where[corner]
         lines.append(f"| {result.candidate.name} | {where['loaded_mismatch_ps']} | "
-                     f"{where['driver_term_ps']} | {where['load_term_ps']} | {where['pattern_spread_ps']} |")
+                     f"{where['driver_term_ps']} | {where['load_term_ps']} | {where['pattern_spread_ps']} | "
+                     f"{where['sens_vdd_sens_pct']} |")
     return lines
 
 
@@ -391,7 +394,7 @@ def main(argv=None):
             if not chosen:
                 raise StudyError(f"no candidate {args.fine}")
             fine = (args.fine, runner.fine(chosen[0]))
-    except (StudyError, sizes.CandidateError, bench.BenchError, pairs.PairError) as error:
+    except (StudyError, sizes.CandidateError, bench.BenchError, pairs.PairError, sens.SensError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 

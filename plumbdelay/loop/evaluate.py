@@ -26,7 +26,7 @@ from plumbdelay.cells import delaycell
 from plumbdelay.comb import model
 from plumbdelay.comb.geometry import CombError
 from plumbdelay.delay import candidate as netlists
-from plumbdelay.delay import decks, pairs, pattern, study
+from plumbdelay.delay import decks, pairs, pattern, sens, study
 from plumbdelay.loop import cost, search, space
 from plumbdelay.loop.space import LoopError
 from plumbdelay.views import lef
@@ -263,7 +263,13 @@ class Evaluator:
                 raise
             except pattern.PatternError as error:
                 raise Rejected(f"pattern at {corner}: {error}")
-        return {f"{kind}.{name}": value for name, value in self.run(item, deck, corner, kind, params).items()}
+        found = self.run(item, deck, corner, kind, params)
+        if kind == "sens":
+            try:
+                found = sens.figures(found)
+            except sens.SensError as error:
+                raise Rejected(f"sens at {corner}: {error}")
+        return {f"{kind}.{name}": value for name, value in found.items()}
 
     def judge(self, number: int, judged: cost.Judged) -> cost.Judged:
         """Judge a candidate against the start; evaluation 0 is the start."""
