@@ -10,6 +10,7 @@ import pytest
 from plumbdelay.delay import pairs
 from plumbdelay.delay.decks import LOADS, RAMPS, TRIMS
 from plumbdelay.delay.pairs import PairError, Worst
+from tests.cases import edited_log
 
 CASES = Path(__file__).resolve().parent / "cases" / "delay"
 
@@ -34,13 +35,7 @@ def delays(point_rise=40.0, point_fall=40.0, chain_rise=30.0, chain_fall=30.0):
 
 
 def broken_log(tmp_path, name, new):
-    """The good log with one measure's line replaced, or dropped when new is None."""
-    lines = GOOD_LOG.read_text().splitlines()
-    index = next(index for index, line in enumerate(lines) if line.split(" ", 1)[0] == name)
-    lines[index:index + 1] = [] if new is None else [new]
-    path = tmp_path / "run.log"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edited_log(GOOD_LOG, tmp_path, name, new)
 
 
 # ------------------------------------------------------------------------------

@@ -9,6 +9,7 @@ import pytest
 from plumbdelay.delay import sens
 from plumbdelay.delay.pairs import Worst
 from plumbdelay.delay.sens import SensError
+from tests.cases import edited_log
 
 CASES    = Path(__file__).resolve().parent / "cases" / "delay"
 GOOD_LOG = CASES / "sens_good.txt"
@@ -19,13 +20,7 @@ def points(vm: float, v0: float, vf: float) -> dict[str, float]:
 
 
 def broken_log(tmp_path, name, new):
-    """The good log with one measure's line replaced, or dropped when new is None."""
-    lines = GOOD_LOG.read_text().splitlines()
-    index = next(index for index, line in enumerate(lines) if line.split(" ", 1)[0] == name)
-    lines[index:index + 1] = [] if new is None else [new]
-    path = tmp_path / "run.log"
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return edited_log(GOOD_LOG, tmp_path, name, new)
 
 
 # ------------------------------------------------------------------------------

@@ -16,7 +16,7 @@ from pathlib import Path
 
 from plumbdelay import bench
 from plumbdelay.delay.decks import SUPPLY_POINTS
-from plumbdelay.delay.pairs import Worst, greatest
+from plumbdelay.delay.pairs import Worst, greatest, show
 
 
 class SensError(ValueError):
@@ -42,11 +42,6 @@ def figures(values: dict[str, float]) -> dict[str, float]:
 
 def read(path: Path) -> dict[str, Worst]:
     return reduce(bench.log_figures(path, SensError))
-
-
-def show(found: dict[str, Worst]) -> list[str]:
-    return ([f"{name} = {worst.value:.4f}" for name, worst in found.items()]
-            + [f"* {name} at {worst.where}" for name, worst in found.items()])
 
 
 def main(argv=None):

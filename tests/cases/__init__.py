@@ -23,3 +23,13 @@ def run_module(module: str, *arguments) -> subprocess.CompletedProcess:
     """A project command as make runs it, from the checkout."""
     return subprocess.run([sys.executable, "-m", module, *map(str, arguments)],
                           cwd=ROOT, capture_output=True, text=True, timeout=120)
+
+
+def edited_log(good: Path, folder: Path, name: str, new: str | None) -> Path:
+    """A copy of a good log with one measure's line replaced, or dropped when new is None."""
+    lines = Path(good).read_text().splitlines()
+    index = next(index for index, line in enumerate(lines) if line.split(" ", 1)[0] == name)
+    lines[index:index + 1] = [] if new is None else [new]
+    path = Path(folder) / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
