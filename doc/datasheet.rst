@@ -210,13 +210,18 @@ inverters (candidate D3n of the memory study, section 4.4). A degenerated
 stage is an inverter whose NMOS sits in the isolated p-well, with its body on
 ``VBN``, and returns to VSS through its own rsil resistor. No device is in
 series with a switch, so every node is driven at all times and the cell keeps
-no memory of past edges. The three NMOS are narrow and long (0.50/0.35 um), so
+no memory of past edges. The three NMOS are narrow and long (0.60/0.35 um), so
 the stages' falling edges carry most of the delay and follow the back-gate.
-The first stage's PMOS has a long gate (1.00/0.25 um), which slows its rise
+The first stage's PMOS has a long gate (1.30/0.29 um), which slows its rise
 so that the pair's rise and fall keep matched when it is driven from a slow
-edge. The first inverter is fed from the last stage's node (``starved``) and
-the pin inverter from the first inverter's sharp edge. A delay element is a
-pair of equal cells in series. The cell's ports are listed below.
+edge. The PMOS of stages 2 and 3 have 0.19 um gates. A slow falling node is
+sensed by the next stage's PMOS, which turns on at a fixed threshold below
+VDD, so that stage's delay follows VDD more than the slow fall itself; the
+longer gates move part of the delay to the rising edges, which the slow NMOS
+sense, and hold the VDD row at the reverse end of the trim span at ss. The
+first inverter is fed from the last stage's node (``starved``) and the pin
+inverter from the first inverter's sharp edge. A delay element is a pair of
+equal cells in series. The cell's ports are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -239,10 +244,11 @@ pair of equal cells in series. The cell's ports are listed below.
      - rails; the isolated well's ring is on VDD
 
 The devices are those of ``cells/pd_dlys_1.toml`` and of the hand-written
-schematic ``cells/pd_dlys_1.spice``. They are the sizes of
-``study/memory/chosen.toml`` except the pin inverter's PMOS, which is 2.30 um
-in place of 2.50 um (section 4.6). They are listed below; each slow NMOS and
-each rsil is drawn once for each stage k of 1 to 3.
+schematic ``cells/pd_dlys_1.spice``. They start from the memory study's D3n
+(``study/memory/chosen.toml``), and the slow devices and the output inverters
+were moved on the extracted cell to hold the VDD row over the whole trim span
+with the loaded mismatch under its limit (section 4.6). They are listed
+below; each slow NMOS and each rsil is drawn once for each stage k of 1 to 3.
 
 .. list-table::
    :header-rows: 1
@@ -254,7 +260,7 @@ each rsil is drawn once for each stage k of 1 to 3.
      - Nodes and role
    * - slow NMOS ``slow_n_k``
      - sg13_lv_nmos
-     - 0.50/0.35, 1
+     - 0.60/0.35, 1
      - gate on the stage's input, source on ``tail_k``, isolated, body ``VBN``
    * - degeneration ``degeneration_k``
      - rsil
@@ -262,19 +268,19 @@ each rsil is drawn once for each stage k of 1 to 3.
      - ``tail_k`` to VSS
    * - slow PMOS of stage 1
      - sg13_lv_pmos
-     - 1.00/0.25, 1
+     - 1.30/0.29, 1
      - gate ``A``, drain ``slow_1``
    * - slow PMOS of stages 2 and 3
      - sg13_lv_pmos
-     - 3.00/0.13, 2
+     - 3.00/0.19, 2
      - drains ``slow_2`` and ``starved``
    * - first inverter
      - sg13_lv_nmos, sg13_lv_pmos
-     - 1.20, 2.40/0.13, 2
+     - 1.00, 2.40/0.13, 2
      - input on ``starved``, output ``out_1``
    * - pin inverter
      - sg13_lv_nmos, sg13_lv_pmos
-     - 1.40, 2.30/0.13, 2
+     - 1.40, 2.40/0.13, 2
      - drives ``Y``
 
 The stage's kind, every device's size and finger count, and the rsil's size
@@ -294,9 +300,9 @@ extracted netlists by the decks in ``benches/`` (written by
 forward end, which is set in the cell's sizes file (``vbn_forward``, 0.55 V
 for pd_dlys_1) as the greatest 50 mV step at which the body current of one
 cell stays under 1 uA at ss. On the extracted pd_dlys_1 the body current at
-0.55 V is 0.800 uA at ss and 0.0003 uA at tt (row ``body_current_dlys``, at
-most 1 uA, ``signoff run signoff/plumb.toml`` on commit 64c20ea). In the
-memory study D3n reached 1 uA near 0.558 V at ss in schematic.
+0.55 V is 0.890 uA at ss and 0.0003 uA at tt (row ``body_current_dlys``, at
+most 1 uA, ``signoff run signoff/plumb.toml`` on commit 96beee3), and it
+reaches 1 uA near 0.554 V at ss (the loop's body deck on the same netlist).
 
 .. list-table::
    :header-rows: 1
@@ -316,21 +322,24 @@ memory study D3n reached 1 uA near 0.558 V at ss in schematic.
      - ``sens_CELL``, pair delay change over the trim span as a share of the pair delay at ``VBN`` = 0
    * - ``vdd_sens_pct``
      - 2.0 %/% at most either way
-     - ``sens_CELL``, pair delay change per share of VDD, by central difference at +-20 mV
+     - ``sens_CELL``, pair delay change per share of VDD, by central difference at +-20 mV, at ``VBN`` of -0.4 V, 0 V and the forward end, the worst point
    * - ``spread_ps``
      - 2 ps at most
      - ``pattern_CELL``, trains from rest with edges 1.5, 2, 3 and 6 tt pair delays apart (the same spacings in ps at both corners), the largest change of a pair's rise or fall delay on edges 2 to 4 against a lone edge; a swallowed edge fails
 
 ``pattern_CELL`` takes its spacings from ``pair_delay_tt_ps`` in the cell's
-sizes file (550 ps for pd_dlys_1, its extracted tt pair delay), reads edges 2
+sizes file (582 ps for pd_dlys_1, its extracted tt pair delay), reads edges 2
 to 4 of trains that start low and of trains that start high, and prints each
 edge's shift against the lone edge of its direction;
 ``python -m plumbdelay.delay.pattern`` reduces them to ``spread_ps`` and fails
 when an edge is missing. ``pair_load_CELL`` prints every point's rise and
-fall delay, and
-``python -m plumbdelay.delay.pairs`` reduces them to ``loaded_mismatch_ps``,
-the driver term (pair rise less fall at 0 fF, less the same in a chain) and
-the load term (at 10 fF less at 0 fF). Crossings are interpolated at a 1 ps
+fall delay, and ``python -m plumbdelay.delay.pairs`` reduces them to
+``loaded_mismatch_ps``, the driver term (pair rise less fall at 0 fF, less
+the same in a chain) and the load term (at 10 fF less at 0 fF).
+``sens_CELL`` prints the VDD sensitivity at each of the three trim points
+(``vdd_sens_pct_vm``, ``_v0`` and ``_vf``), and
+``python -m plumbdelay.delay.sens`` reduces them to ``vdd_sens_pct``, the one
+of greatest size, with its sign. Crossings are interpolated at a 1 ps
 maximum step. On the first pd_dlys_1 at tt no pair delay of the bench moved
 by more than 0.023 ps when the step was cut to 0.1 ps; this was not repeated
 on the degenerated cell.
@@ -651,7 +660,7 @@ first pd_dlys_1, and has three regions side by side, which are listed below.
      - Contents
    * - Substrate
      - 0 to 3.9
-     - first inverter (two fingers of 0.60 and 1.20 um), pin inverter (two fingers of 0.70 and 1.15 um), pin ``Y``
+     - first inverter (two fingers of 0.50 and 1.20 um), pin inverter (two fingers of 0.70 and 1.20 um), pin ``Y``
    * - Isolated
      - 3.9 to 11.6
      - NWell ring and ntap ring on VDD, nBuLay from x = 4.30 to 11.61 um, ptap ring on ``VBN``, and inside it the three slow NMOS in one row with their gate contacts above them; pin ``A``
@@ -683,9 +692,13 @@ sites, and the ring with its margins alone takes about 8 um.
 
 ``VBN`` reaches the ptap ring only through a via stack from the Metal3 strap.
 The stage nodes and ``A`` run on Metal3 tracks over the isolated row
-(``slow_1``, ``slow_2`` and ``starved`` at y = 3.90, 4.31 and 4.72 um, ``A``
+(``slow_1``, ``starved`` and ``slow_2`` at y = 3.90, 4.31 and 4.72 um, ``A``
 at 5.13 um), and the tails under it (y = 1.68, 2.10 and 2.52 um, above the
-strap at 1.26 um), with Metal2 risers to the devices. Each slow NMOS drain
+strap at 1.26 um), with Metal2 risers to the devices. The nodes are grouped
+by the way they switch, so that ``slow_1`` and ``slow_2``, the input and
+output of stage 2, are not neighbours, where their coupling would act as
+Miller capacitance across the stage. ``A`` stays on the top track, because a
+drain's Via1 there comes within M1.b of the ptap ring. Each slow NMOS drain
 meets the next stage's gate by a Metal1 jog in the gate-contact row. The
 degeneration resistors are straight rsil bars, which signoff's extraction
 reads as ``rsil w=0.5u l=0.5u``, until the comb study gives a comb that
@@ -695,7 +708,7 @@ sliver across the VSS rail.
 
 pd_dlys_1 passes signoff's drc, lvs, pex, lef, abutment (every row cell in
 every flip) and original checks, and the block routes with it (check
-``routed``), in ``signoff run signoff/plumb.toml`` on commit 64c20ea, and
+``routed``), in ``signoff run signoff/plumb.toml`` on commit 96beee3, and
 ``make stacked`` passes it on the same commit. The
 planted layout faults are caught there by lvs: ``body_to_vss`` moves the ptap
 ring's ``VBN`` riser onto the VSS rail, and ``nbulay_dropped`` leaves the
@@ -710,15 +723,15 @@ abut. ``nbulay_band_dropped`` leaves the band out and is caught by
 ---------------------
 
 The figures below compare pd_dlys_1's extracted netlist (``signoff run
-signoff/plumb.toml`` on commit 64c20ea, decks and logs in
-``build/signoff/plumb/spec``, the same figures as the run on commit e6612c3
-before the nBuLay band) with its schematic (``signoff sim
+signoff/plumb.toml`` on commit 96beee3, decks and logs in
+``build/signoff/plumb/spec``) with its schematic (``signoff sim
 signoff/plumb.toml pair_dlys sens_dlys pair_load_dlys energy_dlys pattern_dlys
---schematic --corner tt,ss`` on commit e6612c3), and with the first
+--schematic --corner tt,ss`` on the same commit), and with the first
 pd_dlys_1 extracted (run on commit 58693ad, its pattern spread from
 ``signoff sim`` on commit c49d377). The in-chain mismatch and the two terms
 are those of ``pair_load_dlys``, whose chains run at both ramps and all three
-trim points.
+trim points. The first pd_dlys_1's VDD sensitivity was measured at
+``VBN`` = 0 only.
 
 .. list-table::
    :header-rows: 1
@@ -731,125 +744,135 @@ trim points.
      - Schematic ss
      - First pd_dlys_1, extracted tt / ss
    * - pair delay (ps)
-     - 550.3
-     - 475.5
-     - 917.1
-     - 776.1
+     - 581.8
+     - 537.5
+     - 947.2
+     - 860.8
      - 266.8 / 451.7
    * - pair mismatch in ``pair_dlys`` (ps, at most 2)
-     - 0.002
-     - 0.000
-     - 0.000
-     - 0.001
+     - 0.0003
+     - 0.0013
+     - 0.0003
+     - 0.0011
      - 0.11 / 1.01
    * - loaded mismatch (ps, at most 2)
-     - 1.87
-     - 1.90
-     - 1.84
-     - 2.49
+     - 1.54
+     - 1.43
+     - 1.64
+     - 2.13
      - 1.88 / 0.99
    * - in-chain mismatch, worst chain (ps)
-     - 0.002
-     - 0.001
-     - 0.001
-     - 0.001
+     - 0.0007
+     - 0.0012
+     - 0.0004
+     - 0.0006
      - 0.13 / 1.37
    * - driver term (ps)
-     - +0.93
-     - +0.61
-     - +1.42
-     - +0.91
+     - +0.78
+     - -0.31
+     - +1.55
+     - +0.59
      - +1.33 / -0.69
    * - load term, 10 fF less 0 fF (ps)
-     - +1.10
-     - +1.48
-     - +0.55
-     - +1.58
+     - +0.86
+     - +1.43
+     - +0.20
+     - +1.54
      - +0.83 / +0.54
    * - trim range (%, at least 10)
-     - 13.7
-     - 12.4
-     - 16.3
-     - 14.8
+     - 12.2
+     - 11.2
+     - 14.3
+     - 13.2
      - 11.9 / 14.4
-   * - VDD sensitivity (%/%, at most 2.0 either way)
-     - -1.75
-     - -1.70
-     - -1.96
-     - -1.89
-     - -2.50 / -2.79
-   * - VDD sensitivity (ps per 10 mV)
-     - -8.03
-     - -6.72
-     - -16.63
-     - -13.61
+   * - VDD sensitivity, worst of the trim span (%/%, at most 2.0 either way)
+     - -1.77
+     - -1.72
+     - -1.97
+     - -1.91
+     - 
+   * - VDD sensitivity at ``VBN`` = -0.4 V, 0 V, forward end (%/%)
+     - -1.77, -1.69, -1.58
+     - -1.72, -1.65, -1.55
+     - -1.97, -1.88, -1.75
+     - -1.91, -1.82, -1.71
+     - -2.50 / -2.79 at 0 V
+   * - VDD sensitivity at ``VBN`` = 0 V (ps per 10 mV)
+     - -8.22
+     - -7.37
+     - -16.51
+     - -14.54
      - -5.56 / -11.66
    * - ``VBN`` sensitivity at 0 V (ps per 10 mV)
-     - -0.79
-     - -0.62
-     - -1.55
-     - -1.19
+     - -0.74
+     - -0.63
+     - -1.40
+     - -1.18
      - 
    * - body current at the forward end (uA, at most 1)
      - 0.0003
      - 0.0003
-     - 0.800
-     - 0.800
+     - 0.890
+     - 0.890
      - 0.0001 / 0.318 at 0.5 V
    * - energy per edge into 10 fF (fJ)
-     - 38.1
-     - 36.2
-     - 30.3
-     - 28.5
+     - 42.1
+     - 40.3
+     - 33.4
+     - 31.7
      - 23.4 / 18.5
    * - static current (uA)
+     - 0.0005
      - 0.0006
-     - 0.0006
-     - 0.0039
-     - 0.0039
+     - 0.0041
+     - 0.0041
      - 19.4 / 9.8
    * - pattern spread (ps, at most 2)
      - 0.0004
-     - 0.0016
-     - 0.071
-     - 0.0023
+     - 0.0002
+     - 0.0069
+     - 0.0047
      - 20.85 / 92.08
    * - gm R of the first slow NMOS and its rsil
-     - 0.0051
-     - 0.0051
-     - 0.0044
-     - 0.0044
+     - 0.0062
+     - 0.0062
+     - 0.0053
+     - 0.0053
      - 0.0018 / 0.0015
 
-Every row of section 4.2 is met on the extracted pd_dlys_1 at tt and ss. The
-closest are the VDD sensitivity at ss (-1.96 %/% against at most 2.0 %/%)
-and the loaded mismatch (1.87 ps at tt against at most 2 ps). The pin
-inverter's PMOS was chosen on the extracted netlist: with the study's 2.50 um
-the loaded mismatch read 1.67 ps at tt and 2.59 ps at ss, the driver term
-+2.59 ps at ss (``signoff sim signoff/plumb.toml pair_load_dlys`` on commit
-6b35743), and 2.30 um cut the driver term at ss to +1.42 ps. The same sizes
-miss the row in schematic at ss (2.49 ps), where the load term is larger; the
-row is judged on the extracted netlist.
+Every row of section 4.2 is met on the extracted pd_dlys_1 at tt and ss, the
+VDD row at each of the three trim points. The closest is the VDD sensitivity
+at ss at the reverse end of the trim span (-1.97 %/% against at most
+2.0 %/%), where the reverse bias leaves the slow NMOS least overdrive. The
+loaded mismatch is judged on the extracted netlist: the same sizes miss the
+row in schematic at ss (2.13 ps), where the load term is larger. The first
+PMOS (1.30/0.29 um), the first inverter's NMOS (1.00 um) and the pin
+inverter's PMOS (2.40 um) set the driver and load terms on the extracted
+cell.
 
-Wiring slows the pair by 15.7% at tt and 18.2% at ss, against 5.7% and 8.8%
-for the first pd_dlys_1. The extracted netlist holds 5.25 fF on ``starved``,
-4.21 fF on ``slow_2`` and 2.89 fF on ``slow_1``, and 3.50, 3.02 and 1.89 fF
+Wiring slows the pair by 8.2% at tt and 10.0% at ss, against 5.7% and 8.8%
+for the first pd_dlys_1. The extracted netlist holds 5.04 fF on ``starved``,
+4.17 fF on ``slow_2`` and 3.15 fF on ``slow_1``, and 3.51, 3.03 and 1.89 fF
 on the three tails (the sum of its capacitors on each net, read from
-``build/extracted/pd_dlys_1.spice`` of the run on commit e6612c3), mostly
-from the Metal3 tracks across the isolated row. The body current does not
-change with extraction, as the junctions of the isolated well are the same.
-gm times R of the first slow NMOS and its rsil bar is 0.005, so the bar
-changes the delay by well under 1%. The sizing loop tried longer bars and
-three in series, and kept the single bar (section 4.8).
+``build/extracted/pd_dlys_1.spice`` of commit 96beee3), mostly from the
+Metal3 tracks across the isolated row. Of these, 1.76 fF couple ``slow_2``
+to ``starved``, the input and output of stage 3, and 0.23 fF ``slow_1`` to
+``slow_2``. The body current does not change with extraction, as the
+junctions of the isolated well are the same. gm times R of the first slow
+NMOS and its rsil bar is 0.006, so the bar changes the delay by well under
+1%. The sizing loop tried longer bars and three in series, and kept the
+single bar (section 4.8).
 
-The pattern spread stays under 0.1 ps at both corners with the edges spaced
-by 550 ps, the extracted tt pair delay, against 20.9 ps and 92.1 ps for the
+The pattern spread stays under 0.01 ps at both corners with the edges spaced
+by 582 ps, the extracted tt pair delay, against 20.9 ps and 92.1 ps for the
 first pd_dlys_1. The static current is the leakage of its devices; the first
 pd_dlys_1 drew 19.4 uA at tt in its bias branch.
 
 The test ``test_delay_pair_hand.py`` checks the mirror-starved pair delay by
 hand and runs on the first pd_dlys_1's schematic (``study/memory/e3_10.toml``);
-it does not apply to the degenerated stage. D3n's last slow stage is compared
+it does not apply to the degenerated stage. ``test_delay_figures.py`` compares
+the VDD sensitivity at the reverse end of the trim span with two separate
+pair runs at VDD -+ 20 mV on the schematic at tt. D3n's last slow stage is compared
 with its held current in ``test_delay_memory.py`` (section 4.4), which stands
 as an expected failure. On the first pd_dlys_1's extracted netlist at tt,
 ``pair_load_dlys`` at a 0.1 ps step moved no delay by more than 0.015 ps
@@ -862,7 +885,7 @@ The bench ``kit_compare`` holds two pd_dlys_1 in series, one non-inverting
 delay with ``VBN`` at 0 V, beside the kit's sg13g2_dlygate4sd1_1, each from
 its ``signoff extract`` netlist and driven by the same 50 ps ramp (section 3).
 The figures below are those of ``signoff run signoff/plumb.toml`` on commit
-64c20ea. Delays are the mean of rise and fall, and energy is per output
+96beee3. Delays are the mean of rise and fall, and energy is per output
 transition into 10 fF less leakage and the load's CV\ :sup:`2`.
 
 .. list-table::
@@ -877,31 +900,31 @@ transition into 10 fF less leakage and the load's CV\ :sup:`2`.
      - sd1_1 ss
      - ratio ss
    * - Delay into 10 fF (ps)
-     - 563.1
+     - 592.6
      - 163.3
-     - 3.45
-     - 927.8
+     - 3.63
+     - 955.1
      - 253.9
-     - 3.65
+     - 3.76
    * - Delay into four inverters (ps)
-     - 571.4
+     - 600.7
      - 182.4
-     - 3.13
-     - 939.6
+     - 3.29
+     - 966.6
      - 281.0
-     - 3.34
+     - 3.44
    * - Energy into 10 fF (fJ)
-     - 82.3
+     - 89.3
      - 12.7
-     - 6.46
-     - 65.6
+     - 7.01
+     - 70.8
      - 10.4
-     - 6.33
+     - 6.83
    * - Leakage (nW)
-     - 1.46
+     - 1.44
      - 0.16
      - 
-     - 8.42
+     - 8.93
      - 0.90
      - 
    * - Area (um2)
@@ -912,7 +935,7 @@ transition into 10 fF less leakage and the load's CV\ :sup:`2`.
      - 
      - 
 
-The pair is 3.45 times as slow as one kit gate at tt and takes 6.5 times its
+The pair is 3.63 times as slow as one kit gate at tt and takes 7.0 times its
 energy and 15.1 times its area (7.56 times that of two kit gates, goal
 ``dlys_1_area_to_dlygate4sd1_1``). The FO4 load is four pd_inv_1 on the pair
 and four sg13g2_inv_2 on the kit gate. The kit gate has no back-gate: its
@@ -928,7 +951,10 @@ drawn by the same generator as the cell, checked by signoff's drc among the
 library's other cells, extracted by ``signoff extract`` and simulated on its
 own netlist at tt and ss by the benches of section 4.2, with its own forward
 end (found as in section 4.2) and its own tt pair delay as the pattern
-bench's spacing base. The sizes moved are listed below, all in um.
+bench's spacing base. The sizes moved are listed below, all in um, with
+the start that ``cells/pd_dlys_1.toml`` holds now. The PMOS length of stages 2
+and 3 (0.19 um) is not a loop size, because a new size would change the
+columns of the committed log below.
 
 .. list-table::
    :header-rows: 1
@@ -940,7 +966,7 @@ bench's spacing base. The sizes moved are listed below, all in um.
      - Levels
    * - ``slow_n_w``
      - W of the three slow NMOS
-     - 0.50
+     - 0.60
      - 0.30 to 1.00 by 0.05
    * - ``slow_n_l``
      - L of the three slow NMOS
@@ -948,11 +974,11 @@ bench's spacing base. The sizes moved are listed below, all in um.
      - 0.20 to 0.60 by 0.05
    * - ``first_p_w``
      - W of the first slow PMOS
-     - 1.00
+     - 1.30
      - 0.50 to 2.00 by 0.10
    * - ``first_p_l``
      - L of the first slow PMOS
-     - 0.25
+     - 0.29
      - 0.13 to 0.45 by 0.04
    * - ``slow_p_w``
      - W of the second and third slow PMOS (two fingers)
@@ -960,11 +986,11 @@ bench's spacing base. The sizes moved are listed below, all in um.
      - 2.00 to 4.40 by 0.20
    * - ``out_1_wn``, ``out_1_wp``
      - NMOS and PMOS W of the first output inverter
-     - 1.20, 2.40
+     - 1.00, 2.40
      - 0.80 to 2.00, 1.60 to 3.60, by 0.10
    * - ``out_2_wn``, ``out_2_wp``
      - NMOS and PMOS W of the pin inverter
-     - 1.40, 2.30
+     - 1.40, 2.40
      - 1.00 to 2.40, 1.60 to 3.60, by 0.10
    * - ``degeneration_l``
      - L of each rsil bar (W 0.50)
@@ -991,7 +1017,11 @@ without being a better cell at equal delay.
 
 The full run, ``python -m plumbdelay.loop pd_dlys_1 --evaluations 60 --seed 1
 --jobs 6 --batch 3`` at commit 1060826 (``runs/loop/pd_dlys_1.csv``), took
-110 minutes on six cores. It polled every size one way and the other at two
+110 minutes on six cores. It started from the earlier sizes of pd_dlys_1
+(slow NMOS 0.50/0.35 um, first PMOS 1.00/0.25 um, stage 2 and 3 PMOS
+3.00/0.13 um, first inverter 1.20/2.40 um, pin inverter 1.40/2.30 um) on
+the earlier track order, and its ``sens_dlys`` read the VDD sensitivity at
+``VBN`` = 0 only, so its log holds no figure at the ends of the trim span. It polled every size one way and the other at two
 levels and then at one, and then pairs of sizes at one level each. Eleven
 candidates could not be judged. Signoff's drc refused six (M1.b with 0.40 um
 slow NMOS, and pSD.b five times where a longer first PMOS or slow NMOS moved
@@ -1004,14 +1034,13 @@ its drain column moved off the gate contact by M1.b, the three slow NMOS
 share one gate contact row that keeps M1.b over every source column, and
 the last slow PMOS's pSD runs past the right side, as every row cell's does,
 where it would otherwise end within pSD.b of a neighbour's. A length under
-Gat.a is refused by the generator with the rule's name. The start's layout
-is unchanged.
+Gat.a is refused by the generator with the rule's name.
 
 That run was ranked by the loop of commit 1060826, which put a candidate
 worse than the start on any figure, compared as printed to two decimals,
 after the start. No judged candidate held every figure at the start's value
 or better, so the search never moved and the winner was the start
-(evaluation 0). ``cells/pd_dlys_1.toml`` keeps its sizes.
+(evaluation 0).
 
 Judged again by the ranking above (``test_committed_full_run_judged_again``
 reads the committed log), 28 of the 49 judged candidates meet every row at
@@ -1020,19 +1049,18 @@ both corners. Evaluation 28, whose first slow PMOS is 0.29 um long against
 mismatch and VDD sensitivity at both corners, and a pair 18.4 ps longer.
 Evaluation 5 (second and third slow PMOS 2.6 um wide) ranks next. The run's
 search followed the old ranking, so its log is not the path that the
-repaired loop takes from the same seed, and the cell keeps the start's sizes
-until the full run is made again with the repaired loop. The start and
-evaluation 28 are compared below as the loop read them on their extracted
-netlists.
+repaired loop takes from the same seed. The run's start and evaluation 28
+are compared below as the loop read them on their extracted netlists, the
+VDD sensitivity at ``VBN`` = 0.
 
 .. list-table::
    :header-rows: 1
    :widths: 40 15 15 15 15
 
    * - Figure
-     - Start tt
+     - Run's start tt
      - Evaluation 28 tt
-     - Start ss
+     - Run's start ss
      - Evaluation 28 ss
    * - pair delay (ps)
      - 550.3
@@ -1064,7 +1092,7 @@ netlists.
      - 13.58
      - 16.28
      - 16.11
-   * - VDD sensitivity (%/%, at most 2.0 either way)
+   * - VDD sensitivity at ``VBN`` = 0 (%/%)
      - -1.751
      - -1.743
      - -1.959
@@ -1121,8 +1149,8 @@ gives 1.67 ps at tt and 2.59 ps at ss, and at 2.1 um 2.28 and 2.65 ps. A
 wider first slow PMOS (1.2 um) cuts the pair by 9.9 ps and the loaded
 mismatch at tt to 1.75 ps but raises it at ss to 2.02 ps. Narrower slow NMOS
 (0.45 um) slow the pair to 572.1 ps and widen the trim range to 14.27% at tt,
-at 1.93 ps of loaded mismatch at ss. The VDD sensitivity moved by no more than
-0.02 %/% at either corner for any single size.
+at 1.93 ps of loaded mismatch at ss. The VDD sensitivity at ``VBN`` = 0 moved
+by no more than 0.02 %/% at either corner for any single size.
 
 Three rsil bars in series (73.5 ohm a stage by the comb model's straight bar,
 against 24.5 ohm for one) raise gm R from 0.005 to 0.015 at tt, move the VDD
@@ -1141,7 +1169,7 @@ the project's ngspice driver, by the method of the plumb-delay
 characterisation, section 2.
 pd_dlys_1 is characterised with ``VBN`` at 0 V. The figures below are the
 tables' entries at the reference point, 0.05 ns input transition into 5 fF,
-from ``make lib`` on commit 64c20ea. Energy is the sum of the rise and fall
+from ``make lib`` on commit 96beee3. Energy is the sum of the rise and fall
 internal energy.
 
 .. list-table::
@@ -1155,31 +1183,31 @@ internal energy.
      - pd_dlys_1 ss
    * - Rise / fall delay (ps)
      - 34.7 / 34.8
-     - 298.4 / 263.1
+     - 321.4 / 267.9
      - 45.4 / 45.3
-     - 476.2 / 439.2
+     - 502.8 / 437.4
    * - Rise / fall transition (ps)
      - 22.7 / 19.3
-     - 18.2 / 18.2
+     - 18.9 / 17.7
      - 28.1 / 24.6
-     - 28.2 / 29.8
+     - 29.3 / 28.9
    * - Internal energy (fJ)
      - 5.50
-     - 75.21
+     - 83.15
      - 4.73
-     - 60.12
+     - 66.19
    * - Input capacitance (fF)
      - 5.82
-     - 9.23
+     - 7.84
      - 5.60
-     - 8.98
+     - 7.50
    * - Leakage, mean of states
      - 111 pW
-     - 732 pW
+     - 718 pW
      - 612 pW
-     - 4.21 nW
+     - 4.46 nW
 
-One pd_dlys_1's rise and fall differ by 35 ps at tt, because its rising and
+One pd_dlys_1's rise and fall differ by 54 ps at tt, because its rising and
 falling outputs take different edges through the slow stages; a pair in
 series takes one of each, and the pair's rise and fall agree within 2 ps
 (section 4.6).
@@ -1188,14 +1216,17 @@ series takes one of each, and the pair's rise and fall agree within 2 ps
 =================
 
 ``signoff run signoff/plumb.toml`` ends ``SIGNOFF OPEN``. In the run on
-commit 64c20ea its drc, lvs, pex, lef, abutment, original, logic, liberty,
+commit 96beee3 its drc, lvs, pex, lef, abutment, original, logic, liberty,
 arcs, rebuilt and lock checks pass for pd_inv_1, pd_dlys_1, pd_tap_1 and
 pd_fill_1 at tt and ss. The routed check passes on the delay-path block,
 which places all four cells with the clock and data delay cells side by side
-(the plumb-delay delay-path block). The faults ``body_to_vss``,
-``nbulay_dropped``, ``nbulay_band_dropped``, ``edge_tables_swapped``,
-``bias_buffered`` and ``strap_full_width`` are caught, and every pd_dlys_1 row and the kit
-comparison rows of the spec check pass. pd_dlyl_1 and its rows are open, each with
-a row and its reason in ``signoff/pending``. The row ``abutment:stacked_rows`` stays open there,
-because signoff's abutment check cannot place a cell over a shifted copy of
-itself, and ``make stacked`` stands in for it in CI.
+(the plumb-delay delay-path block). All eight faults of the configuration
+(``body_to_vss``, ``nbulay_dropped``, ``nbulay_band_dropped``,
+``edge_tables_swapped``, ``strap_full_width``, ``bias_buffered``,
+``corner_term_dropped`` and ``loop_keeps_worst``) are caught, and every
+pd_dlys_1 row, its VDD row at each point of the trim span, and the kit
+comparison rows of the spec check pass. pd_dlyl_1 and its rows are open,
+each with a row and its reason in ``signoff/pending``. The row
+``abutment:stacked_rows`` stays open there, because signoff's abutment check
+cannot place a cell over a shifted copy of itself, and ``make stacked``
+stands in for it in CI.

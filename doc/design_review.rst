@@ -430,3 +430,9 @@ draw itself was not run again).
      - Architecture section 9. Energy and back-gate sensitivity enter the sum per unit of the candidate's own pair delay.
      - Equal-delay ranking tests in the loop repairs
      - Built in the loop repairs. Both terms are taken per ps of the pair delay at each corner. A candidate whose delay, energy and VBN sensitivity all scale together scores the start's sum (``test_a_shorter_delay_alone_buys_nothing``), 516 ps with 2% less energy ranks after the start in both orders (``test_less_energy_by_a_shorter_delay_loses_to_the_start``), and the terms are checked by hand at unequal corner delays (``test_energy_per_ps_by_hand``).
+   * - 41
+     - ``sens_dlys`` read the VDD sensitivity at VBN = 0 only; at ss and -0.4 V pd_dlys_1 read -2.064 %/%.
+     - medium
+     - Bench at three trim points, worst reported; stage sizes and track order changed.
+     - ``sens_dlys``, ``test_delay_sens.py``
+     - Built: -1.973 %/% worst, commit 96beee3.
