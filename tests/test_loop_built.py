@@ -21,20 +21,14 @@ RULE  = re.compile(r"\b[A-Za-z]+\d*\.[a-z]\d*\b")
 
 
 def full_run():
-    """The point of each evaluation of the full run, by number."""
+    """The full run's logged evaluations, by number."""
     coordinates, _ = space.read(toml.load(SIZES, space.LoopError), str(SIZES))
-    return {number: item.point for number, item in log.read(RUN, coordinates).evaluations.items()}
+    return log.read(RUN, coordinates).evaluations
 
 
-def rejected_points():
-    """The point of each rejected evaluation of the full run, by number."""
-    coordinates, _ = space.read(toml.load(SIZES, space.LoopError), str(SIZES))
-    found = log.read(RUN, coordinates).evaluations
-    return {number: item.point for number, item in found.items() if item.reason}
-
-
-REJECTED = rejected_points()
-RUN_START = full_run()[0]
+FULL_RUN  = full_run()
+REJECTED  = {number: item.point for number, item in FULL_RUN.items() if item.reason}
+RUN_START = FULL_RUN[0].point
 
 
 @pytest.fixture(scope="module")

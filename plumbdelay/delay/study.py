@@ -200,8 +200,10 @@ class Runner:
         figures = {name: worst.value for name, worst in reduced.items()}
         where = {name: worst.where for name, worst in reduced.items()}
         supply = self.run(result, self.deck(result, "sens"), corner, "sens", params)
-        figures |= {f"sens_{name}": value for name, value in sens.figures(supply).items()}
-        where["sens_vdd_sens_pct"] = sens.reduce(supply)["vdd_sens_pct"].where
+        worst = sens.reduce(supply)
+        figures |= {f"sens_{name}": value for name, value in supply.items()}
+        figures |= {f"sens_{name}": found.value for name, found in worst.items()}
+        where |= {f"sens_{name}": found.where for name, found in worst.items()}
         figures |= {f"energy_{name}": value for name, value in
                     self.run(result, self.deck(result, "energy"), corner, "energy", params).items()}
         spread = self.pattern(result, corner)
