@@ -147,9 +147,10 @@ netlists. Areas are the cells' LEF sizes.
 ``VBN`` is held at 0 V, the middle of the trim span, and signoff's
 configuration gives the same bias, so its logic and arcs checks simulate the
 cell as characterised. A trim away from 0 V moves the delay by the
-sensitivity of the datasheet's section 4.6. pd_dlys_1's leakage is almost
-all the static current of its bias branch (23.05 uW at tt and 10.40 uW at
-ss).
+sensitivity of the datasheet's section 4.6. pd_dlys_1 has no bias branch, so
+its leakage is that of its devices (static current 0.0005 uA at tt and
+0.0041 uA at ss, datasheet section 4.6, from ``energy_dlys`` in ``signoff run
+signoff/plumb.toml`` on commit 96beee3).
 
 5 Views
 =======
